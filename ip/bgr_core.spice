@@ -1,0 +1,249 @@
+* bgr_core: current-mode bandgap core with its OTA, Q3 PTAT copy and R1 trim
+.subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
+
+* mirror: one unit per branch, two for the output
+* W/L 0.5 puts 0.63 uA near gm/ID 8 so current matching beats 0.3 %; L 16u for output resistance
+XM1 A VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 B VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM3A IOUT VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM3B IOUT VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Q1: 8 unit npn, 36 nA each at 27 C
+* self-heating off on every npn: at 0.2 uW it is a few mK, and its thermal node stalls the solver at zero current
+XQ1_1 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_2 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_3 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_4 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_5 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_6 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_7 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_8 A A VSS VSS npn13G2 Nx=1 selft=0
+
+* A-side dummies: collector-substrate leakage of 64 units on each side, so hot leakage leaves dVBE alone
+XQD_1 A A A VSS npn13G2 Nx=1 selft=0
+XQD_2 A A A VSS npn13G2 Nx=1 selft=0
+XQD_3 A A A VSS npn13G2 Nx=1 selft=0
+XQD_4 A A A VSS npn13G2 Nx=1 selft=0
+XQD_5 A A A VSS npn13G2 Nx=1 selft=0
+XQD_6 A A A VSS npn13G2 Nx=1 selft=0
+XQD_7 A A A VSS npn13G2 Nx=1 selft=0
+XQD_8 A A A VSS npn13G2 Nx=1 selft=0
+XQD_9 A A A VSS npn13G2 Nx=1 selft=0
+XQD_10 A A A VSS npn13G2 Nx=1 selft=0
+XQD_11 A A A VSS npn13G2 Nx=1 selft=0
+XQD_12 A A A VSS npn13G2 Nx=1 selft=0
+XQD_13 A A A VSS npn13G2 Nx=1 selft=0
+XQD_14 A A A VSS npn13G2 Nx=1 selft=0
+XQD_15 A A A VSS npn13G2 Nx=1 selft=0
+XQD_16 A A A VSS npn13G2 Nx=1 selft=0
+XQD_17 A A A VSS npn13G2 Nx=1 selft=0
+XQD_18 A A A VSS npn13G2 Nx=1 selft=0
+XQD_19 A A A VSS npn13G2 Nx=1 selft=0
+XQD_20 A A A VSS npn13G2 Nx=1 selft=0
+XQD_21 A A A VSS npn13G2 Nx=1 selft=0
+XQD_22 A A A VSS npn13G2 Nx=1 selft=0
+XQD_23 A A A VSS npn13G2 Nx=1 selft=0
+XQD_24 A A A VSS npn13G2 Nx=1 selft=0
+XQD_25 A A A VSS npn13G2 Nx=1 selft=0
+XQD_26 A A A VSS npn13G2 Nx=1 selft=0
+XQD_27 A A A VSS npn13G2 Nx=1 selft=0
+XQD_28 A A A VSS npn13G2 Nx=1 selft=0
+XQD_29 A A A VSS npn13G2 Nx=1 selft=0
+XQD_30 A A A VSS npn13G2 Nx=1 selft=0
+XQD_31 A A A VSS npn13G2 Nx=1 selft=0
+XQD_32 A A A VSS npn13G2 Nx=1 selft=0
+XQD_33 A A A VSS npn13G2 Nx=1 selft=0
+XQD_34 A A A VSS npn13G2 Nx=1 selft=0
+XQD_35 A A A VSS npn13G2 Nx=1 selft=0
+XQD_36 A A A VSS npn13G2 Nx=1 selft=0
+XQD_37 A A A VSS npn13G2 Nx=1 selft=0
+XQD_38 A A A VSS npn13G2 Nx=1 selft=0
+XQD_39 A A A VSS npn13G2 Nx=1 selft=0
+XQD_40 A A A VSS npn13G2 Nx=1 selft=0
+XQD_41 A A A VSS npn13G2 Nx=1 selft=0
+XQD_42 A A A VSS npn13G2 Nx=1 selft=0
+XQD_43 A A A VSS npn13G2 Nx=1 selft=0
+XQD_44 A A A VSS npn13G2 Nx=1 selft=0
+XQD_45 A A A VSS npn13G2 Nx=1 selft=0
+XQD_46 A A A VSS npn13G2 Nx=1 selft=0
+XQD_47 A A A VSS npn13G2 Nx=1 selft=0
+XQD_48 A A A VSS npn13G2 Nx=1 selft=0
+XQD_49 A A A VSS npn13G2 Nx=1 selft=0
+XQD_50 A A A VSS npn13G2 Nx=1 selft=0
+XQD_51 A A A VSS npn13G2 Nx=1 selft=0
+XQD_52 A A A VSS npn13G2 Nx=1 selft=0
+XQD_53 A A A VSS npn13G2 Nx=1 selft=0
+XQD_54 A A A VSS npn13G2 Nx=1 selft=0
+XQD_55 A A A VSS npn13G2 Nx=1 selft=0
+XQD_56 A A A VSS npn13G2 Nx=1 selft=0
+
+* output leakage twin: cancels the two branch leakages that the mirror copies into IOUT above 100 C
+XQO_1 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_2 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_3 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_4 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_5 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_6 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_7 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_8 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_9 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_10 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_11 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_12 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_13 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_14 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_15 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_16 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_17 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_18 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_19 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_20 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_21 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_22 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_23 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_24 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_25 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_26 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_27 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_28 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+
+* Q2: 64 unit npn, each instance its own IS draw
+XQ2_1 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_2 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_3 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_4 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_5 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_6 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_7 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_8 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_9 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_10 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_11 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_12 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_13 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_14 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_15 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_16 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_17 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_18 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_19 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_20 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_21 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_22 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_23 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_24 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_25 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_26 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_27 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_28 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_29 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_30 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_31 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_32 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_33 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_34 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_35 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_36 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_37 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_38 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_39 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_40 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_41 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_42 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_43 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_44 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_45 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_46 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_47 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_48 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_49 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_50 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_51 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_52 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_53 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_54 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_55 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_56 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_57 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_58 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_59 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_60 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_61 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_62 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_63 B B E2 VSS npn13G2 Nx=1 selft=0
+XQ2_64 B B E2 VSS npn13G2 Nx=1 selft=0
+
+* R1 with binary trim segments at the VSS end
+* rppd 0.5u wide is 514 ohm per um; one LSB is 1.3 % of R1, about 6 mV at VREF
+XR1F E2 T3 VSS rppd w=0.5u l={(r1f_um)*1e-6}
+XR1S3 T3 T2 VSS rppd w=0.5u l={(8*lsb_um)*1e-6}
+XR1S2 T2 T1 VSS rppd w=0.5u l={(4*lsb_um)*1e-6}
+XR1S1 T1 T0 VSS rppd w=0.5u l={(2*lsb_um)*1e-6}
+XR1S0 T0 VSS VSS rppd w=0.5u l={(lsb_um)*1e-6}
+* switch Ron under a tenth of an LSB at 1.8 V, ss
+XMT3 T3 TRIM_H3 T2 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMT2 T2 TRIM_H2 T1 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMT1 T1 TRIM_H1 T0 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMT0 T0 TRIM_H0 VSS VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* R2 from each side to VSS, tapped at 3/4 for the OTA
+XR2AT A VBT VSS rppd w=0.5u l={(r2top_um)*1e-6}
+XR2AB VBT VSS VSS rppd w=0.5u l={(r2bot_um)*1e-6}
+XR2BT B TAPB VSS rppd w=0.5u l={(r2top_um)*1e-6}
+XR2BB TAPB VSS VSS rppd w=0.5u l={(r2bot_um)*1e-6}
+
+* Q3: PTAT copy into the VPT diode, collector held near VREF - VGS
+XQ3_1 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_2 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_3 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_4 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_5 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_6 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_7 QC A VSS VSS npn13G2 Nx=1 selft=0
+XQ3_8 QC A VSS VSS npn13G2 Nx=1 selft=0
+* cascode keeps Q3 within BVCEO; its gate is two NMOS diodes fed from VG, about 1.1 V
+* with the gate on VREF, Q3 saturated at low current and its base current made zero current stable
+XMCB VCAS VG AVDD AVDD sg13_hv_pmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMCD1 VCAS VCAS VCM VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCD2 VCM VCM VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC3 VPT VCAS QC VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPT VPT VPT AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Q4: one more unit on A into a small diode for the start-up detector
+* VPT carries the units' copies and lags by microseconds; VPD follows Q1 within 0.1 us
+XQ4 QD A VSS VSS npn13G2 Nx=1 selft=0
+XMC4 VPD VCAS QD VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OTA first stage, tail from VG so the OTA keeps its bias while the core current is low after the kick
+XMTAIL TL VG AVDD AVDD sg13_hv_pmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* pair area for 0.3 mV sigma, own well on the tail; gate order makes VG rise when TAPB rises
+XMPA N0 VBT TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XMPB OTA TAPB TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* load near strong inversion so its mismatch refers to the input at a gm ratio near 0.5
+XMNA N0 N0 VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMNB OTA N0 VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* second stage drives the mirror gate; MN2 at the load's current density for zero systematic offset
+* and small, so OTA slews fast enough to take over from the kick
+* a diode load keeps its pull-up in step with the core current; a VPT-biased load lags and relaxes
+XMN2 VGA OTA VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMP2 VGA VGA AVDD AVDD sg13_hv_pmos w=3u l=16u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Miller capacitor with nulling resistor
+XCC VGA NZ cap_cmim w=40u l=40u
+XRZ NZ OTA VSS rppd w=0.5u l={(rz_um)*1e-6}
+
+* power-down
+XMPDG VG PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDT VPT PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDD VPD PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDN OTA PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads on the long nets
+CWA A VSS 30f
+CWB B VSS 30f
+CWG VG VSS 40f
+CWT VBT VSS 60f
+
+.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=1500
+.ends bgr_core

@@ -1,0 +1,113 @@
+"""Figures taken from simulated waveforms and sweeps."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be taken from the data it was given."""
+
+
+def _clean(*arrays):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    length = len(out[0])
+    for a in out:
+        if a.ndim != 1 or len(a) != length:
+            raise MeasureError("arrays must be one-dimensional and of equal length")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("data holds NaN or infinity")
+    return out
+
+
+def box_tc_ppm(temps, values):
+    """Box-method temperature coefficient: (max - min) / (mean * span) in ppm per kelvin."""
+    temps, values = _clean(temps, values)
+    if len(temps) < 2:
+        raise MeasureError("box method needs at least two temperatures")
+    span = temps.max() - temps.min()
+    if span <= 0:
+        raise MeasureError("temperatures span no range")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("reference voltage is not positive")
+    return (values.max() - values.min()) / (mean * span) * 1e6
+
+
+def line_regulation_pct_per_v(supplies, values):
+    """Largest excursion of the output over the supply range, in percent of its mean per volt."""
+    supplies, values = _clean(supplies, values)
+    if len(supplies) < 2:
+        raise MeasureError("line regulation needs at least two supplies")
+    span = supplies.max() - supplies.min()
+    if span <= 0:
+        raise MeasureError("supplies span no range")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("output is not positive")
+    return (values.max() - values.min()) / mean / span * 100
+
+
+def crossing_time(time, signal, level, rising=True, after=0.0):
+    """First time after `after` at which the signal crosses `level` in the given direction."""
+    time, signal = _clean(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    above = signal >= level
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        if rising and above[i] and not above[i - 1] or not rising and not above[i] and above[i - 1]:
+            t0, t1, y0, y1 = time[i - 1], time[i], signal[i - 1], signal[i]
+            crossing = t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+            return max(crossing, after)
+    raise MeasureError(f"signal never crosses {level} {'rising' if rising else 'falling'} after {after}")
+
+
+def value_at(time, signal, at):
+    """Signal at one instant, interpolated linearly."""
+    time, signal = _clean(time, signal)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at} lies outside the waveform")
+    return float(np.interp(at, time, signal))
+
+
+def average(time, signal, start, stop):
+    """Time average of a waveform between two instants, by the trapezoid rule."""
+    time, signal = _clean(time, signal)
+    if stop <= start:
+        raise MeasureError("window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settle_error_pct(time, signal, at, final_start, final_stop):
+    """Error of the signal at one instant from its final value, in percent of the final value."""
+    final = average(time, signal, final_start, final_stop)
+    if final == 0:
+        raise MeasureError("final value is zero")
+    return abs(value_at(time, signal, at) - final) / abs(final) * 100
+
+
+def choose_trim(codes, values, target=1.0):
+    """Code whose output lies closest to the target; the lower code wins a tie."""
+    codes, values = _clean(codes, values)
+    if len(codes) == 0:
+        raise MeasureError("no codes to choose from")
+    if len(set(codes.tolist())) != len(codes):
+        raise MeasureError("a code appears twice")
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    best = int(np.argmin(np.abs(values - target)))
+    return int(codes[best])
+
+
+def is_monotonic(values):
+    """True when the trim steps all move the output the same way."""
+    steps = np.diff(np.asarray(values, dtype=float))
+    return bool(np.all(steps > 0) or np.all(steps < 0))
+
+

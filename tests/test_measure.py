@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from kapseg import measure
+
+
+def test_box_tc_known_parabola():
+    temps = np.linspace(-40, 125, 34)
+    # 1.000 V with a 1.65 mV bow: (1.65e-3 / 1.0) / 165 K = 10 ppm/K
+    vref = 1.0 - 1.65e-3 * ((temps - 42.5) / 82.5) ** 2
+    assert measure.box_tc_ppm(temps, vref) == pytest.approx(10.0, rel=2e-3)
+
+
+def test_box_tc_is_order_free_and_sign_free():
+    temps = np.array([-40.0, 27.0, 125.0])
+    rising = np.array([0.999, 1.000, 1.002])
+    assert measure.box_tc_ppm(temps, rising) == pytest.approx(measure.box_tc_ppm(temps[::-1], rising[::-1]))
+    assert measure.box_tc_ppm(temps, rising) == pytest.approx(measure.box_tc_ppm(temps, 2.001 - rising), rel=1e-3)
+    # 3 mV over 165 K at about 1 V is about 18.2 ppm/K, not half or double
+    assert measure.box_tc_ppm(temps, rising) == pytest.approx(3e-3 / 1.000333 / 165 * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, values", [
+    ([27.0], [1.0]),
+    ([27.0, 27.0], [1.0, 1.001]),
+    ([-40.0, 125.0], [1.0, np.nan]),
+    ([-40.0, 125.0], [1.0]),
+    ([-40.0, 125.0], [-1.0, -1.0]),
+])
+def test_box_tc_rejects_bad_input(temps, values):
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm(temps, values)
+
+
+def test_line_regulation_known_answer():
+    supplies = [1.8, 2.4, 3.0, 3.6]
+    values = [1.000, 1.001, 1.0015, 1.0018]
+    mean = np.mean(values)
+    assert measure.line_regulation_pct_per_v(supplies, values) == pytest.approx(1.8e-3 / mean / 1.8 * 100)
+    # the worst excursion counts whichever supply holds it
+    assert measure.line_regulation_pct_per_v(supplies[::-1], values) == pytest.approx(
+        measure.line_regulation_pct_per_v(supplies, values))
+    with pytest.raises(measure.MeasureError):
+        measure.line_regulation_pct_per_v([3.3, 3.3], [1.0, 1.0])
+
+
+def test_crossing_time_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    ready = np.where((time > 4e-6) & (time < 7e-6), 1.2, 0.0)
+    rise = measure.crossing_time(time, ready, 0.6, rising=True)
+    fall = measure.crossing_time(time, ready, 0.6, rising=False)
+    assert rise == pytest.approx(4e-6, abs=11e-9)
+    assert fall == pytest.approx(7e-6, abs=11e-9)
+    assert fall > rise
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(time, ready, 0.6, rising=True, after=8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(time[::-1], ready, 0.6)
+
+
+def test_settle_error_of_a_known_exponential():
+    time = np.linspace(0, 200e-6, 20001)
+    tau = 2e-6
+    vref = 1.0 * (1 - np.exp(-time / tau))
+    # at 5 tau the error is exp(-5) = 0.674 %
+    error = measure.settle_error_pct(time, vref, 10e-6, 150e-6, 160e-6)
+    assert error == pytest.approx(100 * np.exp(-5), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_pct(time, vref, 250e-6, 150e-6, 160e-6)
+
+
+def test_average_of_a_square_wave():
+    time = np.linspace(0, 4e-6, 4001)
+    current = np.where((time // 1e-6) % 2 == 0, -4e-6, -2e-6)
+    assert measure.average(time, current, 0, 4e-6) == pytest.approx(-3e-6, rel=1e-3)
+    assert measure.average(time, current, 0.1e-6, 0.9e-6) == pytest.approx(-4e-6)
+    assert measure.average(time, current, 1.1e-6, 1.9e-6) == pytest.approx(-2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, current, 2e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, current, 0, 5e-6)
+
+
+def test_choose_trim_closest_code():
+    codes = np.arange(16)
+    values = 0.973 + 0.004 * codes
+    assert measure.choose_trim(codes, values) == 7
+    # a falling trim characteristic picks the mirrored code
+    assert measure.choose_trim(codes, values[::-1]) == 8
+    # order of the rows does not matter
+    assert measure.choose_trim(codes[::-1], values[::-1]) == 7
+    assert measure.choose_trim([0, 1], [0.9995, 1.0005]) == 0
+
+
+@pytest.mark.parametrize("codes, values", [([], []), ([0, 0], [1.0, 1.0]), ([0, 1], [1.0, np.inf]), ([0, 1], [1.0])])
+def test_choose_trim_rejects_bad_input(codes, values):
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim(codes, values)
+
+
+def test_monotonic():
+    assert measure.is_monotonic([1, 2, 3])
+    assert measure.is_monotonic([3, 2, 1])
+    assert not measure.is_monotonic([1, 3, 2])
