@@ -2,7 +2,7 @@
 .subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
 
 * mirror: one unit per branch, two for the output
-* W/L 0.5 puts 0.63 uA near gm/ID 8 so current matching beats 0.3 %; L 16u for output resistance
+* W/L 0.5 for about 0.6 uA per branch in moderate inversion; L 16u for output resistance and area
 XM1 A VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2 B VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM3A IOUT VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -209,27 +209,30 @@ XMCD2 VCM VCM VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMC3 VPT VCAS QC VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPT VPT VPT AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Q4: one more unit on A into a small diode for the start-up detector
-* VPT carries the units' copies and lags by microseconds; VPD follows Q1 within 0.1 us
-XQ4 QD A VSS VSS npn13G2 Nx=1 selft=0
+* Q4: a copy of Q1 into a small diode for the start-up detector
+* VPT carries the units' copies and lags by microseconds; a one-unit Q4 charged VPD too slowly
+* to stop the kick before the core overshot, so Q4 carries the full Q1 current
+XQ4 QD A VSS VSS npn13G2 Nx=8 selft=0
 XMC4 VPD VCAS QD VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* OTA first stage, tail from VG so the OTA keeps its bias while the core current is low after the kick
-XMTAIL TL VG AVDD AVDD sg13_hv_pmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* OTA first stage, tail from VG at 1.5 times the branch current: with 0.75 the OTA output slewed
+* through the Miller capacitor for 10 us after the kick and the core undershot into the off state
+XMTAIL TL VG AVDD AVDD sg13_hv_pmos w=12u l=16u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * pair area for 0.3 mV sigma, own well on the tail; gate order makes VG rise when TAPB rises
 XMPA N0 VBT TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XMPB OTA TAPB TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-* load near strong inversion so its mismatch refers to the input at a gm ratio near 0.5
-XMNA N0 N0 VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMNB OTA N0 VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* load W/L 2.5 keeps the first stage in saturation at 125 C; L 4u keeps its gate pole near 2 MHz
+* (W 40u L 8u put a mirror pole at 300 kHz and the gain margin at 6 dB)
+XMNA N0 N0 VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNB OTA N0 VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* second stage drives the mirror gate; MN2 at the load's current density for zero systematic offset
-* and small, so OTA slews fast enough to take over from the kick
+* second stage drives the mirror gate; MN2 at the load's size for zero systematic offset
 * a diode load keeps its pull-up in step with the core current; a VPT-biased load lags and relaxes
-XMN2 VGA OTA VSS VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMN2 VGA OTA VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMP2 VGA VGA AVDD AVDD sg13_hv_pmos w=3u l=16u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* Miller capacitor with nulling resistor
+* Miller capacitor with nulling resistor: 2.4 pF and 410 kohm give 76 to 82 deg and 16 to 21 dB
+* at the three corners; the zero from a 770 kohm resistor lifted the gain past the third pole
 XCC VGA NZ cap_cmim w=40u l=40u
 XRZ NZ OTA VSS rppd w=0.5u l={(rz_um)*1e-6}
 
@@ -245,5 +248,5 @@ CWB B VSS 30f
 CWG VG VSS 40f
 CWT VBT VSS 60f
 
-.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=1500
+.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=800
 .ends bgr_core

@@ -15,7 +15,7 @@ XSENSE DVDD ENB_H PD PDB AVDD VSS dvdd_sense
 
 * core, start-up and ladder
 XCORE VREF VG VG VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
-XSTART VG VPD VCAS VREF CORE_OK_H PD PDB AVDD VSS startup
+XSTART VG VPD VCAS OTA VREF CORE_OK_H PD PDB AVDD VSS startup
 XLAD VREF T1 T2 T3 T4 T5 T6 VRC VSS ladder
 
 * segment comparators, V_BE tap against ladder taps

@@ -1,17 +1,19 @@
 * startup: core detector, output-headroom check, kick and core_ok
-.subckt startup VG VPD VCAS IOUT CORE_OK PD PDB AVDD VSS
+.subckt startup VG VPD VCAS OTA IOUT CORE_OK PD PDB AVDD VSS
 
-* starved leg: switch, two PMOS diodes and an NMOS diode in series
-* 5 nA at 3.3 V and near zero at 1.8 V, where K simply starts low with the supply
+* reference leg: rhigh 8 Mohm into an NMOS diode, 0.1 uA at 1.8 V to 0.35 uA at 3.6 V
+* it holds K low while the core is at zero current; a leg of stacked diodes starved to zero
+* at 1.8 V, ss, -40 C and left K floating high, so the kick never fired
 XMPS NS PD AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMPSD1 NS2 NS2 NS AVDD sg13_hv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMPSD2 NB NB NS2 AVDD sg13_hv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRS NS NB VSS rhigh w=0.5u l=3000u
 XMNSD NB NB VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSS K NB VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* a quarter of the leg: the Q1 copy overcomes it at under half its nominal current at every corner
+XMSS K NB VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* detector: I_PTAT/4 from VPD against I_total/32 from VG
-* K rises once Q1 carries its share, which is near nominal current whatever the supply
-XMSP K VPD AVDD AVDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* detector: the Q1 copy from VPD against I_total/32 from VG
+* K rises once Q1 carries 3 % of its branch; nominal is 30 % at -40 C to 58 % at 125 C
+* a threshold at 12 % re-fired the kick during the undershoot after it and the core relaxed
+XMSP K VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSG ND VG AVDD AVDD sg13_hv_pmos w=0.5u l=32u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMND ND ND VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN K ND VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,7 +22,7 @@ XMKPD K PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * headroom: conducts only when IOUT climbs to VG + |VT|, where the output mirror leaves saturation
 * it trips about 0.15 V inside saturation because it turns on in weak inversion first
 XMPX HD VG IOUT IOUT sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSH HD NB VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * K buffer, long channels keep the crowbar small while K moves
@@ -31,19 +33,26 @@ XMI2N HDB HD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3P HDD HDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3N HDD HDB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* seed: a bounded sink on VG while K is low, which breaks the zero-current state
-* about 0.1 uA at 1.8 V and 1 uA at 3.6 V; the kick above carries the core from there
+* kick: twice the reference leg, sourced into the OTA output while K is low; the second stage then
+* pulls VG down at I_kick / Cc. A sink on VG lost to the second-stage diode at 1.8 V, ss, -40 C and
+* coupled the OTA output below ground; a square-law PMOS kick gave 1.5 uA at 3.6 V, overshot the
+* core to twice its current before node A (1.7 Mohm, 0.7 pF) showed it, and the core relaxed
 XMG1P KG1 K AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG2P KG PD KG1 AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG1N KG K VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG2N KG PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMSEED VG KG VSS VSS sg13_hv_nmos w=0.3u l=200u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * the cascode bias of Q3 and Q4 charges at 12 nA and would hold the detector off for 3 us,
-* so the seed also lifts it; the diode stack below it limits it to about 1.4 V
+* so the kick also lifts it; the diode stack below it limits it to about 1.4 V
 XMKI KGB KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMKIN KGB KG VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMVB VCAS KGB AVDD AVDD sg13_hv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* leg copy, switched by KG so that it draws nothing once the core runs
+XMKSW KS KG VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMKN KP NB KS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP KP KP AVDD AVDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.2 uA at 1.8 V to 0.7 uA at 3.6 V
+XMKICK OTA KP AVDD AVDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * core_ok = NOR(KB, HDD, PD), buffered
 XMO1P O1 KB AVDD AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u

@@ -24,7 +24,7 @@ CROSSINGS = {
 }
 
 
-def header(process, vdd, temp, dvdd, seed=1):
+def header(process, vdd, temp, dvdd, seed=1, ipdir=None):
     mos, res, cap, hbt = PROCESS[process]
     lib = MODELS / "models"
     lines = [f"* {process}, {vdd} V, {temp} C, DVDD {dvdd} V",
@@ -39,7 +39,7 @@ def header(process, vdd, temp, dvdd, seed=1):
              f".param vdd={vdd}",
              f".param dvdd={dvdd}"]
     lines.append(f".include {MODELS.parent.parent}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    for cell in sorted(path for path in (ROOT / "ip").glob("*.spice") if path.stem != "kapseg"):
+    for cell in sorted(path for path in (ipdir or ROOT / "ip").glob("*.spice") if path.stem != "kapseg"):
         lines.append(f".include {cell}")
     return "\n".join(lines) + "\n"
 
@@ -60,6 +60,8 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--dvdd", type=float)
     parser.add_argument("--timeout", type=int, default=1800)
+    parser.add_argument("--ip", type=pathlib.Path, help="another folder of cells, for a trial variant")
+    parser.add_argument("--tag", default="", help="suffix of the run folder")
     args = parser.parse_args()
 
     process, vdd, temp, dvdd = CROSSINGS[args.crossing]
@@ -70,10 +72,10 @@ def main():
     deck = pathlib.Path(args.deck).resolve()
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), deck.read_text())
     lines = text.splitlines(keepends=True)
-    run = ROOT / "build/blocks" / deck.stem / f"{args.crossing}_{vdd:g}V_{temp:g}C"
+    run = ROOT / "build/blocks" / deck.stem / f"{args.crossing}_{vdd:g}V_{temp:g}C{args.tag}"
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(spiceinit())
-    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd) + "".join(lines[1:]))
+    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd, ipdir=args.ip.resolve() if args.ip else None) + "".join(lines[1:]))
 
     env = dict(os.environ, ROOT=str(ROOT))
     try:
