@@ -13,18 +13,9 @@ XLT2 TRIM2 TRIM_H2 TRIMB_H2 DVDD AVDD VSS level_up
 XLT3 TRIM3 TRIM_H3 TRIMB_H3 DVDD AVDD VSS level_up
 XSENSE DVDD ENB_H PD PDB AVDD VSS dvdd_sense
 
-* core, start-up and ladder
-XCORE VREF VG VG VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
-XSTART VG VPD VCAS OTA VREF CORE_OK_H PD PDB AVDD VSS startup
-XLAD VREF T1 T2 T3 T4 T5 T6 VRC VSS ladder
-
-* segment comparators, V_BE tap against ladder taps
-XC1 VBT T1 C1_H VG PD AVDD VSS comparator
-XC2 VBT T2 C2_H VG PD AVDD VSS comparator
-XC3 VBT T3 C3_H VG PD AVDD VSS comparator
-XC4 VBT T4 C4_H VG PD AVDD VSS comparator
-XC5 VBT T5 C5_H VG PD AVDD VSS comparator
-XC6 VBT T6 C6_H VG PD AVDD VSS comparator
+* analog part on AVDD; the loop bench breaks VGA from VG on this subcircuit
+XAN VREF VG VG PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1_H C2_H C3_H C4_H C5_H C6_H U1_H U2_H U3_H U4_H U5_H U6_H
++ UB1_H UB2_H UB3_H UB4_H UB5_H UB6_H CORE_OK_H AVDD VSS kapseg_analog
 
 * AVDD-domain word and core_ok to DVDD
 XLD1 C1_H C1 DVDD VSS level_down
@@ -46,6 +37,27 @@ XLU4 U4 U4_H UB4_H DVDD AVDD VSS level_up
 XLU5 U5 U5_H UB5_H DVDD AVDD VSS level_up
 XLU6 U6 U6_H UB6_H DVDD AVDD VSS level_up
 
+* estimated wire loads
+CWPD PD VSS 40f
+CWPDB PDB VSS 40f
+.ends kapseg
+
+* core, start-up, ladder, comparators and correction units: everything on AVDD but the level shifters
+.subckt kapseg_analog VREF VG VGA PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1_H C2_H C3_H C4_H C5_H C6_H
++ U1_H U2_H U3_H U4_H U5_H U6_H UB1_H UB2_H UB3_H UB4_H UB5_H UB6_H CORE_OK_H AVDD VSS
+* core, start-up and ladder
+XCORE VREF VG VGA VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
+XSTART VG VPD VCAS OTA VREF CORE_OK_H PD PDB AVDD VSS startup
+XLAD VREF T1 T2 T3 T4 T5 T6 VRC VSS ladder
+
+* segment comparators, V_BE tap against ladder taps
+XC1 VBT T1 C1_H VG PD AVDD VSS comparator
+XC2 VBT T2 C2_H VG PD AVDD VSS comparator
+XC3 VBT T3 C3_H VG PD AVDD VSS comparator
+XC4 VBT T4 C4_H VG PD AVDD VSS comparator
+XC5 VBT T5 C5_H VG PD AVDD VSS comparator
+XC6 VBT T6 C6_H VG PD AVDD VSS comparator
+
 * correction units into RC; sizes place each zero on its comparator threshold at tt
 * (units_dc block bench), ratios a and b against the core's mirror unit and VPT diode
 XU1 U1_H UB1_H VPT VG VRC AVDD VSS unit_cold wt=0.15u lt=64u wp=0.90u lp=64u
@@ -61,6 +73,4 @@ CWVBT VBT VSS 40f
 CWVG VG VSS 60f
 CWVPT VPT VSS 40f
 CWVRC VRC VSS 30f
-CWPD PD VSS 40f
-CWPDB PDB VSS 40f
-.ends kapseg
+.ends kapseg_analog

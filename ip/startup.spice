@@ -21,9 +21,18 @@ XMKPD K PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * headroom: conducts only when IOUT climbs to VG + |VT|, where the output mirror leaves saturation
 * it trips about 0.15 V inside saturation because it turns on in weak inversion first
-XMPX HD VG IOUT IOUT sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMPX HD VG IOUT IOUT sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* regulation: MN2 leaves saturation once VG falls to OTA - VT, which is where the loop runs out
+* of supply (mirror, branch or OTA). On a 10 ms AVDD ramp at 125 C, K and the output check alone
+* let core_ok rise at AVDD 0.66 V with VREF at 0.30 V. HN low means the loop has lost control.
+XMNX HN OTA VG VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* weak pull-up, conducts only while the check trips
+XMNU HN VSS AVDD AVDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * K buffer, long channels keep the crowbar small while K moves
 XMI1P KB K AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -54,8 +63,10 @@ XMKP KP KP AVDD AVDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.2 uA at 1.8 V to 0.7 uA at 3.6 V
 XMKICK OTA KP AVDD AVDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* core_ok = NOR(KB, HDD, PD), buffered
-XMO1P O1 KB AVDD AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+* core_ok = NOR(KB, HDD, PD, HNB), buffered
+XMO0P O0 HNB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMO0N OKB HNB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMO1P O1 KB O0 AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u
 XMO2P O2 HDD O1 AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u
 XMO3P OKB PD O2 AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u
 XMO1N OKB KB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -111,3 +111,43 @@ def is_monotonic(values):
     return bool(np.all(steps > 0) or np.all(steps < 0))
 
 
+
+
+def loop_margins(freq, mag_db, phase_deg):
+    """Phase and gain margins of a loop gain given as magnitude (dB) and phase (degrees, unwrapped
+    from 0 at DC towards -180 and beyond). Also the unity-gain and -180 degree frequencies, the DC
+    gain and the dominant pole, where the gain is 3 dB below its value at the lowest frequency."""
+    freq, mag_db, phase_deg = _clean(freq, mag_db, phase_deg)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not increasing")
+    if mag_db[0] <= 0:
+        raise MeasureError("loop gain is below 0 dB at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    phase = phase - 360 * np.floor((phase[0] + 180) / 360)
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg: not negative feedback")
+
+    def first_fall(values, level):
+        for i in range(1, len(values)):
+            if values[i - 1] >= level > values[i]:
+                k = (level - values[i - 1]) / (values[i] - values[i - 1])
+                return i - 1, k
+        return None
+
+    cross = first_fall(mag_db, 0.0)
+    if cross is None:
+        raise MeasureError("loop gain never falls through 0 dB")
+    i, k = cross
+    ugf = freq[i] * (freq[i + 1] / freq[i]) ** k
+    pm = 180 + phase[i] + k * (phase[i + 1] - phase[i])
+    turn = first_fall(phase, -180.0)
+    if turn is None:
+        f180, gm = math.inf, math.inf
+    else:
+        j, q = turn
+        f180 = freq[j] * (freq[j + 1] / freq[j]) ** q
+        gm = -(mag_db[j] + q * (mag_db[j + 1] - mag_db[j]))
+    pole = first_fall(mag_db, mag_db[0] - 3.0)
+    p1 = freq[pole[0]] * (freq[pole[0] + 1] / freq[pole[0]]) ** pole[1] if pole else math.nan
+    return {"pm_deg": pm, "gm_db": gm, "ugf_hz": ugf, "f180_hz": f180, "dc_gain_db": float(mag_db[0]),
+            "p1_hz": p1}

@@ -102,3 +102,62 @@ def test_monotonic():
     assert measure.is_monotonic([1, 2, 3])
     assert measure.is_monotonic([3, 2, 1])
     assert not measure.is_monotonic([1, 3, 2])
+
+
+def _loop(freq, a0, poles):
+    s = 1j * freq
+    t = a0 * np.ones_like(s)
+    for p in poles:
+        t = t / (1 + s / p)
+    return 20 * np.log10(np.abs(t)), np.degrees(np.unwrap(np.angle(t)))
+
+
+def test_loop_margins_two_poles():
+    freq = np.logspace(1, 8, 1401)
+    mag, phase = _loop(freq, 1000.0, [100.0, 1e6])
+    fig = measure.loop_margins(freq, mag, phase)
+    # unity gain near 100 kHz; phase margin 90 - atan(ugf / 1 MHz), about 84 degrees
+    assert fig["ugf_hz"] == pytest.approx(99.5e3, rel=0.01)
+    assert fig["pm_deg"] == pytest.approx(90 - np.degrees(np.arctan(fig["ugf_hz"] / 1e6)), abs=0.2)
+    assert fig["gm_db"] == np.inf
+    assert fig["dc_gain_db"] == pytest.approx(60.0, abs=0.1)
+    assert fig["p1_hz"] == pytest.approx(100.0, rel=0.02)
+
+
+def test_loop_margins_three_poles_gain_margin():
+    freq = np.logspace(1, 8, 2801)
+    mag, phase = _loop(freq, 1000.0, [100.0, 300e3, 1e6])
+    fig = measure.loop_margins(freq, mag, phase)
+    # the phase reaches -180 where atan(f/300k) + atan(f/1M) = 90 deg, at sqrt(3e5 * 1e6)
+    f180 = np.sqrt(3e5 * 1e6)
+    assert fig["f180_hz"] == pytest.approx(f180, rel=0.01)
+    expected = -float(_loop(np.array([f180]), 1000.0, [100.0, 300e3, 1e6])[0][0])
+    assert fig["gm_db"] == pytest.approx(expected, abs=0.1)
+    assert 0 < fig["pm_deg"] < 90
+
+
+def test_loop_margins_sign_of_phase_matters():
+    freq = np.logspace(1, 8, 1401)
+    mag, phase = _loop(freq, 1000.0, [100.0, 1e6])
+    # a loop that starts at -180 (positive feedback at DC) has no margin: it must not read as 84 deg
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(freq, mag, phase - 180)
+    # a whole turn of phase offset is the same loop
+    assert measure.loop_margins(freq, mag, phase - 360)["pm_deg"] == pytest.approx(
+        measure.loop_margins(freq, mag, phase)["pm_deg"])
+
+
+@pytest.mark.parametrize("case", ["below_unity", "never_crosses", "nan", "unsorted"])
+def test_loop_margins_rejects_bad_input(case):
+    freq = np.logspace(1, 8, 101)
+    mag, phase = _loop(freq, 1000.0, [100.0, 1e6])
+    if case == "below_unity":
+        mag = mag - 80
+    elif case == "never_crosses":
+        mag = mag + 200
+    elif case == "nan":
+        mag[50] = np.nan
+    else:
+        freq = freq[::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(freq, mag, phase)

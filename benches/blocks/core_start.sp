@@ -1,5 +1,5 @@
 core with start-up and ladder: PD released after AVDD is up, units off
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 Vavdd AVDD 0 PWL(0 0 1u {vdd})
 Vpd PDS 0 PWL(0 {vdd} 2u {vdd} 2.2u 0)
 Rpd PDS PD 1k

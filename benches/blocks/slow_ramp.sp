@@ -1,0 +1,26 @@
+core with start-up and ladder, AVDD ramps from 0 to {vdd} in 10 ms, PD low throughout
+* core_ok must not rise while VREF is still held down by the supply
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+Vavdd AVDD 0 PWL(0 0 10m {vdd})
+Vpd PD 0 0
+Bpdb PDB 0 V=v(AVDD)
+Vt0 TRIM_H0 0 0
+Vt1 TRIM_H1 0 0
+Vt2 TRIM_H2 0 0
+Bt3 TRIM_H3 0 V=v(AVDD)
+Xcore VREF VG VG VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD 0 bgr_core
+Xsu VG VPD VCAS OTA VREF CORE_OK PD PDB AVDD 0 startup
+Xlad VREF T1 T2 T3 T4 T5 T6 VRC 0 ladder
+Cload VREF 0 2p
+.control
+save v(VREF) v(CORE_OK) v(AVDD) v(VG) v(OTA) v(xcore.A) v(xcore.B) v(xsu.HN)
+tran 1u 10.2m 0 2u
+meas tran ok_ms when v(CORE_OK)='v(AVDD)/2' rise=1
+meas tran avdd_at_ok find v(AVDD) when v(CORE_OK)='v(AVDD)/2' rise=1
+meas tran vref_at_ok find v(VREF) when v(CORE_OK)='v(AVDD)/2' rise=1
+meas tran vref_final find v(VREF) at=10.2m
+let err_pct = 100 * (vref_at_ok - vref_final) / vref_final
+print err_pct
+wrdata slow_ramp.txt v(VREF) v(CORE_OK) v(AVDD) v(VG) v(OTA) v(xcore.A) v(xcore.B) v(xsu.HN)
+.endc
+.end

@@ -1,0 +1,26 @@
+Kapseg function: EN high, low for 20 us, high again, with 2 pF on VREF; VREF after the second READY
+* kapseg/bench.py sets .param code (from the 27 C search) and runs this at the corner.
+* EN rises at 1 us, falls at 100 us and rises at 120 us; CLK 1 MHz; pins through 1 kohm, 10 ns edges.
+Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
+Vdvdd DVDD 0 {dvdd}
+Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 100u {dvdd} 100.01u 0 120u 0 120.01u {dvdd})
+Ren ENS EN 1k
+Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
+Rclk CLKS CLK 1k
+Vt0 TS0 0 {dvdd*(code-2*floor(code/2))}
+Vt1 TS1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+Vt2 TS2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+Vt3 TS3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+Rt0 TS0 TRIM0 1k
+Rt1 TS1 TRIM1 1k
+Rt2 TS2 TRIM2 1k
+Rt3 TS3 TRIM3 1k
+XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
+CLOAD VREF 0 2p
+CREADY READY 0 20f
+.control
+save v(VREF) v(READY)
+tran 0.2u 230u 0 0.5u
+wrdata WRDATA_FILE v(VREF) v(READY)
+.endc
+.end

@@ -1,0 +1,25 @@
+Kapseg active AVDD current: EN high, current averaged while READY is high
+* EN rises at 1 us; kapseg/bench.py averages the AVDD current from 60 to 80 us and checks READY.
+Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
+Vdvdd DVDD 0 {dvdd}
+Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
+Ren ENS EN 1k
+Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
+Rclk CLKS CLK 1k
+Vt0 TS0 0 {dvdd*(code-2*floor(code/2))}
+Vt1 TS1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+Vt2 TS2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+Vt3 TS3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+Rt0 TS0 TRIM0 1k
+Rt1 TS1 TRIM1 1k
+Rt2 TS2 TRIM2 1k
+Rt3 TS3 TRIM3 1k
+XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
+CLOAD VREF 0 2p
+CREADY READY 0 20f
+.control
+save v(READY) i(Vavdd)
+tran 0.2u 80u 0 0.5u
+wrdata WRDATA_FILE v(READY) i(Vavdd)
+.endc
+.end

@@ -1,0 +1,57 @@
+Kapseg core loop gain: the analog part, broken between the second-stage output and the mirror gate
+* Double injection (Middlebrook) at the break, with the comparators, units (off) and ladder in place.
+* The operating point: a 1 TH inductor pins VG to a source, which removes the loop from the DC
+* problem; the source is swept and refined until the pin carries no current, which is the closed
+* loop's own point, and at 10 Hz and above the inductor is open. kapseg/bench.py sets .param code.
+Vavdd AVDD 0 {vdd}
+Vpd PD 0 0
+Vpdb PDB 0 {vdd}
+Vt0 TRIM_H0 0 {vdd*(code-2*floor(code/2))}
+Vt1 TRIM_H1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 TRIM_H2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 TRIM_H3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vuoff U 0 0
+Vuboff UB 0 {vdd}
+XAN VREF VG VGA PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1 C2 C3 C4 C5 C6 U U U U U U
++ UB UB UB UB UB UB CORE_OK AVDD 0 kapseg_analog
+CLOAD VREF 0 2p
+Vmx BRK VGA DC 0 AC 0
+Vmy BRK VG DC 0 AC 1
+Iinj 0 BRK DC 0 AC 0
+Vpin PIN 0 DC 2
+Lpin PIN VG 1e12
+.control
+let vd = @vavdd[dc]
+let lo = vd - 1.5
+let hi = vd - 0.3
+dc Vpin $&lo $&hi 2m
+let ip = vpin#branch
+meas dc x0 when ip=0 cross=1
+let lo = x0 - 4m
+let hi = x0 + 4m
+dc Vpin $&lo $&hi 20u
+let ip = vpin#branch
+meas dc x1 when ip=0 cross=1
+let lo = x1 - 40u
+let hi = x1 + 40u
+dc Vpin $&lo $&hi 0.5u
+let ip = vpin#branch
+meas dc x2 when ip=0 cross=1
+alter Vpin dc = $&x2
+op
+let pin_na = vpin#branch * 1e9
+let vref_op = v(VREF)
+print pin_na vref_op
+ac dec 40 10 100meg
+let tv = -v(VGA)/v(VG)
+set acv = $curplot
+alter Vmy acmag=0
+alter Iinj acmag=1
+ac dec 40 10 100meg
+let ti = i(vmx)/i(vmy)
+let tl = ({$acv}.tv*ti - 1)/({$acv}.tv + ti + 2)
+let mag = db(tl)
+let ph = 180*cph(tl)/pi
+wrdata WRDATA_FILE mag ph
+.endc
+.end

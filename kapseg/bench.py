@@ -1,0 +1,261 @@
+"""Runs one bench of the whole macro for signoff: the 27 C trim search, then the bench's own runs.
+
+Each run is its own ngspice process, because the controller's Icarus model in d_cosim runs once per
+process and cannot be reset between a search and a run. The decks are plain ngspice decks in
+benches/runs/; this script gives each the kit header and cells that signoff wrote, the top level,
+the controller model and the run's parameters, and reads back what the deck wrote with wrdata.
+Every figure is printed as 'name = number'. Any failed simulation or missing data exits non-zero.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from kapseg import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "benches" / "runs"
+CODES = 16
+# trim search timing, as in benches/runs/search.sp
+SEARCH_SETTLE = 24e-6
+SEARCH_STEP = 6e-6
+TIMEOUT_S = 1500
+
+
+class RunError(RuntimeError):
+    """A simulation that did not complete or left no usable data."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise RunError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def folder():
+    return pathlib.Path(env("SIGNOFF_DIR"))
+
+
+def build_controller(where):
+    vvp = where / "kapseg_ctrl.vvp"
+    if not vvp.exists():
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "kapseg_ctrl.sv")],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RunError(f"iverilog failed: {result.stderr.strip()}")
+    return vvp
+
+
+def spiceinit(where):
+    models = pathlib.Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {models}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (where / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, name, params=None, temp=None, tokens=None):
+    """Simulate benches/runs/DECK with the given .param values; return its wrdata file's columns."""
+    where = folder()
+    spiceinit(where)
+    vvp = build_controller(where)
+    template = (RUNS / f"{deck}.sp").read_text().splitlines()
+    head = [template[0],
+            f".include {env('SIGNOFF_HEADER')}",
+            f".include {env('SIGNOFF_NETLIST')}",
+            f".include {ROOT / 'ip' / 'kapseg.spice'}",
+            f'.model kapseg_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
+            ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 klu"]
+    if temp is not None:
+        head.append(f".temp {temp:g}")
+    for key, value in (params or {}).items():
+        head.append(f".param {key}={value}")
+    text = "\n".join(head + template[1:]) + "\n"
+    text = text.replace("WRDATA_FILE", f"{name}.txt")
+    for key, value in (tokens or {}).items():
+        text = text.replace(key, value)
+    (where / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{name}: ngspice timed out after {TIMEOUT_S} s")
+    log = result.stdout + result.stderr
+    (where / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()
+           or "can not be reused" in line]
+    if result.returncode != 0 or bad:
+        raise RunError(f"{name}: " + ("; ".join(bad[:3]) or f"ngspice exited {result.returncode}"))
+    data_file = where / f"{name}.txt"
+    if not data_file.exists():
+        raise RunError(f"{name}: the deck wrote no {data_file.name}")
+    data = np.loadtxt(data_file, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] % 2:
+        raise RunError(f"{name}: {data_file.name} is not wrdata output")
+    return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
+
+
+def trim_search():
+    """Steps TRIM 0 to 15 at 27 C and AVDD 3.3 V with CLK held; the code nearest 1.000 V."""
+    time, (vref,) = run("search", "search")
+    sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(CODES)]
+    values = [measure.value_at(time, vref, t) for t in sample]
+    if not measure.is_monotonic(values):
+        print("note: the trim steps are not monotonic")
+    code = measure.choose_trim(np.arange(CODES), values)
+    with open(folder() / "search_codes.txt", "w") as out:
+        for k, v in enumerate(values):
+            out.write(f"{k} {v:.6f}\n")
+    return code
+
+
+def code_params(code):
+    return {"code": code}
+
+
+def func():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    dvdd = float(env("SIGNOFF_DVDD"))
+    time, (vref, ready) = run("func", "func", code_params(code))
+    ready1 = measure.crossing_time(time, ready, dvdd / 2, rising=True, after=1e-6)
+    ready2 = measure.crossing_time(time, ready, dvdd / 2, rising=True, after=120e-6)
+    if ready2 > 225e-6:
+        raise RunError(f"READY rose again only at {ready2 * 1e6:.1f} us")
+    print(f"ready_first_us = {(ready1 - 1e-6) * 1e6:.3f}")
+    print(f"ready_second_us = {(ready2 - 120e-6) * 1e6:.3f}")
+    print(f"vref_v = {measure.average(time, vref, 225e-6, 230e-6):.6f}")
+
+
+def ready_time(time, ready, after):
+    return measure.crossing_time(time, ready, float(env("SIGNOFF_DVDD")) / 2, rising=True, after=after)
+
+
+def error_at_ready(time, vref, ready):
+    """READY's rise and VREF's error then, in per cent of its value 100 us later."""
+    t_ready = ready_time(time, ready, 1e-6)
+    if t_ready + 100e-6 > time[-1]:
+        raise RunError("READY rose too late to take VREF 100 us after it")
+    final = measure.value_at(time, vref, t_ready + 100e-6)
+    return t_ready, abs(measure.value_at(time, vref, t_ready) - final) / final * 100
+
+
+def wake():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    time, (vref, ready, mirror) = run("wake", "wake", code_params(code))
+    t_ready, error = error_at_ready(time, vref, ready)
+    i_final = measure.average(time, mirror, time[-1] - 5e-6, time[-1])
+    t90 = measure.crossing_time(time, mirror, 0.9 * i_final, rising=True, after=1e-6)
+    print(f"ready_us = {(t_ready - 1e-6) * 1e6:.3f}")
+    print(f"error_at_ready_pct = {error:.4f}")
+    print(f"mirror90_us = {(t90 - 1e-6) * 1e6:.3f}")
+    # a 100 us AVDD ramp with EN already high, judged by the same error at READY
+    time, (vref, ready) = run("wake_ramp", "wake_ramp", code_params(code))
+    t_ready, error = error_at_ready(time, vref, ready)
+    print(f"ramp_ready_after_avdd_us = {(t_ready - 101e-6) * 1e6:.3f}")
+    print(f"error_at_ready_pct = {error:.4f}")
+
+
+def iq():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    time, (ready, i_avdd) = run("iq", "iq", code_params(code))
+    t_ready = ready_time(time, ready, 1e-6)
+    if t_ready > 60e-6:
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after the averaging window opened")
+    print(f"avdd_ua = {-measure.average(time, i_avdd, 60e-6, 80e-6) * 1e6:.4f}")
+
+
+def pd():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    time, (ready, i_avdd) = run("pd", "pd", code_params(code))
+    t_ready = ready_time(time, ready, 1e-6)
+    if t_ready > 70e-6:
+        raise RunError("READY never rose before EN fell, so this is no power-down after a wake-up")
+    print(f"avdd_na = {-measure.average(time, i_avdd, 100e-6, 120e-6) * 1e9:.3f}")
+
+
+def line():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    time, (vref, ready, avdd) = run("line", "line", code_params(code))
+    t_ready = ready_time(time, ready, 1e-6)
+    if t_ready > 75e-6:
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us")
+    ends = [80e-6, 110e-6, 140e-6, 170e-6]
+    supplies = [measure.value_at(time, avdd, t - 1e-6) for t in ends]
+    values = [measure.average(time, vref, t - 5e-6, t) for t in ends]
+    for v, x in zip(supplies, values):
+        print(f"vref_at_{int(round(v * 10))}dv_v = {x:.6f}")
+    print(f"reg_pct_per_v = {measure.line_regulation_pct_per_v(supplies, values):.4f}")
+
+
+TC_TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+
+
+def tc():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    values = []
+    for temp in TC_TEMPS:
+        time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp)
+        t_ready = ready_time(time, ready, 1e-6)
+        if t_ready > 64e-6:
+            raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
+        values.append(measure.average(time, vref, 65e-6, 70e-6))
+        print(f"vref_at_{'m' if temp < 0 else ''}{abs(temp)}c_v = {values[-1]:.6f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(TC_TEMPS, values):.3f}")
+
+
+def startup():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    for label, tramp in (("1us", 1e-6), ("100us", 100e-6)):
+        stop = tramp + 81e-6
+        time, (vref, ready) = run("startup", f"startup_{label}", dict(code_params(code), tramp=f"{tramp:g}"),
+                                  tokens={"TSTOP": f"{stop:g}"})
+        print(f"vref_v = {measure.average(time, vref, stop - 5e-6, stop):.6f}")
+
+
+def spread():
+    time, (vref,) = run("spread", "spread", code_params(8))
+    print(f"vref_v = {measure.average(time, vref, 35e-6, 40e-6):.6f}")
+
+
+def loop():
+    code = trim_search()
+    print(f"trim_code = {code}")
+    freq, (mag, phase) = run("loop", "loop", code_params(code))
+    pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
+    if not pin or abs(float(pin[-1])) > 20:
+        raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
+    figures = measure.loop_margins(freq, mag, phase)
+    for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
+        print(f"{key} = {figures[key]:.6g}")
+
+
+BENCHES = {"func": func, "loop": loop, "wake": wake, "iq": iq, "pd": pd, "line": line, "tc": tc, "startup": startup,
+           "spread": spread}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m kapseg.bench {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (RunError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
