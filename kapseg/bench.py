@@ -162,24 +162,24 @@ def wake():
     print(f"error_at_ready_pct = {error:.4f}")
 
 
-def iq():
+def supply_current(deck, ready_by, window):
+    """Trim, run DECK, check READY rose by READY_BY and return the mean AVDD current over WINDOW, in A."""
     code = trim_search()
     print(f"trim_code = {code}")
-    time, (ready, i_avdd) = run("iq", "iq", code_params(code))
+    time, (ready, i_avdd) = run(deck, deck, code_params(code))
     t_ready = ready_time(time, ready, 1e-6)
-    if t_ready > 60e-6:
-        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after the averaging window opened")
-    print(f"avdd_ua = {-measure.average(time, i_avdd, 60e-6, 80e-6) * 1e6:.4f}")
+    if t_ready > ready_by:
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after {ready_by * 1e6:.0f} us")
+    return -measure.average(time, i_avdd, *window)
+
+
+def iq():
+    print(f"avdd_ua = {supply_current('iq', 60e-6, (60e-6, 80e-6)) * 1e6:.4f}")
 
 
 def pd():
-    code = trim_search()
-    print(f"trim_code = {code}")
-    time, (ready, i_avdd) = run("pd", "pd", code_params(code))
-    t_ready = ready_time(time, ready, 1e-6)
-    if t_ready > 70e-6:
-        raise RunError("READY never rose before EN fell, so this is no power-down after a wake-up")
-    print(f"avdd_na = {-measure.average(time, i_avdd, 100e-6, 120e-6) * 1e9:.3f}")
+    # EN falls at 70 us, so READY must have risen before: this is a power-down after a wake-up
+    print(f"avdd_na = {supply_current('pd', 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
 
 
 def line():
