@@ -9,6 +9,7 @@ Every figure is printed as 'name = number'. Any failed simulation or missing dat
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -229,10 +230,24 @@ def spread():
     print(f"vref_v = {measure.average(time, vref, 35e-6, 40e-6):.6f}")
 
 
+# nodes that loop_start hands to the loop bench as .nodeset guesses
+LOOP_NODES = (["vg", "vref", "core_ok"]
+              + [f"xan.{n}" for n in ("ota", "vbt", "vpt", "vpd", "vcas", "vrc", "t1", "t2", "t3", "t4", "t5", "t6")]
+              + [f"xan.xcore.{n}" for n in ("a", "b", "e2", "n0", "nz", "qc", "qd", "t0", "t1", "t2", "t3", "tapb",
+                                            "tl", "vcm")]
+              + [f"xan.xstart.{n}" for n in ("hd", "hdb", "hdd", "hn", "hnb", "k", "kb", "kg", "kg1", "kgb", "kp", "ks",
+                                             "nb", "nd", "ns", "okb")])
+
+
 def loop():
     code = trim_search()
     print(f"trim_code = {code}")
-    freq, (mag, phase) = run("loop", "loop", code_params(code))
+    vectors = " ".join(f"v({n})" for n in LOOP_NODES)
+    _, final = run("loop_start", "loop_start", code_params(code), tokens={"NODES": vectors})
+    guesses = dict(zip(LOOP_NODES, (column[-1] for column in final)))
+    nodeset = ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in guesses.items())
+    params = dict(code_params(code), vgstart=f"{guesses['vg']:.6f}")
+    freq, (mag, phase) = run("loop", "loop", params, tokens={"NODESET": nodeset})
     pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
     if not pin or abs(float(pin[-1])) > 20:
         raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
@@ -254,6 +269,8 @@ def main(argv):
     except (RunError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

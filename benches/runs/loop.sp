@@ -1,8 +1,9 @@
 Kapseg core loop gain: the analog part, broken between the second-stage output and the mirror gate
 * Double injection (Middlebrook) at the break, with the comparators, units (off) and ladder in place.
-* The operating point: a 1 TH inductor pins VG to a source, which removes the loop from the DC
-* problem; the source is swept and refined until the pin carries no current, which is the closed
-* loop's own point, and at 10 Hz and above the inductor is open. kapseg/bench.py sets .param code.
+* The operating point: a 1 TH inductor pins VG to a source at the closed loop's own VG, taken with
+* every node's guess from the end of the loop_start transient, because the npn models stall in DC
+* stepping from zero at slow_cold. kapseg/bench.py checks that the pin then carries no current.
+* At 10 Hz and above the inductor is open. kapseg/bench.py sets .param code and vgstart.
 Vavdd AVDD 0 {vdd}
 Vpd PD 0 0
 Vpdb PDB 0 {vdd}
@@ -18,26 +19,11 @@ CLOAD VREF 0 2p
 Vmx BRK VGA DC 0 AC 0
 Vmy BRK VG DC 0 AC 1
 Iinj 0 BRK DC 0 AC 0
-Vpin PIN 0 DC 2
+Vpin PIN 0 DC {vgstart}
+NODESET
 Lpin PIN VG 1e12
+.options gmin=1e-15 itl1=1000 itl6=1000
 .control
-let vd = @vavdd[dc]
-let lo = vd - 1.5
-let hi = vd - 0.3
-dc Vpin $&lo $&hi 2m
-let ip = vpin#branch
-meas dc x0 when ip=0 cross=1
-let lo = x0 - 4m
-let hi = x0 + 4m
-dc Vpin $&lo $&hi 20u
-let ip = vpin#branch
-meas dc x1 when ip=0 cross=1
-let lo = x1 - 40u
-let hi = x1 + 40u
-dc Vpin $&lo $&hi 0.5u
-let ip = vpin#branch
-meas dc x2 when ip=0 cross=1
-alter Vpin dc = $&x2
 op
 let pin_na = vpin#branch * 1e9
 let vref_op = v(VREF)

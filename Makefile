@@ -1,0 +1,45 @@
+# Kapseg: simulation, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/kapseg.toml
+CORNERS := tt,slow_cold,fast_hot
+BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
+
+.PHONY: sim test pytest signoff tc spread wake_corners blocks slow_ramp clean
+
+# whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
+sim:
+	signoff sim $(CONFIG) func --corner tt
+	signoff sim $(CONFIG) iq --corner tt
+	$(PYTHON) scripts/plot_wakeup.py build/signoff/kapseg.sim.func/spec/func/tt/func.txt build/wakeup.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j 8
+
+# long sweeps, outside CI
+tc:
+	signoff sim $(CONFIG) tc --corner $(CORNERS)
+
+spread:
+	signoff sim $(CONFIG) spread --corner tt
+
+wake_corners:
+	signoff sim $(CONFIG) wake --corner $(CORNERS)
+
+# every block bench at the crossings of the specification's ranges
+blocks:
+	for deck in comparator core_dc core_start dvdd_sense level_shift loop_core units_dc; do \
+	  for crossing in $(BLOCK_CROSSINGS); do \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/$$deck.sp $$crossing || exit 1; \
+	  done; \
+	done
+
+slow_ramp:
+	$(PYTHON) scripts/blockrun.py benches/blocks/slow_ramp.sp fast_hot_lv
+
+clean:
+	rm -rf build
