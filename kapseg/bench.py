@@ -6,6 +6,7 @@ benches/runs/; this script gives each the kit header and cells that signoff wrot
 the controller model and the run's parameters, and reads back what the deck wrote with wrdata.
 Every figure is printed as 'name = number'. Any failed simulation or missing data exits non-zero.
 """
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -56,7 +57,13 @@ def spiceinit(where):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {models}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (where / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    target = where / ".spiceinit"
+    if not target.exists() or target.read_text() != text:
+        # written whole and renamed, because the tc runs start in parallel
+        temporary = where / f".spiceinit.{os.getpid()}"
+        temporary.write_text(text)
+        temporary.replace(target)
 
 
 def run(deck, name, params=None, temp=None, tokens=None):
@@ -70,7 +77,7 @@ def run(deck, name, params=None, temp=None, tokens=None):
             f".include {env('SIGNOFF_NETLIST')}",
             f".include {ROOT / 'ip' / 'kapseg.spice'}",
             f'.model kapseg_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
-            ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 klu"]
+            ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"]
     if temp is not None:
         head.append(f".temp {temp:g}")
     for key, value in (params or {}).items():
@@ -163,24 +170,28 @@ def wake():
     print(f"error_at_ready_pct = {error:.4f}")
 
 
-def supply_current(deck, ready_by, window):
-    """Trim, run DECK, check READY rose by READY_BY and return the mean AVDD current over WINDOW, in A."""
-    code = trim_search()
-    print(f"trim_code = {code}")
+def supply_current(deck, code, ready_by, window):
+    """Run DECK at CODE, check READY rose by READY_BY and return the mean AVDD current over WINDOW, in A."""
     time, (ready, i_avdd) = run(deck, deck, code_params(code))
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > ready_by:
-        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after {ready_by * 1e6:.0f} us")
+        raise RunError(f"{deck}: READY rose only at {t_ready * 1e6:.1f} us, after {ready_by * 1e6:.0f} us")
     return -measure.average(time, i_avdd, *window)
 
 
 def iq():
-    print(f"avdd_ua = {supply_current('iq', 60e-6, (60e-6, 80e-6)) * 1e6:.4f}")
+    code = trim_search()
+    print(f"trim_code = {code}")
+    print(f"avdd_ua = {supply_current('iq', code, 60e-6, (60e-6, 80e-6)) * 1e6:.4f}")
 
 
 def pd():
+    code = trim_search()
+    print(f"trim_code = {code}")
     # EN falls at 70 us, so READY must have risen before: this is a power-down after a wake-up
-    print(f"avdd_na = {supply_current('pd', 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
+    print(f"avdd_na = {supply_current('pd', code, 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
+    # DVDD lost at 70 us with EN asserted: dvdd_sense must power the core down
+    print(f"avdd_na = {supply_current('pd_dvdd', code, 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
 
 
 def line():
@@ -199,19 +210,25 @@ def line():
 
 
 TC_TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+TC_JOBS = 4
 
 
 def tc():
     code = trim_search()
     print(f"trim_code = {code}")
-    values = []
-    for temp in TC_TEMPS:
+
+    def one(temp):
         time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp)
         t_ready = ready_time(time, ready, 1e-6)
         if t_ready > 64e-6:
             raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
-        values.append(measure.average(time, vref, 65e-6, 70e-6))
-        print(f"vref_at_{'m' if temp < 0 else ''}{abs(temp)}c_v = {values[-1]:.6f}")
+        return measure.average(time, vref, 65e-6, 70e-6)
+
+    # four temperatures at a time, each ngspice on one thread
+    with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:
+        values = list(pool.map(one, TC_TEMPS))
+    for temp, value in zip(TC_TEMPS, values):
+        print(f"vref_at_{'m' if temp < 0 else ''}{abs(temp)}c_v = {value:.6f}")
     print(f"tc_ppm = {measure.box_tc_ppm(TC_TEMPS, values):.3f}")
 
 
@@ -247,13 +264,15 @@ def loop():
     guesses = dict(zip(LOOP_NODES, (column[-1] for column in final)))
     nodeset = ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in guesses.items())
     params = dict(code_params(code), vgstart=f"{guesses['vg']:.6f}")
-    freq, (mag, phase) = run("loop", "loop", params, tokens={"NODESET": nodeset})
+    freq, (mag, phase, tap) = run("loop", "loop", params, tokens={"NODESET": nodeset})
     pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
     if not pin or abs(float(pin[-1])) > 20:
         raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")
+    # the R2 tap's own pole, where the tap-to-node-B ratio falls 3 dB
+    print(f"tap_pole_hz = {measure.crossing_frequency(freq, tap, tap[0] - 3.0):.6g}")
 
 
 BENCHES = {"func": func, "loop": loop, "wake": wake, "iq": iq, "pd": pd, "line": line, "tc": tc, "startup": startup,

@@ -10,7 +10,7 @@
 
 module kapseg_ctrl #(
     parameter int N_HOLD = 24,
-    parameter int N_SETTLE = 6
+    parameter int N_SETTLE = 14
 ) (
     input  logic       clk,
     input  logic       en,

@@ -62,6 +62,8 @@ def main():
     parser.add_argument("--timeout", type=int, default=1800)
     parser.add_argument("--ip", type=pathlib.Path, help="another folder of cells, for a trial variant")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a .param after the header, overriding the deck's own")
     args = parser.parse_args()
 
     process, vdd, temp, dvdd = CROSSINGS[args.crossing]
@@ -75,7 +77,14 @@ def main():
     run = ROOT / "build/blocks" / deck.stem / f"{args.crossing}_{vdd:g}V_{temp:g}C{args.tag}"
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(spiceinit())
-    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd, ipdir=args.ip.resolve() if args.ip else None) + "".join(lines[1:]))
+    body = "".join(lines[1:])
+    for item in args.param:
+        name, _, value = item.partition("=")
+        body, count = re.subn(rf"^\.param {re.escape(name)}=\S+$", f".param {name}={value}", body, flags=re.M)
+        if count != 1:
+            print(f"{deck.name} has no single '.param {name}=' line to override", file=sys.stderr)
+            return 2
+    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd, ipdir=args.ip.resolve() if args.ip else None) + body)
 
     env = dict(os.environ, ROOT=str(ROOT))
     try:

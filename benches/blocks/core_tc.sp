@@ -1,0 +1,29 @@
+analog part at one temperature with every unit held off: VREF and the comparator word
+* scripts/core_tc.py runs it over temperature; .param code is the trim code.
+.include $ROOT/ip/kapseg.spice
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.param code=8
+Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
+Vpd PD 0 0
+Vpdb PDB 0 PWL(0 0 0.5u {vdd})
+Vt0 TRIM_H0 0 PWL(0 0 0.5u {vdd*(code-2*floor(code/2))})
+Vt1 TRIM_H1 0 PWL(0 0 0.5u {vdd*(floor(code/2)-2*floor(code/4))})
+Vt2 TRIM_H2 0 PWL(0 0 0.5u {vdd*(floor(code/4)-2*floor(code/8))})
+Vt3 TRIM_H3 0 PWL(0 0 0.5u {vdd*(floor(code/8)-2*floor(code/16))})
+Vuoff U 0 0
+Vuboff UB 0 PWL(0 0 0.5u {vdd})
+XAN VREF VG VG PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1 C2 C3 C4 C5 C6 U U U U U U
++ UB UB UB UB UB UB CORE_OK AVDD 0 kapseg_analog
+CLOAD VREF 0 2p
+.control
+save v(VREF) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6)
+tran 0.2u 30u 0 0.5u
+meas tran vref_v avg v(VREF) from=25u to=30u
+meas tran c1_v find v(C1) at=30u
+meas tran c2_v find v(C2) at=30u
+meas tran c3_v find v(C3) at=30u
+meas tran c4_v find v(C4) at=30u
+meas tran c5_v find v(C5) at=30u
+meas tran c6_v find v(C6) at=30u
+.endc
+.end
