@@ -20,9 +20,11 @@ XMSN K ND VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKPD K PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * headroom: conducts only when IOUT climbs to VG + |VT|, where the output mirror leaves saturation
-* it trips about 0.15 V inside saturation because it turns on in weak inversion first
-XMPX HD VG IOUT IOUT sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* it trips inside saturation because it turns on in weak inversion first; at 8/1 um against an
+* 80 um sink it released core_ok at AVDD 1.63 V at ff, 125 C with VREF still 0.3 % low, so the
+* device is wider and the sink three times weaker: core_ok at 1.53 V (ss, -40 C) to 1.75 V (ss, 125 C)
+XMPX HD VG IOUT IOUT sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=240u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * regulation: MN2 leaves saturation once VG falls to OTA - VT, which is where the loop runs out
