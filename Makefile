@@ -4,7 +4,7 @@ CONFIG := signoff/kapseg.toml
 CORNERS := tt,slow_cold,fast_hot
 BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
 
-.PHONY: sim test pytest signoff tc spread wake_corners blocks slow_ramp clean
+.PHONY: sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp clean
 
 # whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
 sim:
@@ -30,9 +30,27 @@ spread:
 wake_corners:
 	signoff sim $(CONFIG) wake --corner $(CORNERS)
 
+# the analog part over temperature with every unit held off, at each corner
+core_tc:
+	$(PYTHON) scripts/core_tc.py tt --vdd 3.3
+	$(PYTHON) scripts/core_tc.py slow_cold --vdd 1.8
+	$(PYTHON) scripts/core_tc.py fast_hot --vdd 3.6
+
+# core start-up on the 30 mismatch seeds of the spread row, at tt and slow_cold
+startup_seeds:
+	for crossing in tt slow_cold; do \
+	  for seed in $$(seq 1 30); do \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/core_start.sp $$crossing --mismatch --seed $$seed --tag _seed$$seed || exit 1; \
+	  done; \
+	done
+
+# every figure of the signoff sim runs in build/, as Markdown
+results:
+	$(PYTHON) scripts/results_table.py build/signoff
+
 # every block bench at the crossings of the specification's ranges
 blocks:
-	for deck in comparator core_dc core_start dvdd_sense level_shift loop_core units_dc; do \
+	for deck in comparator core_dc core_start dvdd_sense level_shift loop_core units_dc slow_ramp startup_release; do \
 	  for crossing in $(BLOCK_CROSSINGS); do \
 	    $(PYTHON) scripts/blockrun.py benches/blocks/$$deck.sp $$crossing || exit 1; \
 	  done; \

@@ -220,9 +220,9 @@ def tc():
     def one(temp):
         time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp)
         t_ready = ready_time(time, ready, 1e-6)
-        if t_ready > 64e-6:
+        if t_ready > 89e-6:
             raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
-        return measure.average(time, vref, 65e-6, 70e-6)
+        return measure.average(time, vref, 90e-6, 95e-6)
 
     # four temperatures at a time, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:

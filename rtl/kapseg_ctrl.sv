@@ -9,8 +9,8 @@
 `timescale 1ns / 1ps
 
 module kapseg_ctrl #(
-    parameter int N_HOLD = 24,
-    parameter int N_SETTLE = 14
+    parameter int N_HOLD = 20,
+    parameter int N_SETTLE = 12
 ) (
     input  logic       clk,
     input  logic       en,

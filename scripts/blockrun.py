@@ -24,8 +24,10 @@ CROSSINGS = {
 }
 
 
-def header(process, vdd, temp, dvdd, seed=1, ipdir=None):
+def header(process, vdd, temp, dvdd, seed=1, ipdir=None, mismatch=False):
     mos, res, cap, hbt = PROCESS[process]
+    if mismatch:
+        mos, res, hbt = (f"{name}_mismatch" for name in (mos, res, hbt))
     lib = MODELS / "models"
     lines = [f"* {process}, {vdd} V, {temp} C, DVDD {dvdd} V",
              f".lib {lib}/cornerMOSlv.lib {mos}",
@@ -62,6 +64,8 @@ def main():
     parser.add_argument("--timeout", type=int, default=1800)
     parser.add_argument("--ip", type=pathlib.Path, help="another folder of cells, for a trial variant")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true", help="the kit's mismatch models, drawn from --seed")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param after the header, overriding the deck's own")
     args = parser.parse_args()
@@ -84,7 +88,9 @@ def main():
         if count != 1:
             print(f"{deck.name} has no single '.param {name}=' line to override", file=sys.stderr)
             return 2
-    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd, ipdir=args.ip.resolve() if args.ip else None) + body)
+    (run / "run.sp").write_text(lines[0] + header(process, vdd, temp, dvdd, seed=args.seed,
+                                                  ipdir=args.ip.resolve() if args.ip else None,
+                                                  mismatch=args.mismatch) + body)
 
     env = dict(os.environ, ROOT=str(ROOT))
     try:

@@ -19,8 +19,8 @@ meas tran ok_ms when v(CORE_OK)='v(AVDD)/2' rise=1
 meas tran avdd_at_ok find v(AVDD) when v(CORE_OK)='v(AVDD)/2' rise=1
 meas tran vref_at_ok find v(VREF) when v(CORE_OK)='v(AVDD)/2' rise=1
 meas tran vref_final find v(VREF) at=10.2m
-* READY can rise 42 cycles of 1 MHz after core_ok at the earliest (synchroniser, hold-off, samples, settling)
-let t_ready = ok_ms + 42u
+* READY can rise 36 cycles of 1 MHz after core_ok at the earliest (synchroniser, hold-off, samples, settling)
+let t_ready = ok_ms + 36u
 meas tran vref_at_ready find v(VREF) at=t_ready
 let error_pct = 100 * abs(vref_at_ready - vref_final) / vref_final
 print error_pct

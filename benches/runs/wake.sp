@@ -20,7 +20,7 @@ CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
 save v(VREF) v(READY) @n.xdut.xan.xcore.xm1.nsg13_hv_pmos[ids]
-tran 0.2u 160u 0 0.5u
+tran 0.2u 200u 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) @n.xdut.xan.xcore.xm1.nsg13_hv_pmos[ids]
 .endc
 .end

@@ -1,6 +1,6 @@
 # kapseg_ctrl
 
-The controller is synthesisable SystemVerilog (`rtl/kapseg_ctrl.sv`), and ngspice runs it in Icarus through the XSPICE `d_cosim` model, wrapped as the subcircuit `ctrl` in `ip/ctrl.spice`. EN and `core_ok` reset it asynchronously, and the release passes two flops on CLK. We then keep every unit off for 24 cycles, sample the comparator word through two more flops, and accept it when it is a thermometer code on two samples in a row. The enables are set at once (U1..U3 = C1..C3, U4..U6 = not C4..C6), and READY follows 14 cycles later. While READY is high a new valid word must be seen on four samples before it replaces the old one, so a short glitch at a threshold changes nothing. With `core_ok` already high, READY comes 42 cycles after the `core_ok` edge: 2 for the reset synchroniser, 24 of hold, 2 samples and 14 of settling. The settling count was 6 at first, but at fast_hot the hot units took about 10 µs to settle VREF after they were enabled, and READY came with VREF 0.66 % off. Note that a reset needs EN or `core_ok` low at a clock edge, or a falling edge on either. The core holds `core_ok` low until it is up, so this always happens at power-up.
+The controller is synthesisable SystemVerilog (`rtl/kapseg_ctrl.sv`), and ngspice runs it in Icarus through the XSPICE `d_cosim` model, wrapped as the subcircuit `ctrl` in `ip/ctrl.spice`. EN and `core_ok` reset it asynchronously, and the release passes two flops on CLK. We then keep every unit off for 20 cycles, sample the comparator word through two more flops, and accept it when it is a thermometer code on two samples in a row. The enables are set at once (U1..U3 = C1..C3, U4..U6 = not C4..C6), and READY follows 12 cycles later. While READY is high a new valid word must be seen on four samples before it replaces the old one, so a short glitch at a threshold changes nothing. With `core_ok` already high, READY comes 36 cycles after the `core_ok` edge: 2 for the reset synchroniser, 20 of hold, 2 samples and 12 of settling. The counts were 24 and 6 at first. At fast_hot the hot units took about 10 µs to settle VREF after they were enabled, and READY came with VREF 0.66 % off, so the settling count went up. At slow_cold the core takes about 19 µs to start, and READY came at 61.5 µs, so the hold went down. Note that a reset needs EN or `core_ok` low at a clock edge, or a falling edge on either. The core holds `core_ok` low until it is up, so this always happens at power-up.
 
 ## Pins
 
