@@ -218,11 +218,14 @@ def tc():
     print(f"trim_code = {code}")
 
     def one(temp):
-        time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp)
-        t_ready = ready_time(time, ready, 1e-6)
-        if t_ready > 89e-6:
-            raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
-        return measure.average(time, vref, 90e-6, 95e-6)
+        # READY comes by about 56 us at every corner; a late one gets a longer run
+        for stop, window in ((70e-6, (65e-6, 70e-6)), (95e-6, (90e-6, 95e-6))):
+            time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
+                                      tokens={"TSTOP": f"{stop * 1e6:g}u"})
+            t_ready = ready_time(time, ready, 1e-6)
+            if t_ready < window[0] - 1e-6:
+                return measure.average(time, vref, *window)
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
 
     # four temperatures at a time, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:
@@ -264,15 +267,13 @@ def loop():
     guesses = dict(zip(LOOP_NODES, (column[-1] for column in final)))
     nodeset = ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in guesses.items())
     params = dict(code_params(code), vgstart=f"{guesses['vg']:.6f}")
-    freq, (mag, phase, tap) = run("loop", "loop", params, tokens={"NODESET": nodeset})
+    freq, (mag, phase) = run("loop", "loop", params, tokens={"NODESET": nodeset})
     pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
     if not pin or abs(float(pin[-1])) > 20:
         raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")
-    # the R2 tap's own pole, where the tap-to-node-B ratio falls 3 dB
-    print(f"tap_pole_hz = {measure.crossing_frequency(freq, tap, tap[0] - 3.0):.6g}")
 
 
 BENCHES = {"func": func, "loop": loop, "wake": wake, "iq": iq, "pd": pd, "line": line, "tc": tc, "startup": startup,

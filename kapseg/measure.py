@@ -152,14 +152,3 @@ def loop_margins(freq, mag_db, phase_deg):
     return {"pm_deg": pm, "gm_db": gm, "ugf_hz": ugf, "f180_hz": f180, "dc_gain_db": float(mag_db[0]),
             "p1_hz": p1}
 
-
-def crossing_frequency(freq, values_db, level_db):
-    """First frequency, interpolated on a log axis, where a response falls through LEVEL_DB."""
-    freq, values_db = _clean(freq, values_db)
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies are not increasing")
-    for i in range(1, len(freq)):
-        if values_db[i - 1] >= level_db > values_db[i]:
-            k = (level_db - values_db[i - 1]) / (values_db[i] - values_db[i - 1])
-            return float(freq[i - 1] * (freq[i] / freq[i - 1]) ** k)
-    raise MeasureError(f"the response never falls through {level_db:.1f} dB")

@@ -162,22 +162,3 @@ def test_loop_margins_rejects_bad_input(case):
     with pytest.raises(measure.MeasureError):
         measure.loop_margins(freq, mag, phase)
 
-
-def test_crossing_frequency_of_a_single_pole():
-    freq = np.logspace(1, 8, 281)
-    pole = 2.5e5
-    response = 20 * np.log10(0.75 / np.abs(1 + 1j * freq / pole))
-    assert measure.crossing_frequency(freq, response, response[0] - 3.0) == pytest.approx(pole, rel=0.01)
-    # a pole twice as high reads twice as high
-    response2 = 20 * np.log10(0.75 / np.abs(1 + 1j * freq / (2 * pole)))
-    assert measure.crossing_frequency(freq, response2, response2[0] - 3.0) == pytest.approx(2 * pole, rel=0.01)
-
-
-@pytest.mark.parametrize("case", ["flat", "rising", "short"])
-def test_crossing_frequency_rejects_bad_input(case):
-    freq = np.logspace(1, 6, 51)
-    values = {"flat": np.zeros(51), "rising": np.linspace(-10, 0, 51), "short": np.array([0.0])}[case]
-    if case == "short":
-        freq = freq[:1]
-    with pytest.raises(measure.MeasureError):
-        measure.crossing_frequency(freq, values, -3.0)

@@ -30,7 +30,6 @@ let vref_op = v(VREF)
 print pin_na vref_op
 ac dec 40 10 100meg
 let tv = -v(VGA)/v(VG)
-let tap = v(xan.xcore.tapb)/v(xan.xcore.b)
 set acv = $curplot
 alter Vmy acmag=0
 alter Iinj acmag=1
@@ -39,7 +38,6 @@ let ti = i(vmx)/i(vmy)
 let tl = ({$acv}.tv*ti - 1)/({$acv}.tv + ti + 2)
 let mag = db(tl)
 let ph = 180*cph(tl)/pi
-let tapm = db({$acv}.tap)
-wrdata WRDATA_FILE mag ph tapm
+wrdata WRDATA_FILE mag ph
 .endc
 .end

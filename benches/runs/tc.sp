@@ -1,7 +1,7 @@
 Kapseg VREF at one temperature: a wake-up, VREF averaged after READY
 * kapseg/bench.py sets .temp and the code from the 27 C search, and runs this once per temperature.
-* EN rises at 1 us; VREF is averaged over 90 to 95 us, with READY checked high by 89 us (READY
-* comes at about 43 us, but at slow_cold the core takes some 30 us to start).
+* EN rises at 1 us; VREF is averaged over the last 5 us of the run (TSTOP, 70 us, or 95 us when
+* READY comes late), with READY checked high 1 us before that.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
 Vdvdd DVDD 0 {dvdd}
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
@@ -21,7 +21,7 @@ CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
 save v(VREF) v(READY)
-tran 0.2u 95u 0 0.5u
+tran 0.2u TSTOP 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY)
 .endc
 .end
