@@ -201,7 +201,7 @@ def line():
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > 75e-6:
         raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us")
-    ends = [80e-6, 110e-6, 140e-6, 170e-6]
+    ends = [80e-6, 120e-6, 160e-6, 200e-6]
     supplies = [measure.value_at(time, avdd, t - 1e-6) for t in ends]
     values = [measure.average(time, vref, t - 5e-6, t) for t in ends]
     for v, x in zip(supplies, values):
@@ -209,7 +209,8 @@ def line():
     print(f"reg_pct_per_v = {measure.line_regulation_pct_per_v(supplies, values):.4f}")
 
 
-TC_TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+# eight points, denser where the hot units switch in; twelve did not fit CI
+TC_TEMPS = [-40, -15, 10, 35, 60, 85, 105, 125]
 TC_JOBS = 4
 
 
@@ -222,10 +223,13 @@ def tc():
         for stop, window in ((70e-6, (65e-6, 70e-6)), (95e-6, (90e-6, 95e-6))):
             time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
                                       tokens={"TSTOP": f"{stop * 1e6:g}u"})
-            t_ready = ready_time(time, ready, 1e-6)
+            try:
+                t_ready = ready_time(time, ready, 1e-6)
+            except measure.MeasureError:
+                continue
             if t_ready < window[0] - 1e-6:
                 return measure.average(time, vref, *window)
-        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us at {temp} C")
+        raise RunError(f"READY did not rise by {window[0] * 1e6 - 1:.0f} us at {temp} C")
 
     # four temperatures at a time, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:

@@ -1,7 +1,8 @@
 Kapseg line regulation: AVDD steps 1.8, 2.4, 3.0, 3.6 V after READY
-* EN rises at 1 us at 1.8 V; each higher supply follows in 1 us and is held 30 us.
+* EN rises at 1 us at 1.8 V; each higher supply follows over a 10 us ramp and is held 30 us.
+* Steps of 1 us drove 1.4 uA through the Miller capacitor and stalled the run at slow_cold.
 * kapseg/bench.py averages VREF over the last 5 us of each step.
-Vavdd AVDD 0 PWL(0 0 0.5u 1.8 80u 1.8 81u 2.4 110u 2.4 111u 3.0 140u 3.0 141u 3.6)
+Vavdd AVDD 0 PWL(0 0 0.5u 1.8 80u 1.8 90u 2.4 120u 2.4 130u 3.0 160u 3.0 170u 3.6)
 Vdvdd DVDD 0 {dvdd}
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
 Ren ENS EN 1k
@@ -20,7 +21,7 @@ CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
 save v(VREF) v(READY) v(AVDD)
-tran 0.2u 170u 0 0.5u
+tran 0.2u 200u 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(AVDD)
 .endc
 .end
