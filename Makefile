@@ -50,9 +50,14 @@ results:
 
 # every block bench at the crossings of the specification's ranges
 blocks:
-	for deck in comparator core_dc core_start dvdd_sense level_shift loop_core units_dc slow_ramp startup_release; do \
+	for deck in comparator core_start dvdd_sense level_shift loop_core slow_ramp startup_release; do \
 	  for crossing in $(BLOCK_CROSSINGS); do \
 	    $(PYTHON) scripts/blockrun.py benches/blocks/$$deck.sp $$crossing || exit 1; \
+	  done; \
+	done
+	for crossing in $(BLOCK_CROSSINGS); do \
+	  for temp in -40 27 125; do \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/units_dc.sp $$crossing --temp $$temp || exit 1; \
 	  done; \
 	done
 

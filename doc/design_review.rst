@@ -13,7 +13,84 @@ The plan was reviewed before design work by reading it against the specification
      - Severity
      - Fix, or reason for none
      - Test or run, and what it showed
-F_ROWS
+   * - 1
+     - The core's starting values assumed a silicon V_BE; with the kit's npn13G2 (0.64 V at 0.4 µA, about −1.4 mV/K) the zero-TC sum is about 1.03 V.
+     - First values gave VREF 0.987 V and +0.57 mV/K; R2/R1 set for zero TC would give 0.82 V, outside the trim.
+     - serious
+     - Values recomputed from the kit's V_BE(T, I) (`scripts/gmid.py`) and then set by the benches.
+     - `make core_tc` (analog part, units held off, code 8, 13 temperatures): VREF at 27 °C 1.0020 V (tt), 1.0049 V (slow_cold), 0.9992 V (fast_hot); slope from −40 to 125 °C +40 µV/K (tt), +62 µV/K (slow_cold), and near zero at fast_hot from −25 °C up (its −40 °C point did not start within 30 µs). Rows tc and function: TC_RESULT; function met at every corner (1.0014, 0.9991, 0.9983 V).
+   * - 2
+     - The bow's sign depends on the resistor type: rhigh bends the hot end up, which PMOS units that can only raise VREF cannot correct.
+     - With rhigh the box becomes about 3.8 mV against 3.3 mV.
+     - serious
+     - Every resistor that sets VREF is rppd; unit end currents sized from the core-only bow.
+     - Same `make core_tc` runs: the largest dip below the end-to-end line is 2.65 mV (tt), 3.20 mV (slow_cold) and 1.4 mV (fast_hot), so the bow is concave. But tt and slow_cold still rise by 1 to 2.8 mV per 15 K above 95 °C, which the hot units can only make worse. This is open, and it is why row tc is not met.
+   * - 3
+     - npn mismatch was left out of the spread budget: the kit draws a 10 % IS error per npn instance, whatever its size.
+     - A single Q1 and an Nx=8 Q2 give sigma/mean of 2.7 to 3.5 %.
+     - serious
+     - Q1, Q2 and Q3 built from 8, 64 and 8 separate instances.
+     - `spread` at tt as built, 30 seeds: SPREAD_RESULT. The npn arrays are not the cause: with mismatch on one group at a time the OTA's load mirror gives 2.9 mV of input offset and nearly all of the spread (doc/failures/spread-ota-load-offset.md). The single-instance pair was not run. Row spread is not met and is listed.
+   * - 4
+     - Start-up released too early: at 30 % of nominal current the OTA's restoring drive is below its offset, and a starved threshold moves with supply.
+     - About 40 % of seeds park the core near 0.3 V.
+     - serious
+     - The detector compares a Q1 copy with a VG copy, against a reference leg from an 8 MΩ rhigh; `core_ok` also waits for output headroom and loop regulation.
+     - `benches/blocks/startup_release.sp` (tt, mirror current forced by a slow V_SG ramp): release at 79 %, 62 % and 49 % of the balance-point current with 16.6, 22.9 and 31.9 mV of restoring drive at −40, 27 and 125 °C. `make startup_seeds` (core, start-up and ladder, 30 seeds at tt and slow_cold): SEEDS_RESULT. `startup` and `func` on the 30 seeds were not run, for CPU time.
+   * - 5
+     - A 20 nA leg cannot slew the 1 to 2 pF mirror gate in time.
+     - Moving the gate 0.95 V at 20 nA takes 40 to 105 µs.
+     - serious
+     - The kick is a copy of the reference leg (0.2 to 0.7 µA) sourced into the OTA's first-stage output, so the second stage pulls the gate down at I_kick/Cc.
+     - `wake` prints the time from EN to 90 % of the mirror current: 1.4 µs (tt), 19.3 µs (slow_cold), 0.54 µs (fast_hot). At slow_cold the kick is only about 0.1 µA and slews the gate at 0.045 V/µs, so the target of 6 µs is missed, but READY still comes at 55.5 µs (row wake met). A kick three times stronger started the core at slow_cold in 16 µs but latched VREF at 1.3 to 1.8 V at 3.3 and 3.6 V, and was not kept.
+   * - 6
+     - READY was open loop: with EN high during an AVDD ramp it could rise before the core regulated.
+     - On a 100 µs ramp READY rose at 27 µs with AVDD at 0.97 V.
+     - serious
+     - `core_ok` holds the controller in reset until the detector, the output headroom and the loop regulation all pass.
+     - `wake`, case with a 100 µs AVDD ramp and EN high from t = 0, under wake_settled: 17.3 % (tt), 0.008 % (slow_cold) and 19.7 % (fast_hot). READY now follows the regulation, but VREF is 17 % high for as long as AVDD ramps, because the Miller capacitor carries Cc·dAVDD/dt into the first stage (doc/failures/ramp-miller-feedthrough.md). Row wake_settled is listed. The Icarus reset test with EN high at time zero is not built yet.
+   * - 7
+     - The OTA inputs sit on R2 taps of 0.3 to 0.55 MΩ loaded by the input pair and six comparator gates, a pole in the same decade as the mirror-gate pole.
+     - Phase margin at 30° or below 0°.
+     - serious
+     - Unity gain near 100 kHz with 2.4 pF of Miller MIM and a 410 kΩ nulling resistor; the pair stays at 24/12 µm.
+     - `loop` at every corner with the pair at its built size: LOOP_RESULT. A pair four times larger (for the spread) put the margin at 39° at tt.
+   * - 8
+     - Trimming by PTAT copies breaks threshold tracking, and R1 switches at its top have no overdrive at 1.8 V, ss, cold.
+     - Thresholds move 1.5 to 2 K per LSB away from the unit zeros.
+     - moderate
+     - Trim only by R1 segments, with R1 between Q2 and VSS (0 to 60 mV on the switches).
+     - `make core_tc` at tt with codes 0, 8 and 15 gives the comparator switching temperatures: CODES_RESULT. The unit currents at those temperatures were not measured, and slow_cold was run at code 8 only.
+   * - 9
+     - `level_down` inverted the word, so the 27 °C word was no thermometer code and READY never rose.
+     - 000111 became 111000.
+     - moderate
+     - `level_down` is two inverters on DVDD.
+     - `func` at tt: READY at 36.5 µs and again at 44.5 µs, VREF 1.0014 V, row function_typical met. The controller bench through the shifter's polarity is not built yet.
+   * - 10
+     - The TC budget did not add up, the LSB left too much tilt, and the hysteresis was restated in kelvin wrongly.
+     - 0.5 + 1.1 + 0.3 mV is 11.5 ppm/°C, above the stated 10.
+     - moderate
+     - 6 mV LSB (after the second reading, below), split restated; hysteresis 2.7 to 3.4 mV measured on the comparator bench.
+     - `tc` rows print `trim_code` with each run: TC_CODES.
+   * - 11
+     - The EN shifter keeps its state without DVDD.
+     - DVDD lost while running leaves the core on at about 4.8 µA.
+     - moderate
+     - `dvdd_sense` on AVDD forces PD while DVDD is absent.
+     - `pd` has a second case in which DVDD (and EN, TRIM and CLK with it) falls at 70 µs with EN asserted, and its AVDD current is held to the power_down row: 15.2 nA (tt), 12.7 nA (slow_cold) and 25.9 nA (fast_hot), at 3.6 V and 125 °C.
+   * - 12
+     - A stuck end bit of the word still gives a valid thermometer code.
+     - C1 stuck at 0 or C6 stuck at 1 lets READY rise with one unit missing.
+     - moderate
+     - The design states what the word check covers; each stuck case is to be benched.
+     - Open: it belongs to the controller's bench, which is not built yet, and is listed in `signoff/pending` (stuck_bits).
+   * - 13
+     - CI time had no margin.
+     - About 82 ngspice runs and 23 ms of whole-circuit transient.
+     - moderate
+     - Trim search with CLK held, `tc` runs of 70 µs with READY checked, temperatures run four at a time.
+     - CPU seconds of every bench at every corner are in doc/results.md; CI_RESULT
 
 Cases from the second reading
 -----------------------------
@@ -27,4 +104,18 @@ Cases from the second reading
      - Held?
      - What was done
      - Test or run, and what it showed
-S_ROWS
+   * - 1
+     - On a slow AVDD ramp READY can rise while VREF is still limited by the supply, because `core_ok` compared core currents only.
+     - yes
+     - `core_ok` also waits for the loop's regulation (second stage in range) and for output headroom, with the headroom check made stricter (doc/failures/slow-ramp-headroom.md).
+     - Row slow_ramp_settled (own row, `benches/blocks/slow_ramp.sp`, 10 ms ramp to 1.8 V, 125 °C, every process, READY taken 36 µs after `core_ok`): 0.050 % (tt), 0.094 % (slow_cold), 0.004 % (fast_hot), met. The 10 ms ramp on the whole macro is not run (listed).
+   * - 2
+     - Trim steps of 3 mV cover only 1.4 to 2.4 sigma of the spread.
+     - yes
+     - R1's LSB doubled to 6 mV (code 0 to 15 spans 0.956 to 1.050 V at tt).
+     - The 27 °C search of every bench prints its codes (search_codes.txt); the spread itself is 3.73 % and not met, so even 6 mV steps cover only 1.3 sigma of it.
+   * - 3
+     - Trimming again at each bench's own supply hides TC error at the supply corners.
+     - yes
+     - The search runs at 27 °C and AVDD 3.3 V at every corner, whatever the bench's supply, and its code is used at every supply and temperature of that corner.
+     - `tc` at 1.8 and 3.6 V prints the same trim_code at each corner: TC_CODES.

@@ -7,6 +7,8 @@ the controller model and the run's parameters, and reads back what the deck wrot
 Every figure is printed as 'name = number'. Any failed simulation or missing data exits non-zero.
 """
 import concurrent.futures
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
@@ -25,6 +27,8 @@ CODES = 16
 SEARCH_SETTLE = 24e-6
 SEARCH_STEP = 6e-6
 TIMEOUT_S = 1500
+# searches shared by the benches of one process corner, keyed by search_key()
+TRIM_CACHE = pathlib.Path(os.environ.get("KAPSEG_TRIM_CACHE", ROOT / "build" / "trim"))
 
 
 class RunError(RuntimeError):
@@ -108,11 +112,47 @@ def run(deck, name, params=None, temp=None, tokens=None):
     return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
 
 
+def search_key():
+    """What the 27 C search depends on: the kit header without its supply and temperature lines,
+    the cells, the top level, the search deck and the controller. Equal keys give the same code."""
+    digest = hashlib.sha256()
+    for line in pathlib.Path(env("SIGNOFF_HEADER")).read_text().splitlines():
+        if line.startswith("*") or re.match(r"\.temp\b|\.param vdd=", line):
+            continue
+        digest.update(line.encode() + b"\n")
+    for path in (pathlib.Path(env("SIGNOFF_NETLIST")), ROOT / "ip" / "kapseg.spice", RUNS / "search.sp",
+                 ROOT / "rtl" / "kapseg_ctrl.sv"):
+        digest.update(path.read_bytes())
+    digest.update(f"{CODES} {SEARCH_SETTLE} {SEARCH_STEP}".encode())
+    return digest.hexdigest()[:16]
+
+
+def search_once():
+    """The 27 C, 3.3 V search, run once per process corner and shared by every bench of that corner,
+    as a part is trimmed once; the first bench of a corner runs it while the others wait on the lock."""
+    TRIM_CACHE.mkdir(parents=True, exist_ok=True)
+    key = search_key()
+    stored = TRIM_CACHE / f"{key}.txt"
+    with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not stored.exists():
+            time, (vref,) = run("search", "search")
+            sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(CODES)]
+            values = [measure.value_at(time, vref, t) for t in sample]
+            temporary = stored.with_suffix(".part")
+            temporary.write_text("".join(f"{k} {v:.6f}\n" for k, v in enumerate(values)) + f"# {folder()}\n")
+            temporary.replace(stored)
+    lines = stored.read_text().splitlines()
+    values = [float(line.split()[1]) for line in lines if not line.startswith("#")]
+    if len(values) != CODES:
+        raise RunError(f"{stored} holds {len(values)} codes, not {CODES}")
+    print(f"note: search of {lines[-1][2:]}")
+    return values
+
+
 def trim_search():
     """Steps TRIM 0 to 15 at 27 C and AVDD 3.3 V with CLK held; the code nearest 1.000 V."""
-    time, (vref,) = run("search", "search")
-    sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(CODES)]
-    values = [measure.value_at(time, vref, t) for t in sample]
+    values = search_once()
     if not measure.is_monotonic(values):
         print("note: the trim steps are not monotonic")
     code = measure.choose_trim(np.arange(CODES), values)

@@ -49,3 +49,58 @@ def test_missing_signoff_environment(monkeypatch):
 def test_unknown_bench_is_refused(capsys):
     assert bench.main(["bench", "nosuchbench"]) == 2
     assert bench.main(["bench"]) == 2
+
+
+HEADER = """* tt vdd=1.8
+.lib /kit/cornerMOShv.lib mos_tt
+.option seed=1
+.temp {temp}
+.param vdd={vdd}
+.param dvdd=1.2
+"""
+
+
+@pytest.fixture
+def search_env(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "TRIM_CACHE", tmp_path / "trim")
+
+    def header(text):
+        path = tmp_path / "header.spice"
+        path.write_text(text)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+        return bench.search_key()
+    return header
+
+
+def test_search_key_ignores_supply_and_temperature(search_env):
+    assert search_env(HEADER.format(temp=27, vdd=1.8)) == search_env(HEADER.format(temp=125, vdd=3.6))
+
+
+def test_search_key_follows_the_process_corner(search_env):
+    typical = search_env(HEADER.format(temp=27, vdd=3.3))
+    assert search_env(HEADER.format(temp=27, vdd=3.3).replace("mos_tt", "mos_ss")) != typical
+    assert search_env(HEADER.format(temp=27, vdd=3.3).replace("dvdd=1.2", "dvdd=1.08")) != typical
+
+
+def test_stored_search_is_reused_and_picks_nearest(search_env, monkeypatch, capsys):
+    key = search_env(HEADER.format(temp=27, vdd=3.3))
+    values = [0.956 + 0.006 * k for k in range(16)]      # code 7 gives 0.998 V, code 8 1.004 V
+    (bench.TRIM_CACHE).mkdir()
+    (bench.TRIM_CACHE / f"{key}.txt").write_text(
+        "".join(f"{k} {v:.6f}\n" for k, v in enumerate(values)) + "# elsewhere\n")
+    monkeypatch.setattr(bench, "run", lambda *a, **k: pytest.fail("searched again"))
+    assert bench.trim_search() == 7
+    assert "search of elsewhere" in capsys.readouterr().out
+
+
+def test_garbled_stored_search_fails(search_env, monkeypatch):
+    key = search_env(HEADER.format(temp=27, vdd=3.3))
+    (bench.TRIM_CACHE).mkdir()
+    (bench.TRIM_CACHE / f"{key}.txt").write_text("0 0.95\n1 0.96\n# short\n")
+    monkeypatch.setattr(bench, "run", lambda *a, **k: pytest.fail("searched again"))
+    with pytest.raises(bench.RunError):
+        bench.trim_search()

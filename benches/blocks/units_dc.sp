@@ -1,13 +1,15 @@
-units forced on, their currents against temperature
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl6=500
-Vavdd AVDD 0 {vdd}
+units forced on: each unit's current into RC at one temperature, from a transient start
+* run at -40, 27 and 125 C with scripts/blockrun.py --temp; a DC sweep over temperature found no
+* operating point here (doc/failures/dc-operating-point.md), so the core starts as the part would.
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
 Vpd PD 0 0
-Vpdb PDB 0 {vdd}
+Vpdb PDB 0 PWL(0 0 0.5u {vdd})
 Vt0 TRIM_H0 0 0
 Vt1 TRIM_H1 0 0
 Vt2 TRIM_H2 0 0
-Vt3 TRIM_H3 0 {vdd}
-Ven EN 0 {vdd}
+Vt3 TRIM_H3 0 PWL(0 0 0.5u {vdd})
+Ven EN 0 PWL(0 0 0.5u {vdd})
 Venb ENB 0 0
 Xcore VREF VG VG VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD 0 bgr_core
 Xsu VG VPD VCAS OTA VREF CORE_OK PD PDB AVDD 0 startup
@@ -24,10 +26,16 @@ V3 O3 VRC 0
 V4 O4 VRC 0
 V5 O5 VRC 0
 V6 O6 VRC 0
-.nodeset v(VG)={vdd-1.0} v(xcore.A)=0.58 v(xcore.B)=0.58 v(VREF)=1.0 v(VPT)={vdd-0.8}
 .control
-save all @n.xcore.xm1.nsg13_hv_pmos[ids] @n.xcore.xmpt.nsg13_hv_pmos[ids]
-dc temp -40 125 5
-wrdata units_dc.txt i(V1) i(V2) i(V3) i(V4) i(V5) i(V6) v(VREF) v(VBT) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) @n.xcore.xm1.nsg13_hv_pmos[ids] @n.xcore.xmpt.nsg13_hv_pmos[ids]
+save i(V1) i(V2) i(V3) i(V4) i(V5) i(V6) v(VREF) v(CORE_OK)
+tran 0.2u 30u 0 0.5u
+meas tran i1_a avg i(V1) from=25u to=30u
+meas tran i2_a avg i(V2) from=25u to=30u
+meas tran i3_a avg i(V3) from=25u to=30u
+meas tran i4_a avg i(V4) from=25u to=30u
+meas tran i5_a avg i(V5) from=25u to=30u
+meas tran i6_a avg i(V6) from=25u to=30u
+meas tran vref_v avg v(VREF) from=25u to=30u
+meas tran core_ok_v find v(CORE_OK) at=30u
 .endc
 .end
