@@ -180,11 +180,12 @@ XR1S3 T3 T2 VSS rppd w=0.5u l={(8*lsb_um)*1e-6}
 XR1S2 T2 T1 VSS rppd w=0.5u l={(4*lsb_um)*1e-6}
 XR1S1 T1 T0 VSS rppd w=0.5u l={(2*lsb_um)*1e-6}
 XR1S0 T0 VSS VSS rppd w=0.5u l={(lsb_um)*1e-6}
-* switch Ron under a tenth of an LSB at 1.8 V, ss
-XMT3 T3 TRIM_H3 T2 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMT2 T2 TRIM_H2 T1 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMT1 T1 TRIM_H1 T0 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMT0 T0 TRIM_H0 VSS VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* at 10u the on-resistance of three closed switches changed by a third of an LSB between 1.8 and
+* 3.6 V at ss and 125 C, so VREF at 1.8 V fell 2 mV at the hot end; 40u leaves a twelfth
+XMT3 T3 TRIM_H3 T2 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMT2 T2 TRIM_H2 T1 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMT1 T1 TRIM_H1 T0 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMT0 T0 TRIM_H0 VSS VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * R2 from each side to VSS, tapped at 3/4 for the OTA
 XR2AT A VBT VSS rppd w=0.5u l={(r2top_um)*1e-6}

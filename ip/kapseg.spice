@@ -58,19 +58,29 @@ XC4 VBT T4 C4_H VG PD AVDD VSS comparator
 XC5 VBT T5 C5_H VG PD AVDD VSS comparator
 XC6 VBT T6 C6_H VG PD AVDD VSS comparator
 
+* units' own copy of the mirror gate: a unit that switches kicks its gate node, and on VG
+* itself that moved VREF by 9 mV for 15 us
+* a quarter of a mirror unit, about 0.15 uA, through an NMOS mirror into a diode at the
+* mirror unit's density, so VGU sits at VG
+XGU1 NGU VG AVDD AVDD sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGU2 NGU NGU VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGU3 VGU NGU VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGU4 VGU VGU AVDD AVDD sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * correction units into RC; sizes place each zero on its comparator threshold at tt
 * (units_dc block bench), ratios a and b against the core's mirror unit and VPT diode
-XU1 U1_H UB1_H VPT VG VRC AVDD VSS unit_cold wt=0.15u lt=64u wp=0.90u lp=64u
-XU2 U2_H UB2_H VPT VG VRC AVDD VSS unit_cold wt=0.34u lt=64u wp=1.191u lp=64u
-XU3 U3_H UB3_H VPT VG VRC AVDD VSS unit_cold wt=0.2855u lt=16u wp=0.942u lp=16u
-XU4 U4_H UB4_H VPT VG VRC AVDD VSS unit_hot wt=0.525u lt=16u wp=0.9895u lp=16u
-XU5 U5_H UB5_H VPT VG VRC AVDD VSS unit_hot wt=0.832u lt=64u wp=1.4478u lp=64u
-XU6 U6_H UB6_H VPT VG VRC AVDD VSS unit_hot wt=1.902u lt=64u wp=3.0781u lp=64u
+XU1 U1_H UB1_H VPT VGU VRC AVDD VSS unit_cold wt=0.15u lt=64u wp=0.90u lp=64u
+XU2 U2_H UB2_H VPT VGU VRC AVDD VSS unit_cold wt=0.34u lt=64u wp=1.191u lp=64u
+XU3 U3_H UB3_H VPT VGU VRC AVDD VSS unit_cold wt=0.2855u lt=16u wp=0.942u lp=16u
+XU4 U4_H UB4_H VPT VGU VRC AVDD VSS unit_hot wt=0.525u lt=16u wp=0.9895u lp=16u
+XU5 U5_H UB5_H VPT VGU VRC AVDD VSS unit_hot wt=0.832u lt=64u wp=1.4478u lp=64u
+XU6 U6_H UB6_H VPT VGU VRC AVDD VSS unit_hot wt=1.902u lt=64u wp=3.0781u lp=64u
 
 * estimated wire loads
 CWVREF VREF VSS 50f
 CWVBT VBT VSS 40f
 CWVG VG VSS 60f
 CWVPT VPT VSS 40f
+CWVGU VGU VSS 40f
 CWVRC VRC VSS 30f
 .ends kapseg_analog

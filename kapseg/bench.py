@@ -15,6 +15,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -65,7 +66,7 @@ def spiceinit(where):
     target = where / ".spiceinit"
     if not target.exists() or target.read_text() != text:
         # written whole and renamed, because the tc runs start in parallel
-        temporary = where / f".spiceinit.{os.getpid()}"
+        temporary = where / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         temporary.write_text(text)
         temporary.replace(target)
 
@@ -252,6 +253,8 @@ def line():
 # eight points, denser where the hot units switch in; twelve did not fit CI
 TC_TEMPS = [-40, -15, 10, 35, 60, 85, 105, 125]
 TC_JOBS = 4
+TC_QUIET = 15e-6
+TC_HOLD = 0.2e-3
 
 
 def tc():
@@ -259,17 +262,21 @@ def tc():
     print(f"trim_code = {code}")
 
     def one(temp):
-        # READY comes by about 56 us at every corner; a late one gets a longer run
-        for stop, window in ((70e-6, (65e-6, 70e-6)), (95e-6, (90e-6, 95e-6))):
-            time, (vref, ready) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
-                                      tokens={"TSTOP": f"{stop * 1e6:g}u"})
+        # READY comes by about 56 us at every corner; a point is taken only once no unit has switched
+        # for 15 us and VREF holds within 0.2 mV over the window, so a late switch gets a longer run
+        for stop in (70e-6, 100e-6, 130e-6):
+            time, (vref, ready, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
+                                              tokens={"TSTOP": f"{stop * 1e6:g}u"})
+            window = (stop - 5e-6, stop)
             try:
                 t_ready = ready_time(time, ready, 1e-6)
             except measure.MeasureError:
                 continue
-            if t_ready < window[0] - 1e-6:
+            level = float(env("SIGNOFF_DVDD")) / 2
+            switched = any(measure.toggles_after(time, unit, level, stop - TC_QUIET) for unit in units)
+            if t_ready < window[0] - 1e-6 and not switched and measure.span(time, vref, *window) <= TC_HOLD:
                 return measure.average(time, vref, *window)
-        raise RunError(f"READY did not rise by {window[0] * 1e6 - 1:.0f} us at {temp} C")
+        raise RunError(f"VREF did not settle by {stop * 1e6:.0f} us at {temp} C")
 
     # four temperatures at a time, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:

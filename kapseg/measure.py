@@ -19,6 +19,15 @@ def _clean(*arrays):
     return out
 
 
+def _window(time, signal, start, stop):
+    time, signal = _clean(time, signal)
+    if stop <= start:
+        raise MeasureError("window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window lies outside the waveform")
+    return time, signal
+
+
 def box_tc_ppm(temps, values):
     """Box-method temperature coefficient: (max - min) / (mean * span) in ppm per kelvin."""
     temps, values = _clean(temps, values)
@@ -73,15 +82,32 @@ def value_at(time, signal, at):
 
 def average(time, signal, start, stop):
     """Time average of a waveform between two instants, by the trapezoid rule."""
-    time, signal = _clean(time, signal)
-    if stop <= start:
-        raise MeasureError("window is empty")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError("window lies outside the waveform")
+    time, signal = _window(time, signal, start, stop)
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     y = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def span(time, signal, start, stop):
+    """Peak-to-peak of a waveform between two instants, the window's ends interpolated."""
+    time, signal = _window(time, signal, start, stop)
+    inside = signal[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, signal)
+    values = np.concatenate((ends, inside))
+    return float(values.max() - values.min())
+
+
+def toggles_after(time, signal, level, after):
+    """Whether a logic waveform crosses `level`, either way, after the given instant."""
+    time, signal = _clean(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= after <= time[-1]:
+        raise MeasureError(f"{after} lies outside the waveform")
+    above = signal >= level
+    from_index = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
+    return bool(np.any(above[from_index + 1:] != above[from_index:-1]))
 
 
 def settle_error_pct(time, signal, at, final_start, final_stop):

@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import numpy as np
 import pytest
 
@@ -104,3 +106,13 @@ def test_garbled_stored_search_fails(search_env, monkeypatch):
     monkeypatch.setattr(bench, "run", lambda *a, **k: pytest.fail("searched again"))
     with pytest.raises(bench.RunError):
         bench.trim_search()
+
+
+def test_spiceinit_from_parallel_threads(tmp_path, monkeypatch):
+    # the tc temperatures start in threads of one process; each must find a whole .spiceinit
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        list(pool.map(lambda _: bench.spiceinit(tmp_path), range(64)))
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.startswith("set num_threads=1\n") and "psp103.osdi" in text
+    assert [path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit.")] == []

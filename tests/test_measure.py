@@ -162,3 +162,47 @@ def test_loop_margins_rejects_bad_input(case):
     with pytest.raises(measure.MeasureError):
         measure.loop_margins(freq, mag, phase)
 
+
+
+def test_span_of_a_known_ring():
+    time = np.linspace(0, 20e-6, 2001)
+    vref = 1.0 + 3e-3 * np.exp(-time / 4e-6) * np.sin(2 * np.pi * time / 4e-6)
+    # extremes where tan(wt) = w*tau = 2 pi: 2.366 mV at 0.900 us and -1.435 mV at 2.900 us
+    phase = np.arctan(2 * np.pi)
+    peak = 3e-3 * np.sin(phase) * (np.exp(-phase / (2 * np.pi)) + np.exp(-phase / (2 * np.pi) - 0.5))
+    assert measure.span(time, vref, 0, 4e-6) == pytest.approx(peak, rel=1e-3)
+    # up to 2 us the trough is the start, at 1.0 V
+    assert measure.span(time, vref, 0, 2e-6) == pytest.approx(3e-3 * np.sin(phase) * np.exp(-phase / (2 * np.pi)),
+                                                              rel=1e-3)
+    assert measure.span(time, vref, 19e-6, 20e-6) < 0.1e-3
+    ramp = 2.0 * time
+    assert measure.span(time, ramp, 5.05e-6, 10.05e-6) == pytest.approx(10e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(5e-6, 5e-6), (-1e-6, 5e-6), (5e-6, 21e-6)])
+def test_span_rejects_bad_windows(window):
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.span(time, np.ones_like(time), *window)
+
+
+def test_toggles_after_both_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    rising = np.where(time > 6e-6, 1.2, 0.0)
+    falling = 1.2 - rising
+    for enable in (rising, falling):
+        assert measure.toggles_after(time, enable, 0.6, 5e-6)
+        assert not measure.toggles_after(time, enable, 0.6, 6.5e-6)
+    assert not measure.toggles_after(time, np.full_like(time, 1.2), 0.6, 0.0)
+
+
+def test_toggles_after_rejects_bad_input():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.toggles_after(time, np.zeros(10), 0.6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.toggles_after(time[::-1], np.zeros(11), 0.6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.toggles_after(time, np.zeros(11), 0.6, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.toggles_after(time, np.full(11, np.nan), 0.6, 1e-6)

@@ -17,13 +17,13 @@ XAN VREF VG VG PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1 C2 C3 C4 C5 C6 U U U U 
 CLOAD VREF 0 2p
 .control
 save v(VREF) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6)
-tran 0.2u 30u 0 0.5u
-meas tran vref_v avg v(VREF) from=25u to=30u
-meas tran c1_v find v(C1) at=30u
-meas tran c2_v find v(C2) at=30u
-meas tran c3_v find v(C3) at=30u
-meas tran c4_v find v(C4) at=30u
-meas tran c5_v find v(C5) at=30u
-meas tran c6_v find v(C6) at=30u
+tran 0.2u 60u 0 0.5u
+meas tran vref_v avg v(VREF) from=55u to=60u
+meas tran c1_v find v(C1) at=59.5u
+meas tran c2_v find v(C2) at=59.5u
+meas tran c3_v find v(C3) at=59.5u
+meas tran c4_v find v(C4) at=59.5u
+meas tran c5_v find v(C5) at=59.5u
+meas tran c6_v find v(C6) at=59.5u
 .endc
 .end

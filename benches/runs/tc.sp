@@ -1,7 +1,7 @@
 Kapseg VREF at one temperature: a wake-up, VREF averaged after READY
 * kapseg/bench.py sets .temp and the code from the 27 C search, and runs this once per temperature.
-* EN rises at 1 us; VREF is averaged over the last 5 us of the run (TSTOP, 70 us, or 95 us when
-* READY comes late), with READY checked high 1 us before that.
+* EN rises at 1 us; VREF is averaged over the last 5 us of the run (TSTOP, 70 to 130 us), once READY
+* is high, no unit enable has switched for 15 us and VREF is flat.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
 Vdvdd DVDD 0 {dvdd}
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
@@ -20,8 +20,8 @@ XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
 CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
-save v(VREF) v(READY)
+save v(VREF) v(READY) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
 tran 0.2u TSTOP 0 0.5u
-wrdata WRDATA_FILE v(VREF) v(READY)
+wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
 .endc
 .end

@@ -17,7 +17,7 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, no extraction), run by `signoff sim signoff/kapseg.toml BENCH --corner CORNERS` on this tree. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Each bench trims at 27 °C and 3.3 V first and keeps that code. `doc/results.md` has every figure of every run, with the CPU seconds.
+Every figure below is from the schematic (transistors, estimated wire loads, no extraction), run by `signoff sim signoff/kapseg.toml BENCH --corner CORNERS` on this tree. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. The trim code comes from one search per process corner, at 27 °C and 3.3 V, and every bench of that corner uses it at every supply and temperature, as a part is trimmed once. `doc/results.md` has every figure of every run, with the CPU seconds.
 
 RESULTS_TABLE
 
