@@ -18,25 +18,25 @@ The plan was reviewed before design work by reading it against the specification
      - First values gave VREF 0.987 V and +0.57 mV/K; R2/R1 set for zero TC would give 0.82 V, outside the trim.
      - serious
      - Values recomputed from the kit's V_BE(T, I) (`scripts/gmid.py`) and then set by the benches.
-     - `make core_tc` (analog part, units held off, code 8, 13 temperatures): VREF at 27 °C 1.0020 V (tt), 1.0049 V (slow_cold), 0.9992 V (fast_hot); slope from −40 to 125 °C +40 µV/K (tt), +62 µV/K (slow_cold), and near zero at fast_hot from −25 °C up (its −40 °C point did not start within 30 µs). Rows tc and function: TC_RESULT; function met at every corner (1.0014, 0.9991, 0.9983 V).
+     - `make core_tc` (analog part, units held off, code 8, 13 temperatures, runs of 60 µs): VREF at 27 °C 1.00176 V (tt, 3.3 V), 1.00532 V (slow_cold, 1.8 V) and 0.99879 V (fast_hot, 3.6 V). The line through the end points rises 7.7 µV/K (tt) and 16.1 µV/K (slow_cold) and falls 5.9 µV/K at fast_hot from −25 °C up (its −40 °C point was still settling at 60 µs). The core alone has a box TC of 12.3 ppm/°C (tt) and 17.8 ppm/°C (slow_cold). Row tc on the whole circuit (CI run on commit 71aee55) is met at every corner and supply: 4.71 and 3.11 ppm/°C (tt), 12.17 and 9.35 ppm/°C (slow_cold) and 7.43 and 5.11 ppm/°C (fast_hot) at 1.8 and 3.6 V, and 2.24 ppm/°C at tt and 3.3 V for the stretch row. It reached that only after the trim switches were widened (doc/failures/tc-low-supply-hot.md).
    * - 2
      - The bow's sign depends on the resistor type: rhigh bends the hot end up, which PMOS units that can only raise VREF cannot correct.
      - With rhigh the box becomes about 3.8 mV against 3.3 mV.
      - serious
      - Every resistor that sets VREF is rppd; unit end currents sized from the core-only bow.
-     - Same `make core_tc` runs: the largest dip below the end-to-end line is 2.65 mV (tt), 3.20 mV (slow_cold) and 1.4 mV (fast_hot), so the bow is concave. But tt and slow_cold still rise by 1 to 2.8 mV per 15 K above 95 °C, which the hot units can only make worse. This is open, and it is why row tc is not met.
+     - Same `make core_tc` runs: the curve lies above its end-to-end line by up to 1.34 mV (tt), 1.42 mV (slow_cold) and 1.12 mV (fast_hot), so the core's bow bends both ends down and the units, which only add current, lift them back. Runs of 30 µs had shown a dip and a rising hot end at tt and slow_cold, but their slow_cold points were still settling, and those figures were dropped.
    * - 3
      - npn mismatch was left out of the spread budget: the kit draws a 10 % IS error per npn instance, whatever its size.
      - A single Q1 and an Nx=8 Q2 give sigma/mean of 2.7 to 3.5 %.
      - serious
      - Q1, Q2 and Q3 built from 8, 64 and 8 separate instances.
-     - `spread` at tt as built, 30 seeds: SPREAD_RESULT. The npn arrays are not the cause: with mismatch on one group at a time the OTA's load mirror gives 2.9 mV of input offset and nearly all of the spread (doc/failures/spread-ota-load-offset.md). The single-instance pair was not run. Row spread is not met and is listed.
+     - `spread` at tt as built, 30 seeds (CI run on commit 71aee55): 3.73 % sigma/mean. The npn arrays are not the cause: with mismatch on one group at a time the OTA's load mirror gives 2.9 mV of input offset and nearly all of the spread (doc/failures/spread-ota-load-offset.md). The single-instance pair was not run. Row spread is not met and is listed.
    * - 4
      - Start-up released too early: at 30 % of nominal current the OTA's restoring drive is below its offset, and a starved threshold moves with supply.
      - About 40 % of seeds park the core near 0.3 V.
      - serious
      - The detector compares a Q1 copy with a VG copy, against a reference leg from an 8 MΩ rhigh; `core_ok` also waits for output headroom and loop regulation.
-     - `benches/blocks/startup_release.sp` (tt, mirror current forced by a slow V_SG ramp): release at 79 %, 62 % and 49 % of the balance-point current with 16.6, 22.9 and 31.9 mV of restoring drive at −40, 27 and 125 °C. `make startup_seeds` (core, start-up and ladder, 30 seeds at tt and slow_cold): SEEDS_RESULT. `startup` and `func` on the 30 seeds were not run, for CPU time.
+     - `benches/blocks/startup_release.sp` (tt, mirror current forced by a slow V_SG ramp): release at 79 %, 62 % and 49 % of the balance-point current with 16.6, 22.9 and 31.9 mV of restoring drive at −40, 27 and 125 °C. `make startup_seeds` (core, start-up and ladder, 30 seeds at tt and slow_cold, the same 30 runs started five at a time, on commit 1553455, before the trim switches were widened): every one of the 60 seeds started and raised `core_ok`, at 2.8 to 8.2 µs (tt) and 4.6 to 35.6 µs (slow_cold). None parked. VREF at 35 to 40 µs, untrimmed at code 8, was 0.950 to 1.086 V at tt. At slow_cold it was 0.652 to 0.967 V and still rising, as in the run without mismatch (0.883 V), so that window shows the start but not the final value there. `startup` and `func` on the 30 seeds were not run, for CPU time.
    * - 5
      - A 20 nA leg cannot slew the 1 to 2 pF mirror gate in time.
      - Moving the gate 0.95 V at 20 nA takes 40 to 105 µs.
@@ -54,13 +54,13 @@ The plan was reviewed before design work by reading it against the specification
      - Phase margin at 30° or below 0°.
      - serious
      - Unity gain near 100 kHz with 2.4 pF of Miller MIM and a 410 kΩ nulling resistor; the pair stays at 24/12 µm.
-     - `loop` at every corner with the pair at its built size: LOOP_RESULT. A pair four times larger (for the spread) put the margin at 39° at tt.
+     - `loop` at every corner with the pair at its built size (CI run on commit 71aee55): 61.6°, 24.7 dB and 98 kHz unity gain (tt), 68.5°, 19.1 dB and 112 kHz (slow_cold), 57.4°, 29.1 dB and 77 kHz (fast_hot). The phase reaches −180° at 955, 978 and 937 kHz, and the dominant pole sits at 337, 318 and 387 Hz, with 51.5, 53.4 and 48.0 dB of DC loop gain. A pair four times larger (for the spread) put the margin at 39° at tt.
    * - 8
      - Trimming by PTAT copies breaks threshold tracking, and R1 switches at its top have no overdrive at 1.8 V, ss, cold.
      - Thresholds move 1.5 to 2 K per LSB away from the unit zeros.
      - moderate
      - Trim only by R1 segments, with R1 between Q2 and VSS (0 to 60 mV on the switches).
-     - `make core_tc` at tt with codes 0, 8 and 15 gives the comparator switching temperatures: CODES_RESULT. The unit currents at those temperatures were not measured, and slow_cold was run at code 8 only.
+     - `make core_tc` at tt with codes 0, 8 and 15 (units off, 13 temperatures, so each switching temperature is a midpoint known to ±7.5 K): C1 to C6 switch at −17.5, −2.5, 12.5, 102.5 and 117.5 °C and above 125 °C at code 0 (VREF 0.956 V), at −32.5, −17.5, 12.5, 87.5, 102.5 and 117.5 °C at code 8 (1.0018 V), and below −40 °C and at −32.5, −2.5, 72.5, 87.5 and 102.5 °C at code 15 (1.051 V). Over the whole trim range the thresholds move by about 30 K, so about 2 K per LSB, as the finding expected. The unit currents at those temperatures were not measured, so whether the unit zeros move with them is open, and slow_cold was run at code 8 only.
    * - 9
      - `level_down` inverted the word, so the 27 °C word was no thermometer code and READY never rose.
      - 000111 became 111000.
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reading it against the specification
      - 0.5 + 1.1 + 0.3 mV is 11.5 ppm/°C, above the stated 10.
      - moderate
      - 6 mV LSB (after the second reading, below), split restated; hysteresis 2.7 to 3.4 mV measured on the comparator bench.
-     - `tc` rows print `trim_code` with each run: TC_CODES.
+     - `tc` rows print `trim_code` with each run (CI run on commit 71aee55): 8 at tt, 7 at slow_cold and 8 at fast_hot, at both supplies.
    * - 11
      - The EN shifter keeps its state without DVDD.
      - DVDD lost while running leaves the core on at about 4.8 µA.
@@ -89,8 +89,8 @@ The plan was reviewed before design work by reading it against the specification
      - CI time had no margin.
      - About 82 ngspice runs and 23 ms of whole-circuit transient.
      - moderate
-     - Trim search with CLK held, `tc` runs of 70 µs with READY checked, temperatures run four at a time.
-     - CPU seconds of every bench at every corner are in doc/results.md; CI_RESULT
+     - Trim search with CLK held, run once per process corner and shared by the benches; `tc` runs of 70 µs with READY checked, temperatures run four at a time; the longest benches first.
+     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench.
 
 Cases from the second reading
 -----------------------------
@@ -113,9 +113,9 @@ Cases from the second reading
      - Trim steps of 3 mV cover only 1.4 to 2.4 sigma of the spread.
      - yes
      - R1's LSB doubled to 6 mV (code 0 to 15 spans 0.956 to 1.050 V at tt).
-     - The 27 °C search of every bench prints its codes (search_codes.txt); the spread itself is 3.73 % and not met, so even 6 mV steps cover only 1.3 sigma of it.
+     - The 27 °C search prints its 16 VREF values into each run's search_codes.txt; the spread itself is 3.73 % and not met, so even 6 mV steps cover only 1.3 sigma of it.
    * - 3
      - Trimming again at each bench's own supply hides TC error at the supply corners.
      - yes
      - The search runs at 27 °C and AVDD 3.3 V at every corner, whatever the bench's supply, and its code is used at every supply and temperature of that corner.
-     - `tc` at 1.8 and 3.6 V prints the same trim_code at each corner: TC_CODES.
+     - `tc` at 1.8 and 3.6 V prints the same trim_code at each corner (CI run on commit 71aee55): 8 at tt, 7 at slow_cold and 8 at fast_hot. The search now runs once per process corner, and every bench of that corner reads the stored codes.

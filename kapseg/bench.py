@@ -47,13 +47,20 @@ def folder():
     return pathlib.Path(env("SIGNOFF_DIR"))
 
 
+BUILD_LOCK = threading.Lock()
+
+
 def build_controller(where):
     vvp = where / "kapseg_ctrl.vvp"
-    if not vvp.exists():
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "kapseg_ctrl.sv")],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RunError(f"iverilog failed: {result.stderr.strip()}")
+    # the threads of one bench share the folder, so one compiles and the others wait for it
+    with BUILD_LOCK:
+        if not vvp.exists():
+            temporary = where / f"kapseg_ctrl.vvp.{os.getpid()}"
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(temporary), str(ROOT / "rtl" / "kapseg_ctrl.sv")],
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise RunError(f"iverilog failed: {result.stderr.strip()}")
+            temporary.replace(vvp)
     return vvp
 
 
@@ -115,15 +122,16 @@ def run(deck, name, params=None, temp=None, tokens=None):
 
 def search_key():
     """What the 27 C search depends on: the kit header without its supply and temperature lines,
-    the cells, the top level, the search deck and the controller. Equal keys give the same code."""
+    the cells, the top level and the search deck, all without comment lines, which name the bench
+    and the run, and the controller. Equal keys give the same code."""
     digest = hashlib.sha256()
-    for line in pathlib.Path(env("SIGNOFF_HEADER")).read_text().splitlines():
-        if line.startswith("*") or re.match(r"\.temp\b|\.param vdd=", line):
-            continue
-        digest.update(line.encode() + b"\n")
-    for path in (pathlib.Path(env("SIGNOFF_NETLIST")), ROOT / "ip" / "kapseg.spice", RUNS / "search.sp",
-                 ROOT / "rtl" / "kapseg_ctrl.sv"):
-        digest.update(path.read_bytes())
+    for path in (pathlib.Path(env("SIGNOFF_HEADER")), pathlib.Path(env("SIGNOFF_NETLIST")),
+                 ROOT / "ip" / "kapseg.spice", RUNS / "search.sp"):
+        for line in path.read_text().splitlines():
+            if line.startswith("*") or re.match(r"\.temp\b|\.param vdd=", line):
+                continue
+            digest.update(line.encode() + b"\n")
+    digest.update((ROOT / "rtl" / "kapseg_ctrl.sv").read_bytes())
     digest.update(f"{CODES} {SEARCH_SETTLE} {SEARCH_STEP}".encode())
     return digest.hexdigest()[:16]
 
@@ -197,16 +205,19 @@ def error_at_ready(time, vref, ready):
 def wake():
     code = trim_search()
     print(f"trim_code = {code}")
-    time, (vref, ready, mirror) = run("wake", "wake", code_params(code))
+    # the EN case and a 100 us AVDD ramp with EN already high, one ngspice each, side by side
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        en_case = pool.submit(run, "wake", "wake", code_params(code))
+        ramp_case = pool.submit(run, "wake_ramp", "wake_ramp", code_params(code))
+        time, (vref, ready, mirror) = en_case.result()
+        ramp_time, (ramp_vref, ramp_ready) = ramp_case.result()
     t_ready, error = error_at_ready(time, vref, ready)
     i_final = measure.average(time, mirror, time[-1] - 5e-6, time[-1])
     t90 = measure.crossing_time(time, mirror, 0.9 * i_final, rising=True, after=1e-6)
     print(f"ready_us = {(t_ready - 1e-6) * 1e6:.3f}")
     print(f"error_at_ready_pct = {error:.4f}")
     print(f"mirror90_us = {(t90 - 1e-6) * 1e6:.3f}")
-    # a 100 us AVDD ramp with EN already high, judged by the same error at READY
-    time, (vref, ready) = run("wake_ramp", "wake_ramp", code_params(code))
-    t_ready, error = error_at_ready(time, vref, ready)
+    t_ready, error = error_at_ready(ramp_time, ramp_vref, ramp_ready)
     print(f"ramp_ready_after_avdd_us = {(t_ready - 101e-6) * 1e6:.3f}")
     print(f"error_at_ready_pct = {error:.4f}")
 
@@ -289,11 +300,18 @@ def tc():
 def startup():
     code = trim_search()
     print(f"trim_code = {code}")
-    for label, tramp in (("1us", 1e-6), ("100us", 100e-6)):
+
+    def one(label, tramp):
         stop = tramp + 81e-6
         time, (vref, ready) = run("startup", f"startup_{label}", dict(code_params(code), tramp=f"{tramp:g}"),
                                   tokens={"TSTOP": f"{stop:g}"})
-        print(f"vref_v = {measure.average(time, vref, stop - 5e-6, stop):.6f}")
+        return measure.average(time, vref, stop - 5e-6, stop)
+
+    # fast and slow AVDD ramps, one ngspice each, side by side
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        values = list(pool.map(one, ("1us", "100us"), (1e-6, 100e-6)))
+    for value in values:
+        print(f"vref_v = {value:.6f}")
 
 
 def spread():

@@ -103,8 +103,9 @@ def main():
     figures = [line for line in result.stdout.splitlines() if " = " in line and not line.startswith(" ")]
     print(f"# {deck.stem} at {args.crossing} ({process}, {vdd:g} V, {temp:g} C, DVDD {dvdd:g} V) in {run}")
     print("\n".join(figures))
+    # "error" as a whole word: a figure such as error_pct is no error
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower()]
+              if re.match(r"\s*error\b", line, re.I) or "fatal" in line.lower()]
     if result.returncode != 0 or errors:
         print("\n".join(errors) or f"ngspice exited {result.returncode}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Collect the figures of signoff sim runs (build/signoff/kapseg.sim.*) into Markdown tables.
+"""Collect the figures of signoff runs (build/signoff/*/spec/BENCH/RUN) into Markdown tables.
 
 Each bench gets one table: a row per figure, a column per run (corner, supply, temperature,
 sample). Figures are the 'name = number' lines of each run's command.log (command benches) or
@@ -24,7 +24,7 @@ def figures(log):
 
 def main(argv):
     root = pathlib.Path(argv[1] if len(argv) > 1 else "build/signoff")
-    sims = sorted(root.glob("kapseg.sim.*/spec/*"))
+    sims = sorted(root.glob("*/spec/*"))
     if not sims:
         print(f"no signoff sim runs under {root}", file=sys.stderr)
         return 1

@@ -82,6 +82,16 @@ def test_search_key_ignores_supply_and_temperature(search_env):
     assert search_env(HEADER.format(temp=27, vdd=1.8)) == search_env(HEADER.format(temp=125, vdd=3.6))
 
 
+def test_search_key_ignores_the_bench_named_in_the_cells(search_env, tmp_path):
+    header = HEADER.format(temp=27, vdd=3.3)
+    (tmp_path / "cells.spice").write_text("* The cells of bench func\n.subckt cell a b\n.ends\n")
+    func = search_env(header)
+    (tmp_path / "cells.spice").write_text("* The cells of bench tc\n.subckt cell a b\n.ends\n")
+    assert search_env(header) == func
+    (tmp_path / "cells.spice").write_text("* The cells of bench tc\n.subckt cell a c\n.ends\n")
+    assert search_env(header) != func
+
+
 def test_search_key_follows_the_process_corner(search_env):
     typical = search_env(HEADER.format(temp=27, vdd=3.3))
     assert search_env(HEADER.format(temp=27, vdd=3.3).replace("mos_tt", "mos_ss")) != typical
@@ -116,3 +126,10 @@ def test_spiceinit_from_parallel_threads(tmp_path, monkeypatch):
     text = (tmp_path / ".spiceinit").read_text()
     assert text.startswith("set num_threads=1\n") and "psp103.osdi" in text
     assert [path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit.")] == []
+
+
+def test_controller_built_once_from_parallel_threads(tmp_path):
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        paths = list(pool.map(lambda _: bench.build_controller(tmp_path), range(8)))
+    assert len(set(paths)) == 1 and paths[0].stat().st_size > 0
+    assert [path.name for path in tmp_path.iterdir()] == ["kapseg_ctrl.vvp"]

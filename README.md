@@ -17,9 +17,32 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, no extraction), run by `signoff sim signoff/kapseg.toml BENCH --corner CORNERS` on this tree. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. The trim code comes from one search per process corner, at 27 °C and 3.3 V, and every bench of that corner uses it at every supply and temperature, as a part is trimmed once. `doc/results.md` has every figure of every run, with the CPU seconds.
+Every figure below is from the schematic (transistors, estimated wire loads, no extraction). The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. The trim code comes from one search per process corner, at 27 °C and 3.3 V, and every bench of that corner uses it at every supply and temperature, as a part is trimmed once. `doc/results.md` has every figure of every run, with the CPU seconds.
 
-RESULTS_TABLE
+Figures from `signoff run` in `.ci/run` on commit 71aee55 (schematic). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00164 V | | | met |
+| function | 0.99 to 1.01 V | 1.00164 V | 0.99976 V | 0.99845 V | met |
+| tc, box method, −40 to 125 °C | 20 ppm/°C | 4.71 / 3.11 | 12.17 / 9.35 | 7.43 / 5.11 | met |
+| tc_typical_stretch (3.3 V) | 8 ppm/°C | 2.24 | | | met |
+| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 3.73 % | | | not met, listed |
+| line, 1.8 to 3.6 V | 0.4 %/V | 0.031 | 0.033 | 0.073 | met |
+| iq, READY high | 7 µA | 5.30 µA | | | met |
+| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 15.5 / 7.3 nA | 12.9 / 4.3 nA | 26.3 / 18.2 nA | met |
+| wake, EN to READY | 60 µs | 36.5 µs | 54.5 µs | 36.5 µs | met |
+| wake_stretch | 25 µs | 36.5 µs | 54.5 µs | 36.5 µs | missed (stretch), listed |
+| wake_settled, EN case / 100 µs AVDD ramp case | 0.2 % | 0.021 / 17.2 % | 0.004 / 0.011 % | 0.033 / 19.6 % | not met, listed |
+| loop_phase_margin | 45° | 61.6° | 68.5° | 57.4° | met |
+| loop_gain_margin | 10 dB | 24.7 dB | 19.1 dB | 29.1 dB | met |
+| startup, 1 µs and 100 µs AVDD ramps, EN high | 0.95 to 1.05 V | 1.0009 to 1.0016 V | 0.9996 to 1.0009 V | 0.9971 to 0.9985 V | met |
+| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.054 % | 0.097 % | 0.008 % | met |
+| model, logic_bench, logic_reset, flow_drc, flow_antenna, flow_setup, flow_hold | | | | | not built yet, listed |
+
+![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
+
+The wake-up above is the `func` run at tt of the same CI run. The trim codes were 8 (tt), 7 (slow_cold) and 8 (fast_hot). The whole CI run took 37 min 47 s on 8 cores (15,244 CPU seconds); `doc/results.md` has the CPU seconds of each bench at each corner.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
