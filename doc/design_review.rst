@@ -36,19 +36,19 @@ The plan was reviewed before design work by reading it against the specification
      - About 40 % of seeds park the core near 0.3 V.
      - serious
      - The detector compares a Q1 copy with a VG copy, against a reference leg from an 8 MΩ rhigh; `core_ok` also waits for output headroom and loop regulation.
-     - `benches/blocks/startup_release.sp` (tt, mirror current forced by a slow V_SG ramp): release at 79 %, 62 % and 49 % of the balance-point current with 16.6, 22.9 and 31.9 mV of restoring drive at −40, 27 and 125 °C. `make startup_seeds` (core, start-up and ladder, 30 seeds at tt and slow_cold, the same 30 runs started five at a time, on commit 1553455, before the trim switches were widened): every one of the 60 seeds started and raised `core_ok`, at 2.8 to 8.2 µs (tt) and 4.6 to 35.6 µs (slow_cold). None parked. VREF at 35 to 40 µs, untrimmed at code 8, was 0.950 to 1.086 V at tt. At slow_cold it was 0.652 to 0.967 V and still rising, as in the run without mismatch (0.883 V), so that window shows the start but not the final value there. `startup` and `func` on the 30 seeds were not run, for CPU time.
+     - `benches/blocks/startup_release.sp` (tt, mirror current forced by a slow V_SG ramp, on a tree before the trim switches were widened): release at 79 %, 62 % and 49 % of the balance-point current with 16.6, 22.9 and 31.9 mV of restoring drive at −40, 27 and 125 °C. At the five crossings of `make blocks` on commit 71aee55 the release comes at 41 to 81 % with 16.4 to 33.2 mV (doc/blocks/core.md). `make startup_seeds` (core, start-up and ladder, 30 seeds at tt and slow_cold, the same 30 runs started five at a time, on commit 1553455, before the trim switches were widened): every one of the 60 seeds started and raised `core_ok`, at 2.8 to 8.2 µs (tt) and 4.6 to 35.6 µs (slow_cold). None parked. VREF at 35 to 40 µs, untrimmed at code 8, was 0.950 to 1.086 V at tt. At slow_cold it was 0.652 to 0.967 V and still rising, as in the run without mismatch (0.883 V), so that window shows the start but not the final value there. `startup` and `func` on the 30 seeds were not run, for CPU time.
    * - 5
      - A 20 nA leg cannot slew the 1 to 2 pF mirror gate in time.
      - Moving the gate 0.95 V at 20 nA takes 40 to 105 µs.
      - serious
      - The kick is a copy of the reference leg (0.2 to 0.7 µA) sourced into the OTA's first-stage output, so the second stage pulls the gate down at I_kick/Cc.
-     - `wake` prints the time from EN to 90 % of the mirror current: 1.4 µs (tt), 19.3 µs (slow_cold), 0.54 µs (fast_hot). At slow_cold the kick is only about 0.1 µA and slews the gate at 0.045 V/µs, so the target of 6 µs is missed, but READY still comes at 55.5 µs (row wake met). A kick three times stronger started the core at slow_cold in 16 µs but latched VREF at 1.3 to 1.8 V at 3.3 and 3.6 V, and was not kept.
+     - `wake` prints the time from EN to 90 % of the mirror current (CI run on commit 71aee55): 1.5 µs (tt), 19.2 µs (slow_cold), 0.47 µs (fast_hot). At slow_cold the kick is only about 0.1 µA and slews the gate at 0.045 V/µs, so the target of 6 µs is missed, but READY still comes at 55.5 µs (row wake met). A kick three times stronger started the core at slow_cold in 16 µs but latched VREF at 1.3 to 1.8 V at 3.3 and 3.6 V, and was not kept.
    * - 6
      - READY was open loop: with EN high during an AVDD ramp it could rise before the core regulated.
      - On a 100 µs ramp READY rose at 27 µs with AVDD at 0.97 V.
      - serious
      - `core_ok` holds the controller in reset until the detector, the output headroom and the loop regulation all pass.
-     - `wake`, case with a 100 µs AVDD ramp and EN high from t = 0, under wake_settled: 17.3 % (tt), 0.008 % (slow_cold) and 19.7 % (fast_hot). READY now follows the regulation, but VREF is 17 % high for as long as AVDD ramps, because the Miller capacitor carries Cc·dAVDD/dt into the first stage (doc/failures/ramp-miller-feedthrough.md). Row wake_settled is listed. The Icarus reset test with EN high at time zero is not built yet.
+     - `wake`, case with a 100 µs AVDD ramp and EN high from t = 0, under wake_settled (CI run on commit 71aee55): 17.2 % (tt), 0.011 % (slow_cold) and 19.6 % (fast_hot). READY now follows the regulation, but VREF is 17 % high for as long as AVDD ramps, because the Miller capacitor carries Cc·dAVDD/dt into the first stage (doc/failures/ramp-miller-feedthrough.md). Row wake_settled is listed. The Icarus reset test with EN high at time zero is not built yet.
    * - 7
      - The OTA inputs sit on R2 taps of 0.3 to 0.55 MΩ loaded by the input pair and six comparator gates, a pole in the same decade as the mirror-gate pole.
      - Phase margin at 30° or below 0°.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading it against the specification
      - 000111 became 111000.
      - moderate
      - `level_down` is two inverters on DVDD.
-     - `func` at tt: READY at 36.5 µs and again at 44.5 µs, VREF 1.0014 V, row function_typical met. The controller bench through the shifter's polarity is not built yet.
+     - `func` at tt (CI run on commit 71aee55): READY at 36.5 µs and again at 44.5 µs, VREF 1.0016 V, row function_typical met. The controller bench through the shifter's polarity is not built yet.
    * - 10
      - The TC budget did not add up, the LSB left too much tilt, and the hysteresis was restated in kelvin wrongly.
      - 0.5 + 1.1 + 0.3 mV is 11.5 ppm/°C, above the stated 10.
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reading it against the specification
      - DVDD lost while running leaves the core on at about 4.8 µA.
      - moderate
      - `dvdd_sense` on AVDD forces PD while DVDD is absent.
-     - `pd` has a second case in which DVDD (and EN, TRIM and CLK with it) falls at 70 µs with EN asserted, and its AVDD current is held to the power_down row: 15.2 nA (tt), 12.7 nA (slow_cold) and 25.9 nA (fast_hot), at 3.6 V and 125 °C.
+     - `pd` has a second case in which DVDD (and EN, TRIM and CLK with it) falls at 70 µs with EN asserted, and its AVDD current is held to the power_down row (CI run on commit 71aee55, 3.6 V and 125 °C): 7.3 nA (tt), 4.3 nA (slow_cold) and 18.2 nA (fast_hot), against 15.5, 12.9 and 26.3 nA with EN low and DVDD present.
    * - 12
      - A stuck end bit of the word still gives a valid thermometer code.
      - C1 stuck at 0 or C6 stuck at 1 lets READY rise with one unit missing.
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading it against the specification
      - About 82 ngspice runs and 23 ms of whole-circuit transient.
      - moderate
      - Trim search with CLK held, run once per process corner and shared by the benches; `tc` runs of 70 µs with READY checked, temperatures run four at a time; the longest benches first.
-     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench.
+     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench. With that fixed, the CI run on commit c723c20 searched three times, once per corner, and took 28 min 37 s (12,381 CPU seconds), with the same figures.
 
 Cases from the second reading
 -----------------------------
@@ -108,7 +108,7 @@ Cases from the second reading
      - On a slow AVDD ramp READY can rise while VREF is still limited by the supply, because `core_ok` compared core currents only.
      - yes
      - `core_ok` also waits for the loop's regulation (second stage in range) and for output headroom, with the headroom check made stricter (doc/failures/slow-ramp-headroom.md).
-     - Row slow_ramp_settled (own row, `benches/blocks/slow_ramp.sp`, 10 ms ramp to 1.8 V, 125 °C, every process, READY taken 36 µs after `core_ok`): 0.050 % (tt), 0.094 % (slow_cold), 0.004 % (fast_hot), met. The 10 ms ramp on the whole macro is not run (listed).
+     - Row slow_ramp_settled (own row, `benches/blocks/slow_ramp.sp`, 10 ms ramp to 1.8 V, 125 °C, every process, READY taken 36 µs after `core_ok`; CI run on commit 71aee55): 0.054 % (tt), 0.097 % (slow_cold), 0.008 % (fast_hot), met. The 10 ms ramp on the whole macro is not run (listed).
    * - 2
      - Trim steps of 3 mV cover only 1.4 to 2.4 sigma of the spread.
      - yes

@@ -19,7 +19,7 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 Every figure below is from the schematic (transistors, estimated wire loads, no extraction). The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. The trim code comes from one search per process corner, at 27 °C and 3.3 V, and every bench of that corner uses it at every supply and temperature, as a part is trimmed once. `doc/results.md` has every figure of every run, with the CPU seconds.
 
-Figures from `signoff run` in `.ci/run` on commit 71aee55 (schematic). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from `signoff run` in `.ci/run` on commit c723c20 (schematic). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from `signoff run` in `.ci/run` on commit 71aee55 (schematic). Two value
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
-The wake-up above is the `func` run at tt of the same CI run. The trim codes were 8 (tt), 7 (slow_cold) and 8 (fast_hot). The whole CI run took 37 min 47 s on 8 cores (15,244 CPU seconds); `doc/results.md` has the CPU seconds of each bench at each corner.
+The wake-up above is the `func` run at tt of the same CI run. The trim codes were 8 (tt), 7 (slow_cold) and 8 (fast_hot). The whole CI run took 28 min 37 s on 8 cores (12,381 CPU seconds); `doc/results.md` has the CPU seconds of each bench at each corner.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
