@@ -57,6 +57,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and `
 ```
 python3 -m pip install gdstk numpy matplotlib pytest
 make sim
+make test
 ```
 
 `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/kapseg.toml`, and is what `.ci/run` calls after installing the Python packages. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the five supply and temperature crossings) and `make slow_ramp`.
@@ -70,3 +71,4 @@ make sim
 | `kapseg/` | the benches' driver and the measurements (box TC, line regulation, settling, average current, trim choice, loop margins) |
 | `scripts/gmid.py` | gm/ID and V_BE tables swept out of ngspice, for sizing |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | block descriptions and their results (`doc/blocks/`), every bench's figures (`doc/results.md`), the design review and the failure notes |
