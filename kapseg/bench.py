@@ -25,9 +25,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "benches" / "runs"
 CODES = 16
 # trim search timing, as in benches/runs/search.sp
-SEARCH_SETTLE = 36e-6
+SEARCH_SETTLE = 24e-6
 SEARCH_STEP = 6e-6
-SEARCH_CHUNKS = 4
 TIMEOUT_S = 1500
 # searches shared by the benches of one process corner, keyed by search_key()
 TRIM_CACHE = pathlib.Path(os.environ.get("KAPSEG_TRIM_CACHE", ROOT / "build" / "trim"))
@@ -133,21 +132,8 @@ def search_key():
                 continue
             digest.update(line.encode() + b"\n")
     digest.update((ROOT / "rtl" / "kapseg_ctrl.sv").read_bytes())
-    digest.update(f"{CODES} {SEARCH_SETTLE} {SEARCH_STEP} {SEARCH_CHUNKS}".encode())
+    digest.update(f"{CODES} {SEARCH_SETTLE} {SEARCH_STEP}".encode())
     return digest.hexdigest()[:16]
-
-
-def search_codes():
-    """VREF at each code, from four runs of a quarter of the codes each, side by side."""
-    per_chunk = CODES // SEARCH_CHUNKS
-    sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(per_chunk)]
-
-    def chunk(index):
-        time, (vref,) = run("search", f"search_{index}", {"chunk": index})
-        return [measure.value_at(time, vref, t) for t in sample]
-
-    with concurrent.futures.ThreadPoolExecutor(SEARCH_CHUNKS) as pool:
-        return [value for part in pool.map(chunk, range(SEARCH_CHUNKS)) for value in part]
 
 
 def search_once():
@@ -159,7 +145,9 @@ def search_once():
     with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not stored.exists():
-            values = search_codes()
+            time, (vref,) = run("search", "search")
+            sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(CODES)]
+            values = [measure.value_at(time, vref, t) for t in sample]
             temporary = stored.with_suffix(".part")
             temporary.write_text("".join(f"{k} {v:.6f}\n" for k, v in enumerate(values)) + f"# {folder()}\n")
             temporary.replace(stored)

@@ -133,19 +133,3 @@ def test_controller_built_once_from_parallel_threads(tmp_path):
         paths = list(pool.map(lambda _: bench.build_controller(tmp_path), range(8)))
     assert len(set(paths)) == 1 and paths[0].stat().st_size > 0
     assert [path.name for path in tmp_path.iterdir()] == ["kapseg_ctrl.vvp"]
-
-
-def test_search_puts_the_quarters_in_code_order(search_env, monkeypatch):
-    search_env(HEADER.format(temp=27, vdd=3.3))
-    time = np.linspace(0, 60e-6, 6001)
-
-    def fake_run(deck, name, params=None, **kwargs):
-        # within quarter c, code 4c + k holds until 42 + 6k us
-        chunk = params["chunk"]
-        step = np.clip(np.floor((time - 36e-6) / 6e-6), 0, 3)
-        return time, [0.956 + 0.006 * (4 * chunk + step)]
-
-    monkeypatch.setattr(bench, "run", fake_run)
-    values = bench.search_once()
-    assert values == pytest.approx([0.956 + 0.006 * k for k in range(16)], abs=1e-9)
-    assert bench.trim_search() == 7
