@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading it against the specification
      - A single Q1 and an Nx=8 Q2 give sigma/mean of 2.7 to 3.5 %.
      - serious
      - Q1, Q2 and Q3 built from 8, 64 and 8 separate instances.
-     - `spread` at tt as built, 30 seeds (CI run on commit 71aee55): 3.73 % sigma/mean. The npn arrays are not the cause: with mismatch on one group at a time the OTA's load mirror gives 2.9 mV of input offset and nearly all of the spread (doc/failures/spread-ota-load-offset.md). The single-instance pair was not run. Row spread is not met and is listed.
+     - `spread` at tt as built, 30 seeds (CI run on commit 71aee55): 3.73 % sigma/mean. The npn arrays are not the cause: with mismatch on one group at a time the OTA's load mirror gives 2.9 mV of input offset and nearly all of the spread (doc/failures/spread-ota-load-offset.md). The single-instance pair was run once (signoff sim spread at tt, on a copy of commit 6406ede with Q1 as one Nx=8 and Q2 as one Nx=64 instance), but every one of its 30 runs stopped at 5 ns with "timestep too small" on VG, so it gave no figure, and it was not pursued further. Row spread is not met and is listed.
    * - 4
      - Start-up released too early: at 30 % of nominal current the OTA's restoring drive is below its offset, and a starved threshold moves with supply.
      - About 40 % of seeds park the core near 0.3 V.
@@ -89,8 +89,8 @@ The plan was reviewed before design work by reading it against the specification
      - CI time had no margin.
      - About 82 ngspice runs and 23 ms of whole-circuit transient.
      - moderate
-     - Trim search with CLK held, run once per process corner and shared by the benches; `tc` runs of 70 µs with READY checked, temperatures run four at a time; the longest benches first.
-     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench. With that fixed, the CI run on commit c723c20 searched three times, once per corner, and took 28 min 37 s (12,381 CPU seconds), with the same figures.
+     - Trim search with CLK held, run once per process corner and shared by the benches; `tc` runs of 70 µs with READY and settling checked, temperatures run four at a time.
+     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench. With that fixed, the CI run on commit c723c20 searched three times, once per corner, and took 28 min 37 s (12,381 CPU seconds), with the same figures. The same tree took 29 min 50 s in a second CI run (commit 6406ede), so the margin is small. A search in four quarters side by side (commit a96ed38) took 30 min 20 s and 13,463 CPU seconds and was reverted. Since then `spread` averages over 25 to 30 µs instead of 35 to 40 µs, which gives 3.7316 % against 3.7320 % at tt (signoff sim spread). `tc` runs of 55 µs at the typical process read VREF up to 0.2 mV away from the 70 µs runs and moved the tt figures by up to 1.4 ppm/°C (signoff sim tc, tt), because VREF still creeps by about 0.3 mV over the following 100 µs, so `tc` keeps 70 µs.
 
 Cases from the second reading
 -----------------------------

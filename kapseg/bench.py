@@ -316,7 +316,7 @@ def startup():
 
 def spread():
     time, (vref,) = run("spread", "spread", code_params(8))
-    print(f"vref_v = {measure.average(time, vref, 35e-6, 40e-6):.6f}")
+    print(f"vref_v = {measure.average(time, vref, 25e-6, 30e-6):.6f}")
 
 
 # nodes that loop_start hands to the loop bench as .nodeset guesses

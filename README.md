@@ -42,6 +42,8 @@ Figures from `signoff run` in `.ci/run` on commit c723c20 (schematic). Two value
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
+VREF still creeps by about 0.3 mV over the 100 µs after READY, so a `tc` point, taken at 65 to 70 µs, can sit up to about 0.2 mV from its final value, which is worth about 1 ppm/°C on the box.
+
 The wake-up above is the `func` run at tt of the same CI run. The trim codes were 8 (tt), 7 (slow_cold) and 8 (fast_hot). The whole CI run took 28 min 37 s on 8 cores (12,381 CPU seconds); `doc/results.md` has the CPU seconds of each bench at each corner.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
