@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading it against the specification
      - About 82 ngspice runs and 23 ms of whole-circuit transient.
      - moderate
      - Trim search with CLK held, run once per process corner and shared by the benches; `tc` runs of 70 µs with READY and settling checked, temperatures run four at a time.
-     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench. With that fixed, the CI run on commit c723c20 searched three times, once per corner, and took 28 min 37 s (12,381 CPU seconds), with the same figures. The same tree took 29 min 50 s in a second CI run (commit 6406ede), so the margin is small. A search in four quarters side by side (commit a96ed38) took 30 min 20 s and 13,463 CPU seconds and was reverted. Since then `spread` averages over 25 to 30 µs instead of 35 to 40 µs, which gives 3.7316 % against 3.7320 % at tt (signoff sim spread). `tc` runs of 55 µs at the typical process read VREF up to 0.2 mV away from the 70 µs runs and moved the tt figures by up to 1.4 ppm/°C (signoff sim tc, tt), because VREF still creeps by about 0.3 mV over the following 100 µs, so `tc` keeps 70 µs.
+     - CPU seconds of every bench at every corner are in doc/results.md. The CI run on commit 71aee55 took 37 min 47 s on 8 cores (15,244 CPU seconds), over the 30 minutes. Its benches still searched once each, because the search's key took in a comment line that names the bench. With that fixed, the CI run on commit c723c20 searched three times, once per corner, and took 28 min 37 s (12,381 CPU seconds), with the same figures. The same tree took 29 min 50 s in a second CI run (commit 6406ede), so the margin is small. A search in four quarters side by side (commit a96ed38) took 30 min 20 s and 13,463 CPU seconds and was reverted. Since then `spread` averages over 25 to 30 µs instead of 35 to 40 µs, which gives 3.7316 % against 3.7320 % at tt (signoff sim spread). `tc` runs of 55 µs at the typical process read VREF up to 0.2 mV away from the 70 µs runs and moved the tt figures by up to 1.4 ppm/°C (signoff sim tc, tt), because VREF still creeps by about 0.3 mV over the following 100 µs, so `tc` keeps 70 µs. The CI run on commit 1625e3a then took 35 min 10 s and 14,708 CPU seconds, with less simulated than on c723c20, so the machine's speed varies by more than the margin. The CI time is not reliably within 30 minutes, and it is listed in `signoff/pending` (ci_time).
 
 Cases from the second reading
 -----------------------------
