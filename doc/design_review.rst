@@ -18,7 +18,7 @@ The plan was reviewed before design work by reading it against the specification
      - First values gave VREF 0.987 V and +0.57 mV/K; R2/R1 set for zero TC would give 0.82 V, outside the trim.
      - serious
      - Values recomputed from the kit's V_BE(T, I) (`scripts/gmid.py`) and then set by the benches.
-     - `make core_tc` (analog part, units held off, code 8, 13 temperatures, runs of 60 µs): VREF at 27 °C 1.00176 V (tt, 3.3 V), 1.00532 V (slow_cold, 1.8 V) and 0.99879 V (fast_hot, 3.6 V). The line through the end points rises 7.7 µV/K (tt) and 16.1 µV/K (slow_cold) and falls 5.9 µV/K at fast_hot from −25 °C up (its −40 °C point was still settling at 60 µs). The core alone has a box TC of 12.3 ppm/°C (tt) and 17.8 ppm/°C (slow_cold). Row tc on the whole circuit (CI run on commit 71aee55) is met at every corner and supply: 4.71 and 3.11 ppm/°C (tt), 12.17 and 9.35 ppm/°C (slow_cold) and 7.43 and 5.11 ppm/°C (fast_hot) at 1.8 and 3.6 V, and 2.24 ppm/°C at tt and 3.3 V for the stretch row. It reached that only after the trim switches were widened (doc/failures/tc-low-supply-hot.md).
+     - `make core_tc` (analog part, units held off, code 8, 13 temperatures, runs of 60 µs, on the circuit of commit 71aee55): VREF at 27 °C 1.00176 V (tt, 3.3 V), 1.00532 V (slow_cold, 1.8 V) and 0.99879 V (fast_hot, 3.6 V). The line through the end points rises 7.7 µV/K (tt) and 16.1 µV/K (slow_cold) and falls 5.9 µV/K at fast_hot from −25 °C up (its −40 °C point was still settling at 60 µs). The core alone has a box TC of 12.3 ppm/°C (tt) and 17.8 ppm/°C (slow_cold). Row tc on the whole circuit (CI run on commit 71aee55) is met at every corner and supply: 4.71 and 3.11 ppm/°C (tt), 12.17 and 9.35 ppm/°C (slow_cold) and 7.43 and 5.11 ppm/°C (fast_hot) at 1.8 and 3.6 V, and 2.24 ppm/°C at tt and 3.3 V for the stretch row. It reached that only after the trim switches were widened (doc/failures/tc-low-supply-hot.md).
    * - 2
      - The bow's sign depends on the resistor type: rhigh bends the hot end up, which PMOS units that can only raise VREF cannot correct.
      - With rhigh the box becomes about 3.8 mV against 3.3 mV.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading it against the specification
      - Thresholds move 1.5 to 2 K per LSB away from the unit zeros.
      - moderate
      - Trim only by R1 segments, with R1 between Q2 and VSS (0 to 60 mV on the switches).
-     - `make core_tc` at tt with codes 0, 8 and 15 (units off, 13 temperatures, so each switching temperature is a midpoint known to ±7.5 K): C1 to C6 switch at −17.5, −2.5, 12.5, 102.5 and 117.5 °C and above 125 °C at code 0 (VREF 0.956 V), at −32.5, −17.5, 12.5, 87.5, 102.5 and 117.5 °C at code 8 (1.0018 V), and below −40 °C and at −32.5, −2.5, 72.5, 87.5 and 102.5 °C at code 15 (1.051 V). Over the whole trim range the thresholds move by about 30 K, so about 2 K per LSB, as the finding expected. The unit currents at those temperatures were not measured, so whether the unit zeros move with them is open, and slow_cold was run at code 8 only.
+     - `make core_tc` at tt with codes 0, 8 and 15 (on the circuit of commit 71aee55, units off, 13 temperatures, so each switching temperature is a midpoint known to ±7.5 K): C1 to C6 switch at −17.5, −2.5, 12.5, 102.5 and 117.5 °C and above 125 °C at code 0 (VREF 0.956 V), at −32.5, −17.5, 12.5, 87.5, 102.5 and 117.5 °C at code 8 (1.0018 V), and below −40 °C and at −32.5, −2.5, 72.5, 87.5 and 102.5 °C at code 15 (1.051 V). Over the whole trim range the thresholds move by about 30 K, so about 2 K per LSB, as the finding expected. The unit currents at those temperatures were not measured, so whether the unit zeros move with them is open, and slow_cold was run at code 8 only.
    * - 9
      - `level_down` inverted the word, so the 27 °C word was no thermometer code and READY never rose.
      - 000111 became 111000.

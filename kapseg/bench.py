@@ -287,7 +287,7 @@ def tc():
             switched = any(measure.toggles_after(time, unit, level, stop - TC_QUIET) for unit in units)
             if t_ready < window[0] - 1e-6 and not switched and measure.span(time, vref, *window) <= TC_HOLD:
                 return measure.average(time, vref, *window)
-        raise RunError(f"VREF did not settle by {stop * 1e6:.0f} us at {temp} C")
+        raise RunError(f"READY did not rise, or VREF did not settle, by {stop * 1e6:.0f} us at {temp} C")
 
     # four temperatures at a time, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:

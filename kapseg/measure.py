@@ -19,6 +19,13 @@ def _clean(*arrays):
     return out
 
 
+def _series(time, signal):
+    time, signal = _clean(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, signal
+
+
 def _window(time, signal, start, stop):
     time, signal = _clean(time, signal)
     if stop <= start:
@@ -58,9 +65,7 @@ def line_regulation_pct_per_v(supplies, values):
 
 def crossing_time(time, signal, level, rising=True, after=0.0):
     """First time after `after` at which the signal crosses `level` in the given direction."""
-    time, signal = _clean(time, signal)
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+    time, signal = _series(time, signal)
     above = signal >= level
     for i in range(1, len(time)):
         if time[i] <= after:
@@ -100,9 +105,7 @@ def span(time, signal, start, stop):
 
 def toggles_after(time, signal, level, after):
     """Whether a logic waveform crosses `level`, either way, after the given instant."""
-    time, signal = _clean(time, signal)
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+    time, signal = _series(time, signal)
     if not time[0] <= after <= time[-1]:
         raise MeasureError(f"{after} lies outside the waveform")
     above = signal >= level
