@@ -1,5 +1,5 @@
 * bgr_core: current-mode bandgap core with its OTA, Q3 PTAT copy and R1 trim
-.subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
+.subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
 
 * mirror: one unit per branch, two for the output
 * W/L 0.5 for about 0.6 uA per branch in moderate inversion; L 16u for output resistance and area
@@ -217,31 +217,56 @@ XQ4 QD A VSS VSS npn13G2 Nx=8 selft=0
 XMC4 VPD VCAS QD VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* OTA first stage, tail from VG at 1.5 times the branch current: with 0.75 the OTA output slewed
-* through the Miller capacitor for 10 us after the kick and the core undershot into the off state
-XMTAIL TL VG AVDD AVDD sg13_hv_pmos w=12u l=16u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* pair area for 0.3 mV sigma, own well on the tail; gate order makes VG rise when TAPB rises
-XMPA N0 VBT TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMPB OTA TAPB TL TL sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-* load W/L 2.5 keeps the first stage in saturation at 125 C; L 4u keeps its gate pole near 2 MHz
-* (W 40u L 8u put a mirror pole at 300 kHz and the gain margin at 6 dB)
-XMNA N0 N0 VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNB OTA N0 VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* OTA: PMOS pair folded into NMOS sinks, PMOS mirror loads, PMOS common-source second stage
+* The first-stage output sits at AVDD - VSG of the second stage, so the Miller capacitor joins two
+* AVDD-referred nodes and an AVDD ramp drives no current into the first stage.
 
-* second stage drives the mirror gate; MN2 at the load's size for zero systematic offset
-* a diode load keeps its pull-up in step with the core current; a VPT-biased load lags and relaxes
-XMN2 VGA OTA VSS VSS sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMP2 VGA VGA AVDD AVDD sg13_hv_pmos w=3u l=16u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* Miller capacitor with nulling resistor: 2.4 pF and 410 kohm give 76 to 82 deg and 16 to 21 dB
-* at the three corners; the zero from a 770 kohm resistor lifted the gain past the third pole
-XCC VGA NZ cap_cmim w=40u l=40u
+* tail from the sink bias through a PMOS mirror, 0.31 uA: a tail taken from VG would run ahead of
+* the sinks while their long gates charge, and the pair's drains would then sit at the tail voltage
+XMTC TB VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=1.92u
+XMTD TB TB AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTAIL TL TB AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pair 512 um2 each for 0.2 mV of VT sigma; W/L 8 puts it deep in weak inversion (gm/ID 22)
+* gate order: TAPB on the output side, so VG rises when TAPB rises
+XMPA FA VBT TL TL sg13_hv_pmos w=64u l=8u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+XMPB FB TAPB TL TL sg13_hv_pmos w=64u l=8u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+
+* sinks at 1.25 times the tail on the same gate, so neither side of the pair can push more than its sink takes and
+* the pair stays in saturation at any imbalance and any mirror current, the kick's included;
+* gm/ID 4.3 and 324 um2 each, about 0.25 mV of input offset together; larger sinks charge their
+* gate too slowly at wake-up
+XMSA FA VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMSB FB VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* sink bias: half a mirror unit into a diode at 0.8 of a sink's W/L; it, the tail copy and the
+* second stage's sink are small to keep the gate node light, as their matching does not matter
+XMBP VBN VG AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBD VBN VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=1.92u
+
+* cascodes on the pair's common source: each side of the pair then has VGS of a cascode across it,
+* 0.4 to 0.7 V, and stays in saturation at any current; gates on the sinks' own bias let the fold
+* nodes rise with the square root of the current and put the pair in triode at three times nominal
+XMCA D TL FA VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMCB OTA TL FB VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* loads at gm/ID 4.7, 360 um2 each; VSG of 1.15 V at ss, -40 C leaves the cascodes 0.2 V at 1.8 V
+XMLA D D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMLB OTA D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* second stage, 0.39 uA from a sink copy; weak inversion keeps OTA near AVDD - 0.7 V
+XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2N VGA VBN VSS VSS sg13_hv_nmos w=0.8u l=20u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* Miller capacitor with nulling resistor
+XCC VGA NZ cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
 XRZ NZ OTA VSS rppd w=0.5u l={(rz_um)*1e-6}
 
-* power-down
+* power-down: mirror gates, tail bias and the first-stage output high, sink bias low
 XMPDG VG PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDT VPT PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDD VPD PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDN OTA PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDB TB PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDO OTA PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads on the long nets
 CWA A VSS 30f
@@ -249,5 +274,5 @@ CWB B VSS 30f
 CWG VG VSS 40f
 CWT VBT VSS 60f
 
-.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=800
+.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=1000 cc_um=40
 .ends bgr_core

@@ -1,5 +1,5 @@
 * startup: core detector, output-headroom check, kick and core_ok
-.subckt startup VG VPD VCAS OTA IOUT CORE_OK PD PDB AVDD VSS
+.subckt startup VG VPD VCAS OTA VBN IOUT CORE_OK PD PDB AVDD VSS
 
 * reference leg: rhigh 8 Mohm into an NMOS diode, 0.1 uA at 1.8 V to 0.35 uA at 3.6 V
 * it holds K low while the core is at zero current; a leg of stacked diodes starved to zero
@@ -27,12 +27,13 @@ XMPX HD VG IOUT IOUT sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.6
 XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=240u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* regulation: MN2 leaves saturation once VG falls to OTA - VT, which is where the loop runs out
-* of supply (mirror, branch or OTA). On a 10 ms AVDD ramp at 125 C, K and the output check alone
-* let core_ok rise at AVDD 0.66 V with VREF at 0.30 V. HN low means the loop has lost control.
-XMNX HN OTA VG VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* weak pull-up, conducts only while the check trips
-XMNU HN VSS AVDD AVDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* regulation: in steady state the second stage's PMOS carries exactly its sink's current, so a copy
+* at an eighth of it conducts whenever the loop holds VG. When the loop runs out of supply, or the
+* kick holds OTA high, the copy is off and HN falls. On a 10 ms AVDD ramp at 125 C, K and the output
+* check alone let core_ok rise at AVDD 0.66 V with VREF at 0.30 V.
+XMNX HN OTA AVDD AVDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak pull-down, 5 to 17 nA
+XMNU HN NB VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -44,10 +45,9 @@ XMI2N HDB HD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3P HDD HDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3N HDD HDB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* kick: twice the reference leg, sourced into the OTA output while K is low; the second stage then
-* pulls VG down at I_kick / Cc. A sink on VG lost to the second-stage diode at 1.8 V, ss, -40 C and
-* coupled the OTA output below ground; a square-law PMOS kick gave 1.5 uA at 3.6 V, overshot the
-* core to twice its current before node A (1.7 Mohm, 0.7 pF) showed it, and the core relaxed
+* kick: ten reference legs sunk from VG while K is low, 1 uA at 1.8 V to 3.5 uA at 3.6 V, with OTA
+* held at AVDD. Without the hold the Miller capacitor drags OTA down with VG, and the second stage's
+* PMOS takes the kick's current before the mirror conducts.
 XMG1P KG1 K AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG2P KG PD KG1 AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG1N KG K VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -58,12 +58,10 @@ XMG2N KG PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28
 XMKI KGB KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMKIN KGB KG VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMVB VCAS KGB AVDD AVDD sg13_hv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* leg copy, switched by KG so that it draws nothing once the core runs
-XMKSW KS KG VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMKN KP NB KS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKP KP KP AVDD AVDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.2 uA at 1.8 V to 0.7 uA at 3.6 V
-XMKICK OTA KP AVDD AVDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the kick mirror is short, so that its gate area does not slow the reference leg's start
+XMKSW KS KG VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKN VG NB KS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKH OTA KGB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * core_ok = NOR(KB, HDD, PD, HNB), buffered
 XMO0P O0 HNB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
