@@ -1,5 +1,5 @@
 * startup: core detector, output-headroom check, kick and core_ok
-.subckt startup VG VPD VCAS OTA VBN IOUT CORE_OK PD PDB AVDD VSS
+.subckt startup VG VPD VCAS OTA VBN NB IOUT CORE_OK PD PDB AVDD VSS
 
 * reference leg: rhigh 8 Mohm into an NMOS diode, 0.1 uA at 1.8 V to 0.35 uA at 3.6 V
 * it holds K low while the core is at zero current; a leg of stacked diodes starved to zero
@@ -37,6 +37,14 @@ XMNU HN NB VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
+* floor under the OTA's bias: a third of a reference leg, 30 to 105 nA, into its sink bias, so that
+* the OTA is never starved while the core current is still low. Its own bias is a copy of VG, and
+* after the kick the loop otherwise crawled up for 20 us at 125 C with VREF at 0.6 V.
+XMFN FP NB VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMFP FP FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFO VBN FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFPD FP PDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
 * K buffer, long channels keep the crowbar small while K moves
 XMI1P KB K AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI1N KB K VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -45,23 +53,45 @@ XMI2N HDB HD VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3P HDD HDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI3N HDD HDB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* kick: ten reference legs sunk from VG while K is low, 1 uA at 1.8 V to 3.5 uA at 3.6 V, with OTA
-* held at AVDD. Without the hold the Miller capacitor drags OTA down with VG, and the second stage's
-* PMOS takes the kick's current before the mirror conducts.
+* kick: while K is low, a reference leg plus twenty times the amount by which one exceeds a copy of
+* half a mirror unit, sunk from VG. It starts at 2 uA (1.8 V) to 7 uA (3.6 V), and its large part fades
+* out as the mirror reaches 32 % (1.8 V) to 113 % (3.6 V) of its nominal current, because the detector
+* sees the core through node A and lags: a kick that stayed whole until K rose took VG 0.25 V past
+* its operating point at 3.3 V. The small part carries the core on to the detector's threshold.
+* OTA is held meanwhile by a wide PMOS diode a little above where the second stage's PMOS conducts.
+* Left free, the Miller capacitor drags OTA down with VG and that PMOS takes the kick's current;
+* held at AVDD, the first stage needed 4 us to slew it back.
 XMG1P KG1 K AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG2P KG PD KG1 AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMG1N KG K VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG2N KG PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* the cascode bias of Q3 and Q4 charges at 12 nA and would hold the detector off for 3 us,
-* so the kick also lifts it; the diode stack below it limits it to about 1.4 V
+* the cascode bias of Q3 and Q4 charges at 80 nA and would hold the detector off for microseconds,
+* so the kick also feeds it; the diode below it limits it to about 1.5 V
 XMKI KGB KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMKIN KGB KG VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMVB VCAS KGB AVDD AVDD sg13_hv_pmos w=0.3u l=300u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* the kick mirror is short, so that its gate area does not slow the reference leg's start
-XMKSW KS KG VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMKN VG NB KS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKH OTA KGB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVB VCAS KHD AVDD AVDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKSW KS KG VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKN VG KX KS VSS sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMKXD KX KX KHS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKXR KX KHD AVDD AVDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKC VG NB KS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKY1 KY VG AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKY2 KY KY KHS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKY3 KX KY KHS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* kick reference: half a reference leg, 50 to 175 nA, while K is low
+XMKHS KHS KG VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKHN KHD NB KHS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKHD KHD KHD AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKVN KV NB KHS VSS sg13_hv_nmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMKV KV KV AVDD AVDD sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMKH OTA KGB KV AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the OTA's sink bias also gets eight such currents: its long gates would otherwise charge for 3 us
+* behind the core current, and the pair, whose drains the rising taps lift through its gate
+* capacitance, would leave the first stage dead while the core overshoots
+XMKB VBN KHD AVDD AVDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* when the kick ends, the copies' gate is taken to AVDD so that no current fades into VCAS or VBN
+XMKHR KHD KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * core_ok = NOR(KB, HDD, PD, HNB), buffered
 XMO0P O0 HNB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
