@@ -93,6 +93,15 @@ XMKB VBN KHD AVDD AVDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.
 * when the kick ends, the copies' gate is taken to AVDD so that no current fades into VCAS or VBN
 XMKHR KHD KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
+* handover clamp: from the kick's end until core_ok, OTA is kept within a PMOS threshold of VG. The
+* first stage slews OTA at about 0.1 V/us through the Miller capacitor, and the kick leaves it up to
+* 0.8 V above VG, so without the clamp the second stage stayed off for 3 to 4 us while its sink ran VG
+* past its operating point. In regulation OTA sits 0.27 to 0.33 V above VG, below the clamp's
+* threshold, and core_ok opens the clamp so that its leakage adds no offset.
+XMCS1 CL1 KG OTA AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCS2 CL CORE_OK CL1 AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCL VG VG CL AVDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * core_ok = NOR(KB, HDD, PD, HNB), buffered
 XMO0P O0 HNB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMO0N OKB HNB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
