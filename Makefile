@@ -4,17 +4,21 @@ CONFIG := signoff/kapseg.toml
 CORNERS := tt,slow_cold,fast_hot
 BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
 
-.PHONY: sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp clean
+.PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
+	trim_scan tc_mismatch wake_slow_ramp_macro clean
+
+python_packages:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
 
 # whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
-sim:
+sim: python_packages
 	signoff sim $(CONFIG) func --corner tt
 	signoff sim $(CONFIG) iq --corner tt
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/kapseg.sim.func/spec/func/tt/func.txt build/wakeup.png
 
 test: pytest signoff
 
-pytest:
+pytest: python_packages
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -63,6 +67,24 @@ blocks:
 
 slow_ramp:
 	$(PYTHON) scripts/blockrun.py benches/blocks/slow_ramp.sp fast_hot_lv
+
+# every trim code of the analog part at 27 C and 3.3 V beside the code that the benches compute
+trim_scan:
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) scripts/macro_run.py trim_scan $$corner || exit 1; \
+	done
+
+# tc at tt and 3.3 V on the first five mismatch seeds of the spread row, each part trimmed on its own
+tc_mismatch:
+	for seed in 1 2 3 4 5; do \
+	  $(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --mismatch --seed $$seed || exit 1; \
+	done
+
+# a 10 ms AVDD ramp to 1.8 V at 125 C on the whole macro with the controller, EN high
+wake_slow_ramp_macro:
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) scripts/macro_run.py wake_slow_ramp $$corner --vdd 1.8 --temp 125 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Runs one bench of the whole macro for signoff: the 27 C trim search, then the bench's own runs.
+"""Runs one bench of the whole macro for signoff: the part's own 27 C trim search, then the bench's runs.
 
 Each run is its own ngspice process, because the controller's Icarus model in d_cosim runs once per
 process and cannot be reset between a search and a run. The decks are plain ngspice decks in
@@ -7,8 +7,6 @@ the controller model and the run's parameters, and reads back what the deck wrot
 Every figure is printed as 'name = number'. Any failed simulation or missing data exits non-zero.
 """
 import concurrent.futures
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
@@ -23,13 +21,7 @@ from kapseg import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "benches" / "runs"
-CODES = 16
-# trim search timing, as in benches/runs/search.sp
-SEARCH_SETTLE = 24e-6
-SEARCH_STEP = 6e-6
 TIMEOUT_S = 1500
-# searches shared by the benches of one process corner, keyed by search_key()
-TRIM_CACHE = pathlib.Path(os.environ.get("KAPSEG_TRIM_CACHE", ROOT / "build" / "trim"))
 
 
 class RunError(RuntimeError):
@@ -78,18 +70,33 @@ def spiceinit(where):
         temporary.replace(target)
 
 
-def run(deck, name, params=None, temp=None, tokens=None):
+def read_wrdata(path):
+    """Columns of a wrdata file: the scale of the first vector, then each vector."""
+    if not path.exists():
+        raise RunError(f"the deck wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RunError(f"{path.name} is not wrdata output: {error}")
+    if data.shape[0] < 2 or data.shape[1] % 2:
+        raise RunError(f"{path.name} is not wrdata output")
+    if not np.all(np.isfinite(data)):
+        raise RunError(f"{path.name} holds NaN or infinity")
+    return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
+
+
+def run(deck, name, params=None, temp=None, tokens=None, controller=True):
     """Simulate benches/runs/DECK with the given .param values; return its wrdata file's columns."""
     where = folder()
     spiceinit(where)
-    vvp = build_controller(where)
     template = (RUNS / f"{deck}.sp").read_text().splitlines()
     head = [template[0],
             f".include {env('SIGNOFF_HEADER')}",
             f".include {env('SIGNOFF_NETLIST')}",
-            f".include {ROOT / 'ip' / 'kapseg.spice'}",
-            f'.model kapseg_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
-            ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"]
+            f".include {ROOT / 'ip' / 'kapseg.spice'}"]
+    if controller:
+        head.append(f'.model kapseg_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["{build_controller(where)}"])')
+    head.append(".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16")
     if temp is not None:
         head.append(f".temp {temp:g}")
     for key, value in (params or {}).items():
@@ -99,6 +106,7 @@ def run(deck, name, params=None, temp=None, tokens=None):
     for key, value in (tokens or {}).items():
         text = text.replace(key, value)
     (where / f"{name}.sp").write_text(text)
+    (where / f"{name}.txt").unlink(missing_ok=True)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
@@ -111,64 +119,98 @@ def run(deck, name, params=None, temp=None, tokens=None):
            or "can not be reused" in line]
     if result.returncode != 0 or bad:
         raise RunError(f"{name}: " + ("; ".join(bad[:3]) or f"ngspice exited {result.returncode}"))
-    data_file = where / f"{name}.txt"
-    if not data_file.exists():
-        raise RunError(f"{name}: the deck wrote no {data_file.name}")
-    data = np.loadtxt(data_file, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] % 2:
-        raise RunError(f"{name}: {data_file.name} is not wrdata output")
-    return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
+    return read_wrdata(where / f"{name}.txt")
 
 
-def search_key():
-    """What the 27 C search depends on: the kit header without its supply and temperature lines,
-    the cells, the top level and the search deck, all without comment lines, which name the bench
-    and the run, and the controller. Equal keys give the same code."""
-    digest = hashlib.sha256()
-    for path in (pathlib.Path(env("SIGNOFF_HEADER")), pathlib.Path(env("SIGNOFF_NETLIST")),
-                 ROOT / "ip" / "kapseg.spice", RUNS / "search.sp"):
-        for line in path.read_text().splitlines():
-            if line.startswith("*") or re.match(r"\.temp\b|\.param vdd=", line):
-                continue
-            digest.update(line.encode() + b"\n")
-    digest.update((ROOT / "rtl" / "kapseg_ctrl.sv").read_bytes())
-    digest.update(f"{CODES} {SEARCH_SETTLE} {SEARCH_STEP}".encode())
-    return digest.hexdigest()[:16]
+# trim search: the codes, PD's fall, the start's and each later code's time, and the settling check
+TRIM_CODES = (0, 8, 15)
+TRIM_AVDD = 3.3
+TRIM_PD = 1e-6
+TRIM_EDGE = 10e-9
+TRIM_TIMES = ((32e-6, 22e-6), (64e-6, 44e-6))
+TRIM_WINDOW = 2e-6
+TRIM_SETTLED = 0.1e-3
 
 
-def search_once():
-    """The 27 C, 3.3 V search, run once per process corner and shared by every bench of that corner,
-    as a part is trimmed once; the first bench of a corner runs it while the others wait on the lock."""
-    TRIM_CACHE.mkdir(parents=True, exist_ok=True)
-    key = search_key()
-    stored = TRIM_CACHE / f"{key}.txt"
-    with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not stored.exists():
-            time, (vref,) = run("search", "search")
-            sample = [SEARCH_SETTLE + (k + 1) * SEARCH_STEP - 0.5e-6 for k in range(CODES)]
-            values = [measure.value_at(time, vref, t) for t in sample]
-            temporary = stored.with_suffix(".part")
-            temporary.write_text("".join(f"{k} {v:.6f}\n" for k, v in enumerate(values)) + f"# {folder()}\n")
-            temporary.replace(stored)
-    lines = stored.read_text().splitlines()
-    values = [float(line.split()[1]) for line in lines if not line.startswith("#")]
-    if len(values) != CODES:
-        raise RunError(f"{stored} holds {len(values)} codes, not {CODES}")
-    print(f"note: search of {lines[-1][2:]}")
-    return values
+def draws_before_analog():
+    """Copies, every pin grounded, of the instances that come before the analog part in the top level.
+    Mismatch is drawn instance by instance in netlist order, so these take the draws that the top's
+    level shifters and DVDD sense take, and the analog part gets the sample that it has in the macro."""
+    text = re.sub(r"\n\+", " ", (ROOT / "ip" / "kapseg.spice").read_text())
+    body = re.search(r"^\.subckt kapseg\b.*?$(.*?)^\.ends", text, re.S | re.M)
+    if body is None:
+        raise RunError("ip/kapseg.spice holds no subcircuit kapseg")
+    lines = []
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if words[-1] == "kapseg_analog":
+            return "\n".join(lines)
+        lines.append(" ".join([f"{words[0]}_DRAW"] + ["0"] * (len(words) - 2) + [words[-1]]))
+    raise RunError("the top level holds no kapseg_analog")
+
+
+def trim_stimulus(codes, first, step):
+    """PWL tokens of the four trim bits, which rise with AVDD to the first code and then hold each code
+    in turn, the first for FIRST after PD falls and each later one for STEP; also the sample times,
+    each 0.1 us before its code ends."""
+    ends = [TRIM_PD + first + k * step for k in range(len(codes))]
+    tokens = {}
+    for bit in range(4):
+        levels = [TRIM_AVDD * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, 0.0), (0.5e-6, levels[0])]
+        for end, before, after in zip(ends, levels, levels[1:]):
+            points += [(end, before), (end + TRIM_EDGE, after)]
+        tokens[f"TRIM{bit}_PWL"] = " ".join(f"{t:.9g} {v:g}" for t, v in points)
+    tokens["TSTOP"] = f"{ends[-1]:.9g}"
+    tokens["DRAWS"] = draws_before_analog()
+    return tokens, [end - 0.1e-6 for end in ends]
+
+
+def trim_transient(name, codes):
+    """VREF of the analog part at each code in turn, at 27 C and 3.3 V, each sampled once it has settled;
+    a run whose samples have not settled is repeated once with twice the time."""
+    for first, step in TRIM_TIMES:
+        tokens, samples = trim_stimulus(codes, first, step)
+        time, (vref,) = run("trim", name, tokens=tokens, controller=False)
+        spans = [measure.span(time, vref, t - TRIM_WINDOW, t) for t in samples]
+        if max(spans) < TRIM_SETTLED:
+            return [measure.value_at(time, vref, t) for t in samples]
+        worst = int(np.argmax(spans))
+        print(f"note: {name}: VREF at code {codes[worst]} moved {spans[worst] * 1e3:.3f} mV in the "
+              f"{TRIM_WINDOW * 1e6:g} us before its sample, with {first * 1e6:g} us to start and "
+              f"{step * 1e6:g} us a code")
+    raise RunError(f"{name}: VREF did not settle to {TRIM_SETTLED * 1e3:g} mV at every code")
+
+
+def search():
+    """This part's code at 27 C and AVDD 3.3 V from VREF at three codes, and every code's predicted VREF."""
+    values = trim_transient("trim", TRIM_CODES)
+    code, predicted = measure.nearest_trim_code(TRIM_CODES, values)
+    found = ", ".join(f"{v:.6f} V at {c}" for c, v in zip(TRIM_CODES, values))
+    print(f"note: trim search {found}; predicted {predicted[code]:.6f} V at {code}")
+    print(f"trim_code = {code}")
+    return code, predicted
 
 
 def trim_search():
-    """Steps TRIM 0 to 15 at 27 C and AVDD 3.3 V with CLK held; the code nearest 1.000 V."""
-    values = search_once()
-    if not measure.is_monotonic(values):
-        print("note: the trim steps are not monotonic")
-    code = measure.choose_trim(np.arange(CODES), values)
-    with open(folder() / "search_codes.txt", "w") as out:
-        for k, v in enumerate(values):
-            out.write(f"{k} {v:.6f}\n")
-    return code
+    return search()[0]
+
+
+def trim_scan():
+    """Every code in turn against the computed code, as a check of the search."""
+    code, predicted = search()
+    codes = list(range(16))
+    values = trim_transient("trim_scan", codes)
+    for c, value, guess in zip(codes, values, predicted):
+        print(f"note: code {c:2d} scan {value:.6f} V predicted {guess:.6f} V")
+    nearest = measure.choose_trim(codes, values)
+    print(f"scan_monotonic = {int(measure.is_monotonic(values))}")
+    print(f"scan_nearest_code = {nearest}")
+    print(f"scan_error_at_code_mv = {(values[code] - 1.0) * 1e3:.3f}")
+    print(f"largest_prediction_error_mv = {np.max(np.abs(np.asarray(values) - predicted)) * 1e3:.3f}")
+    print(f"trim_code_is_nearest = {int(nearest == code)}")
 
 
 def code_params(code):
@@ -177,7 +219,6 @@ def code_params(code):
 
 def func():
     code = trim_search()
-    print(f"trim_code = {code}")
     dvdd = float(env("SIGNOFF_DVDD"))
     time, (vref, ready) = run("func", "func", code_params(code))
     ready1 = measure.crossing_time(time, ready, dvdd / 2, rising=True, after=1e-6)
@@ -193,33 +234,68 @@ def ready_time(time, ready, after):
     return measure.crossing_time(time, ready, float(env("SIGNOFF_DVDD")) / 2, rising=True, after=after)
 
 
-def error_at_ready(time, vref, ready):
-    """READY's rise and VREF's error then, in per cent of its value 100 us later."""
-    t_ready = ready_time(time, ready, 1e-6)
+def error_pct(value, final):
+    return abs(value - final) / final * 100
+
+
+def error_at_ready(time, vref, ready, after=1e-6):
+    """READY's first rise after AFTER and VREF's error then, in per cent of its value 100 us later."""
+    t_ready = ready_time(time, ready, after)
     if t_ready + 100e-6 > time[-1]:
         raise RunError("READY rose too late to take VREF 100 us after it")
     final = measure.value_at(time, vref, t_ready + 100e-6)
-    return t_ready, abs(measure.value_at(time, vref, t_ready) - final) / final * 100
+    return t_ready, error_pct(measure.value_at(time, vref, t_ready), final)
+
+
+# EN rises, falls once VREF has settled, and rises again after 20 us of power-down
+WAKE_FIRST = 1e-6
+WAKE_OFF = 130e-6
+WAKE_SECOND = 150e-6
+WAKE_RAMP = 1e-6
 
 
 def wake():
     code = trim_search()
-    print(f"trim_code = {code}")
     # the EN case and a 100 us AVDD ramp with EN already high, one ngspice each, side by side
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         en_case = pool.submit(run, "wake", "wake", code_params(code))
         ramp_case = pool.submit(run, "wake_ramp", "wake_ramp", code_params(code))
-        time, (vref, ready, mirror) = en_case.result()
-        ramp_time, (ramp_vref, ramp_ready) = ramp_case.result()
-    t_ready, error = error_at_ready(time, vref, ready)
-    i_final = measure.average(time, mirror, time[-1] - 5e-6, time[-1])
-    t90 = measure.crossing_time(time, mirror, 0.9 * i_final, rising=True, after=1e-6)
-    print(f"ready_us = {(t_ready - 1e-6) * 1e6:.3f}")
-    print(f"error_at_ready_pct = {error:.4f}")
-    print(f"mirror90_us = {(t90 - 1e-6) * 1e6:.3f}")
-    t_ready, error = error_at_ready(ramp_time, ramp_vref, ramp_ready)
-    print(f"ramp_ready_after_avdd_us = {(t_ready - 101e-6) * 1e6:.3f}")
-    print(f"error_at_ready_pct = {error:.4f}")
+        time, (vref, ready, core_ok, mirror) = en_case.result()
+        ramp_time, (ramp_vref, ramp_ready, ramp_core_ok) = ramp_case.result()
+    level = float(env("SIGNOFF_DVDD")) / 2
+
+    ready_first = ready_time(time, ready, WAKE_FIRST)
+    settled = (WAKE_OFF - 5e-6, WAKE_OFF)
+    if ready_first > settled[0]:
+        raise RunError(f"READY rose only at {ready_first * 1e6:.1f} us, after EN fell")
+    final = measure.average(time, vref, *settled)
+    error_first = error_pct(measure.value_at(time, vref, ready_first), final)
+    ready_second, error_second = error_at_ready(time, vref, ready, WAKE_SECOND)
+    ramp_ready, error_ramp = error_at_ready(ramp_time, ramp_vref, ramp_ready, WAKE_RAMP)
+
+    core_ok_first = measure.crossing_time(time, core_ok, level, rising=True, after=WAKE_FIRST)
+    core_ok_second = measure.crossing_time(time, core_ok, level, rising=True, after=WAKE_SECOND)
+    core_ok_ramp = measure.crossing_time(ramp_time, ramp_core_ok, level, rising=True, after=WAKE_RAMP)
+    i_final = measure.average(time, mirror, *settled)
+    mirror90 = measure.crossing_time(time, mirror, 0.9 * i_final, rising=True, after=WAKE_FIRST)
+    # the rise above VREF's value at EN's fall; then the ladder discharges VREF to 0 V
+    jump = measure.peak(time, vref, WAKE_OFF, WAKE_OFF + 20e-6) - measure.value_at(time, vref, WAKE_OFF)
+
+    print(f"ready_us = {(ready_first - WAKE_FIRST) * 1e6:.3f}")
+    print(f"ready_us = {(ready_second - WAKE_SECOND) * 1e6:.3f}")
+    for error in (error_first, error_second, error_ramp):
+        print(f"error_at_ready_pct = {error:.4f}")
+    print(f"vref_peak_first_v = {measure.peak(time, vref, WAKE_FIRST, WAKE_OFF):.6f}")
+    print(f"vref_peak_second_v = {measure.peak(time, vref, WAKE_SECOND, time[-1]):.6f}")
+    print(f"vref_peak_ramp_v = {measure.peak(ramp_time, ramp_vref, ramp_time[0], ramp_time[-1]):.6f}")
+    print(f"vref_jump_at_pd_mv = {jump * 1e3:.3f}")
+    print(f"core_ok_first_us = {(core_ok_first - WAKE_FIRST) * 1e6:.3f}")
+    print(f"ready_first_us = {(ready_first - WAKE_FIRST) * 1e6:.3f}")
+    print(f"core_ok_second_us = {(core_ok_second - WAKE_SECOND) * 1e6:.3f}")
+    print(f"ready_second_us = {(ready_second - WAKE_SECOND) * 1e6:.3f}")
+    print(f"core_ok_ramp_us = {(core_ok_ramp - WAKE_RAMP) * 1e6:.3f}")
+    print(f"ready_ramp_us = {(ramp_ready - WAKE_RAMP) * 1e6:.3f}")
+    print(f"mirror90_us = {(mirror90 - WAKE_FIRST) * 1e6:.3f}")
 
 
 def supply_current(deck, code, ready_by, window):
@@ -233,13 +309,11 @@ def supply_current(deck, code, ready_by, window):
 
 def iq():
     code = trim_search()
-    print(f"trim_code = {code}")
     print(f"avdd_ua = {supply_current('iq', code, 60e-6, (60e-6, 80e-6)) * 1e6:.4f}")
 
 
 def pd():
     code = trim_search()
-    print(f"trim_code = {code}")
     # EN falls at 70 us, so READY must have risen before: this is a power-down after a wake-up
     print(f"avdd_na = {supply_current('pd', code, 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
     # DVDD lost at 70 us with EN asserted: dvdd_sense must power the core down
@@ -248,7 +322,6 @@ def pd():
 
 def line():
     code = trim_search()
-    print(f"trim_code = {code}")
     time, (vref, ready, avdd) = run("line", "line", code_params(code))
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > 75e-6:
@@ -261,8 +334,9 @@ def line():
     print(f"reg_pct_per_v = {measure.line_regulation_pct_per_v(supplies, values):.4f}")
 
 
-# eight points, denser where the hot units switch in; twelve did not fit CI
-TC_TEMPS = [-40, -15, 10, 35, 60, 85, 105, 125]
+# both ends and the middle of each segment, where the corrected bow peaks; the comparator thresholds
+# are at about -28, -14, 4, 87, 102 and 115 C (ip/ladder.spice), and each middle is rounded down
+TC_TEMPS = [-40, -34, -21, -5, 45, 94, 108, 120, 125]
 TC_JOBS = 4
 TC_QUIET = 15e-6
 TC_HOLD = 0.2e-3
@@ -270,7 +344,6 @@ TC_HOLD = 0.2e-3
 
 def tc():
     code = trim_search()
-    print(f"trim_code = {code}")
 
     def one(temp):
         # READY comes by about 56 us at every corner; a point is taken only once no unit has switched
@@ -299,7 +372,6 @@ def tc():
 
 def startup():
     code = trim_search()
-    print(f"trim_code = {code}")
 
     def one(label, tramp):
         stop = tramp + 81e-6
@@ -328,25 +400,59 @@ LOOP_NODES = (["vg", "vref", "core_ok"]
                                              "nb", "nd", "ns", "okb")])
 
 
+# the loop's DC sweep: step and the pin-current floor below which the loop counts as off
+LOOP_STEP = 5e-3
+LOOP_FLOOR = 1e-9
+
+
+def sweep(path, start, stop):
+    """Pin voltage and current of one DC sweep, which must have reached its end."""
+    volts, (current,) = read_wrdata(path)
+    points = int(abs(stop - start) / LOOP_STEP + 1e-6) + 1
+    if len(volts) < points or abs(volts[0] - start) > 1e-6 or abs(volts[-1] - stop) > LOOP_STEP:
+        raise RunError(f"{path.name}: the sweep from {start:.3f} V stopped at {volts[-1]:.3f} V, "
+                       f"not {stop:.3f} V, after {len(volts)} points")
+    return volts, current
+
+
 def loop():
     code = trim_search()
-    print(f"trim_code = {code}")
     vectors = " ".join(f"v({n})" for n in LOOP_NODES)
     _, final = run("loop_start", "loop_start", code_params(code), tokens={"NODES": vectors})
     guesses = dict(zip(LOOP_NODES, (column[-1] for column in final)))
     nodeset = ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in guesses.items())
-    params = dict(code_params(code), vgstart=f"{guesses['vg']:.6f}")
-    freq, (mag, phase) = run("loop", "loop", params, tokens={"NODESET": nodeset})
+    vg, vdd = round(guesses["vg"], 6), float(env("SIGNOFF_VDD"))
+    tokens = {"NODESET": nodeset, "SWEEP_FROM": f"{vg:.6f}", "SWEEP_TOP": f"{vdd:g}", "SWEEP_STEP": f"{LOOP_STEP:g}",
+              "SWEEP_UP": "loop_up.txt", "SWEEP_DOWN": "loop_down.txt"}
+    for stale in ("loop_up.txt", "loop_down.txt"):
+        (folder() / stale).unlink(missing_ok=True)
+    freq, (mag, phase) = run("loop", "loop", dict(code_params(code), vgstart=f"{vg:.6f}"), tokens=tokens)
     pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
     if not pin or abs(float(pin[-1])) > 20:
         raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")
+    up_volts, up_current = sweep(folder() / "loop_up.txt", vg, vdd)
+    down_volts, down_current = sweep(folder() / "loop_down.txt", vg, 0.0)
+    volts = np.concatenate((down_volts[::-1], up_volts[1:]))
+    current = np.concatenate((down_current[::-1], up_current[1:]))
+    print(f"operating_points = {measure.count_operating_points(volts, current, LOOP_FLOOR)}")
+
+
+def wake_slow_ramp():
+    """A 10 ms AVDD ramp on the whole macro with EN high; READY's time, VREF then and 100 us later."""
+    code = trim_search()
+    time, (vref, ready) = run("wake_slow_ramp", "wake_slow_ramp", code_params(code))
+    t_ready, error = error_at_ready(time, vref, ready, WAKE_RAMP)
+    print(f"ready_ms = {(t_ready - WAKE_RAMP) * 1e3:.4f}")
+    print(f"vref_at_ready_v = {measure.value_at(time, vref, t_ready):.6f}")
+    print(f"vref_later_v = {measure.value_at(time, vref, t_ready + 100e-6):.6f}")
+    print(f"error_pct = {error:.4f}")
 
 
 BENCHES = {"func": func, "loop": loop, "wake": wake, "iq": iq, "pd": pd, "line": line, "tc": tc, "startup": startup,
-           "spread": spread}
+           "spread": spread, "trim_scan": trim_scan, "wake_slow_ramp": wake_slow_ramp}
 
 
 def main(argv):

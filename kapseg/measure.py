@@ -94,13 +94,21 @@ def average(time, signal, start, stop):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
-def span(time, signal, start, stop):
-    """Peak-to-peak of a waveform between two instants, the window's ends interpolated."""
+def _inside(time, signal, start, stop):
     time, signal = _window(time, signal, start, stop)
     inside = signal[(time > start) & (time < stop)]
-    ends = np.interp([start, stop], time, signal)
-    values = np.concatenate((ends, inside))
+    return np.concatenate((np.interp([start, stop], time, signal), inside))
+
+
+def span(time, signal, start, stop):
+    """Peak-to-peak of a waveform between two instants, the window's ends interpolated."""
+    values = _inside(time, signal, start, stop)
     return float(values.max() - values.min())
+
+
+def peak(time, signal, start, stop):
+    """Largest value of a waveform between two instants, the window's ends interpolated."""
+    return float(_inside(time, signal, start, stop).max())
 
 
 def toggles_after(time, signal, level, after):
@@ -140,6 +148,50 @@ def is_monotonic(values):
     return bool(np.all(steps > 0) or np.all(steps < 0))
 
 
+def nearest_trim_code(codes, values, target=1.0, all_codes=range(16)):
+    """Trim code whose VREF lies nearest the target, from VREF at three codes. R1's binary segments
+    give VREF(code) = a + b / (c0 - code); the three points fix a, b and c0 exactly, and the
+    prediction is taken at every code. The lower code wins a tie. Returns the code and the
+    predicted VREF of every code."""
+    codes, values = _clean(codes, values)
+    if len(codes) != 3:
+        raise MeasureError(f"the fit needs VREF at three codes, not {len(codes)}")
+    order = np.argsort(codes)
+    (x0, x1, x2), (y0, y1, y2) = codes[order], values[order]
+    if not x0 < x1 < x2:
+        raise MeasureError("a code appears twice")
+    slope_low, slope_high = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
+    if slope_low * slope_high <= 0:
+        raise MeasureError("VREF is not monotonic in the code")
+    everything = np.asarray(list(all_codes), dtype=float)
+    ratio = slope_low / slope_high
+    if abs(ratio - 1) < 1e-9:
+        predicted = y0 + slope_low * (everything - x0)
+    else:
+        pole = (ratio * x0 - x2) / (ratio - 1)
+        if everything.min() <= pole <= everything.max():
+            raise MeasureError(f"the fit puts its pole at code {pole:.2f}, inside the trim range")
+        scale = (y1 - y0) * (pole - x1) * (pole - x0) / (x1 - x0)
+        predicted = y0 - scale / (pole - x0) + scale / (pole - everything)
+    best = int(np.argmin(np.abs(predicted - target)))
+    return int(everything[best]), predicted
+
+
+def count_operating_points(volts, currents, floor):
+    """Sign changes of the pin current over a DC sweep of the opened loop, each a point where the
+    closed loop can rest. Points whose current is below the floor are left out, so that the all-off
+    state, where every current fades to nothing, counts as no crossing."""
+    volts, currents = _clean(volts, currents)
+    if len(volts) < 2:
+        raise MeasureError("the sweep has fewer than two points")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("the sweep voltages are not increasing")
+    if not floor > 0:
+        raise MeasureError("the floor must be positive")
+    strong = np.sign(currents[np.abs(currents) >= floor])
+    if len(strong) == 0:
+        raise MeasureError("the pin current never reaches the floor")
+    return int(np.count_nonzero(strong[1:] != strong[:-1]))
 
 
 def loop_margins(freq, mag_db, phase_deg):

@@ -24,7 +24,8 @@ CROSSINGS = {
 }
 
 
-def header(process, vdd, temp, dvdd, seed=1, ipdir=None, mismatch=False):
+def header(process, vdd, temp, dvdd, seed=1, ipdir=None, mismatch=False, cells=None):
+    """Kit header at one crossing, with every cell of IPDIR, or only CELLS (paths) where given."""
     mos, res, cap, hbt = PROCESS[process]
     if mismatch:
         mos, res, hbt = (f"{name}_mismatch" for name in (mos, res, hbt))
@@ -41,7 +42,9 @@ def header(process, vdd, temp, dvdd, seed=1, ipdir=None, mismatch=False):
              f".param vdd={vdd}",
              f".param dvdd={dvdd}"]
     lines.append(f".include {MODELS.parent.parent}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    for cell in sorted(path for path in (ipdir or ROOT / "ip").glob("*.spice") if path.stem != "kapseg"):
+    if cells is None:
+        cells = sorted(path for path in (ipdir or ROOT / "ip").glob("*.spice") if path.stem != "kapseg")
+    for cell in cells:
         lines.append(f".include {cell}")
     return "\n".join(lines) + "\n"
 

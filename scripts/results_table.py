@@ -3,7 +3,8 @@
 
 Each bench gets one table: a row per figure, a column per run (corner, supply, temperature,
 sample). Figures are the 'name = number' lines of each run's command.log (command benches) or
-run.log (deck benches); a name printed twice in one run shows both values.
+run.log (deck benches); a name printed twice in one run shows both values, and a run that failed shows its
+error line.
 """
 import collections
 import pathlib
@@ -11,6 +12,7 @@ import re
 import sys
 
 LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"^error:\s*(.*)$")
 
 
 def figures(log):
@@ -19,6 +21,9 @@ def figures(log):
         match = LINE.match(line.strip())
         if match:
             found.setdefault(match.group(1), []).append(match.group(2))
+        failed = ERROR.match(line.strip())
+        if failed:
+            found.setdefault("error", []).append(failed.group(1).replace("|", "/")[:200])
     return found
 
 

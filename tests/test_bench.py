@@ -53,69 +53,116 @@ def test_unknown_bench_is_refused(capsys):
     assert bench.main(["bench"]) == 2
 
 
-HEADER = """* tt vdd=1.8
-.lib /kit/cornerMOShv.lib mos_tt
-.option seed=1
-.temp {temp}
-.param vdd={vdd}
-.param dvdd=1.2
-"""
+def test_trim_stimulus_holds_each_code_until_its_sample():
+    codes = [0, 8, 15, 5]
+    tokens, samples = bench.trim_stimulus(codes, 30e-6, 20e-6)
+    assert samples == pytest.approx([30.9e-6, 50.9e-6, 70.9e-6, 90.9e-6])
+    assert float(tokens["TSTOP"]) == pytest.approx(91e-6)
+    for bit in range(4):
+        words = [float(w) for w in tokens[f"TRIM{bit}_PWL"].split()]
+        times, levels = np.array(words[0::2]), np.array(words[1::2])
+        assert np.all(np.diff(times) > 0)
+        for code, sample in zip(codes, samples):
+            assert np.interp(sample, times, levels) == pytest.approx(3.3 * ((code >> bit) & 1))
+            # the bit has held its level for the whole settling window
+            window = np.interp([sample - 2e-6, sample], times, levels)
+            assert window[0] == window[1]
+        assert levels[0] == 0.0
 
 
-@pytest.fixture
-def search_env(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cell a b\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(bench, "TRIM_CACHE", tmp_path / "trim")
-
-    def header(text):
-        path = tmp_path / "header.spice"
-        path.write_text(text)
-        monkeypatch.setenv("SIGNOFF_HEADER", str(path))
-        return bench.search_key()
-    return header
+def test_draws_before_analog_copies_the_top_in_order():
+    lines = bench.draws_before_analog().splitlines()
+    assert lines[0] == "XLEN_DRAW 0 0 0 0 0 0 level_up"
+    assert [line.split()[-1] for line in lines] == ["level_up"] * 5 + ["dvdd_sense"]
 
 
-def test_search_key_ignores_supply_and_temperature(search_env):
-    assert search_env(HEADER.format(temp=27, vdd=1.8)) == search_env(HEADER.format(temp=125, vdd=3.6))
-
-
-def test_search_key_ignores_the_bench_named_in_the_cells(search_env, tmp_path):
-    header = HEADER.format(temp=27, vdd=3.3)
-    (tmp_path / "cells.spice").write_text("* The cells of bench func\n.subckt cell a b\n.ends\n")
-    func = search_env(header)
-    (tmp_path / "cells.spice").write_text("* The cells of bench tc\n.subckt cell a b\n.ends\n")
-    assert search_env(header) == func
-    (tmp_path / "cells.spice").write_text("* The cells of bench tc\n.subckt cell a c\n.ends\n")
-    assert search_env(header) != func
-
-
-def test_search_key_follows_the_process_corner(search_env):
-    typical = search_env(HEADER.format(temp=27, vdd=3.3))
-    assert search_env(HEADER.format(temp=27, vdd=3.3).replace("mos_tt", "mos_ss")) != typical
-    assert search_env(HEADER.format(temp=27, vdd=3.3).replace("dvdd=1.2", "dvdd=1.08")) != typical
-
-
-def test_stored_search_is_reused_and_picks_nearest(search_env, monkeypatch, capsys):
-    key = search_env(HEADER.format(temp=27, vdd=3.3))
-    values = [0.956 + 0.006 * k for k in range(16)]      # code 7 gives 0.998 V, code 8 1.004 V
-    (bench.TRIM_CACHE).mkdir()
-    (bench.TRIM_CACHE / f"{key}.txt").write_text(
-        "".join(f"{k} {v:.6f}\n" for k, v in enumerate(values)) + "# elsewhere\n")
-    monkeypatch.setattr(bench, "run", lambda *a, **k: pytest.fail("searched again"))
-    assert bench.trim_search() == 7
-    assert "search of elsewhere" in capsys.readouterr().out
-
-
-def test_garbled_stored_search_fails(search_env, monkeypatch):
-    key = search_env(HEADER.format(temp=27, vdd=3.3))
-    (bench.TRIM_CACHE).mkdir()
-    (bench.TRIM_CACHE / f"{key}.txt").write_text("0 0.95\n1 0.96\n# short\n")
-    monkeypatch.setattr(bench, "run", lambda *a, **k: pytest.fail("searched again"))
+def test_draws_before_analog_needs_the_analog_part(tmp_path, monkeypatch):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "kapseg.spice").write_text(".subckt kapseg A B\nX1 A B level_up\n.ends kapseg\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
     with pytest.raises(bench.RunError):
-        bench.trim_search()
+        bench.draws_before_analog()
+
+
+def test_trim_search_picks_from_three_codes(monkeypatch, capsys):
+    # VREF(code) = 0.7 + 24 / (84 - code): 0.98571 V at 0, 1.01579 V at 8, 1.04648 V at 15; 1.0 V near 3.8
+    seen = []
+
+    def fake_transient(name, codes):
+        seen.append(list(codes))
+        return [0.7 + 24 / (84 - c) for c in codes]
+    monkeypatch.setattr(bench, "trim_transient", fake_transient)
+    assert bench.trim_search() == 4
+    assert seen == [list(bench.TRIM_CODES)] and len(bench.TRIM_CODES) == 3
+    assert "trim_code = 4" in capsys.readouterr().out
+
+
+def test_unsettled_trim_run_is_repeated_then_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stops = []
+
+    def creeping(deck, name, tokens=None, controller=True):
+        stop = float(tokens["TSTOP"])
+        stops.append(stop)
+        time = np.linspace(0, stop, 4001)
+        return time, [1.0 + 20e-3 * time / stop]
+    monkeypatch.setattr(bench, "run", creeping)
+    with pytest.raises(bench.RunError):
+        bench.trim_transient("trim", [0, 8, 15])
+    assert len(stops) == 2 and stops[1] > stops[0]
+
+
+def test_settled_trim_run_is_sampled_once(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def steps(deck, name, tokens=None, controller=True):
+        calls.append(name)
+        _, samples = bench.trim_stimulus([0, 8, 15], *bench.TRIM_TIMES[0])
+        time = np.linspace(0, float(tokens["TSTOP"]), 8001)
+        vref = np.select([time < samples[0] + 0.1e-6, time < samples[1] + 0.1e-6], [0.95, 1.0], 1.05)
+        return time, [vref]
+    monkeypatch.setattr(bench, "run", steps)
+    assert bench.trim_transient("trim", [0, 8, 15]) == pytest.approx([0.95, 1.0, 1.05])
+    assert calls == ["trim"]
+
+
+def _sweep_file(path, start, stop, count):
+    volts = np.linspace(start, stop, count)
+    np.savetxt(path, np.column_stack((volts, 1e-6 * (volts - 1.0))))
+
+
+def test_loop_sweep_must_reach_its_end(tmp_path):
+    path = tmp_path / "loop_up.txt"
+    _sweep_file(path, 2.0, 3.3, 261)
+    volts, current = bench.sweep(path, 2.0, 3.3)
+    assert len(volts) == 261 and current[0] == pytest.approx(1e-6)
+    _sweep_file(path, 2.0, 2.7, 141)
+    with pytest.raises(bench.RunError):
+        bench.sweep(path, 2.0, 3.3)
+    _sweep_file(path, 2.0, 0.0, 401)
+    assert len(bench.sweep(path, 2.0, 0.0)[0]) == 401
+    # ngspice stops at the last step short of the end
+    _sweep_file(path, 2.343198, 0.003198, 469)
+    assert len(bench.sweep(path, 2.343198, 0.0)[0]) == 469
+    _sweep_file(path, 2.343198, 0.008198, 468)
+    with pytest.raises(bench.RunError):
+        bench.sweep(path, 2.343198, 0.0)
+    path.write_text("2.0 1e-6\n2.005 nan\n")
+    with pytest.raises(bench.RunError):
+        bench.sweep(path, 2.0, 3.3)
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    with pytest.raises(bench.RunError):
+        bench.read_wrdata(path)
+    path.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(bench.RunError):
+        bench.read_wrdata(path)
+    path.write_text("0 1\n1 x\n")
+    with pytest.raises(bench.RunError):
+        bench.read_wrdata(path)
 
 
 def test_spiceinit_from_parallel_threads(tmp_path, monkeypatch):

@@ -98,6 +98,56 @@ def test_choose_trim_rejects_bad_input(codes, values):
         measure.choose_trim(codes, values)
 
 
+def _binary_trim(code, a=0.69, b=24.0, pole=84.0):
+    return a + b / (pole - np.asarray(code, dtype=float))
+
+
+def test_nearest_trim_code_known_curve():
+    # 0.97571 V at 0 to 1.03783 V at 15; 0.99769 V at 6 and 1.00169 V at 7, so 7 is nearest
+    values = _binary_trim([0, 8, 15])
+    code, predicted = measure.nearest_trim_code([0, 8, 15], values)
+    assert code == 7
+    assert predicted == pytest.approx(_binary_trim(np.arange(16)), abs=1e-12)
+    # the rows in any order, and other codes than 0, 8 and 15
+    assert measure.nearest_trim_code([15, 0, 8], values[[2, 0, 1]])[0] == 7
+    assert measure.nearest_trim_code([2, 5, 11], _binary_trim([2, 5, 11]))[0] == 7
+    # 4 mV lower moves the choice up by one code, not two
+    assert measure.nearest_trim_code([0, 8, 15], values - 0.004)[0] == 8
+
+
+def test_nearest_trim_code_at_both_ends():
+    assert measure.nearest_trim_code([0, 8, 15], _binary_trim([0, 8, 15], a=0.75))[0] == 0
+    assert measure.nearest_trim_code([0, 8, 15], _binary_trim([0, 8, 15], a=0.62))[0] == 15
+    # a falling characteristic, the pole below code 0, exactly 1.000 V at code 10
+    falling = 0.7 + 24 / (np.array([0, 8, 15]) + 70)
+    assert measure.nearest_trim_code([0, 8, 15], falling)[0] == 10
+    assert measure.nearest_trim_code([0, 8, 15], falling + 0.05)[0] == 15
+    assert measure.nearest_trim_code([0, 8, 15], falling - 0.05)[0] == 0
+
+
+def test_nearest_trim_code_straight_line():
+    codes = np.array([0, 8, 15])
+    assert measure.nearest_trim_code(codes, 0.956 + 0.006 * codes)[0] == 7
+    assert measure.nearest_trim_code([0, 1, 2], [0.9995, 1.0005, 1.0015])[0] == 0
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([0, 8, 15], [0.95, 1.05, 1.01]),
+    ([0, 8, 15], [1.05, 0.95, 1.01]),
+    ([0, 8, 15], [0.95, 0.95, 1.05]),
+    ([0, 8, 15], [0.95, np.nan, 1.05]),
+    ([0, 8, 8], [0.95, 1.0, 1.0]),
+    ([0, 8], [0.95, 1.0]),
+    ([0, 8, 15, 4], [0.95, 1.0, 1.05, 0.97]),
+    ([0, 8, 15], [0.95, 1.0]),
+    # monotonic, but the fit's pole is at code 12, inside the range
+    ([0, 4, 8], [0.7 + 1 / 12, 0.7 + 1 / 8, 0.7 + 1 / 4]),
+])
+def test_nearest_trim_code_rejects_garbled_input(codes, values):
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_trim_code(codes, values)
+
+
 def test_monotonic():
     assert measure.is_monotonic([1, 2, 3])
     assert measure.is_monotonic([3, 2, 1])
@@ -184,6 +234,61 @@ def test_span_rejects_bad_windows(window):
     time = np.linspace(0, 20e-6, 201)
     with pytest.raises(measure.MeasureError):
         measure.span(time, np.ones_like(time), *window)
+
+
+def test_peak():
+    time = np.linspace(0, 20e-6, 2001)
+    vref = 1.0 + 3e-3 * np.exp(-time / 4e-6) * np.sin(2 * np.pi * time / 4e-6)
+    phase = np.arctan(2 * np.pi)
+    high = 3e-3 * np.sin(phase) * np.exp(-phase / (2 * np.pi))
+    low = -3e-3 * np.sin(phase) * np.exp(-phase / (2 * np.pi) - 0.5)
+    assert measure.peak(time, vref, 0, 20e-6) - 1.0 == pytest.approx(high, rel=1e-3)
+    # the crest of the inverted ring is the trough
+    assert 1.0 - measure.peak(time, 2.0 - vref, 0, 20e-6) == pytest.approx(low, rel=1e-3)
+    # on the way down to the trough the window's start is the peak
+    assert measure.peak(time, vref, 2.2e-6, 2.8e-6) == pytest.approx(np.interp(2.2e-6, time, vref))
+    with pytest.raises(measure.MeasureError):
+        measure.peak(time, vref, 0, 21e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(time, np.full_like(time, np.nan), 0, 1e-6)
+
+
+def _pin_current(volts, zeros, scale=1e-6):
+    current = scale * np.ones_like(volts)
+    for zero in zeros:
+        current = current * (volts - zero)
+    return current
+
+
+def test_operating_points_one_and_three():
+    volts = np.arange(0, 3.3001, 0.005)
+    assert measure.count_operating_points(volts, _pin_current(volts, [2.1234]), 1e-9) == 1
+    assert measure.count_operating_points(volts, -_pin_current(volts, [2.1234]), 1e-9) == 1
+    assert measure.count_operating_points(volts, _pin_current(volts, [0.61, 1.53, 2.47]), 1e-9) == 3
+
+
+def test_operating_points_ignore_the_all_off_tail():
+    volts = np.arange(0, 3.3001, 0.005)
+    # one crossing at 2.2 V, then the current fades to a picoampere and wobbles about zero near AVDD
+    current = np.where(volts < 2.6, 1e-6 * (2.2 - volts), -0.4e-6 * np.exp(-(volts - 2.6) / 0.03))
+    current = current + 1e-12 * np.sin(volts * 400)
+    assert measure.count_operating_points(volts, current, 1e-9) == 1
+    # with no floor at all, the wobble would read as many crossings
+    assert measure.count_operating_points(volts, current, 1e-13) > 3
+
+
+@pytest.mark.parametrize("volts, current, floor", [
+    ([], [], 1e-9),
+    ([1.0], [1e-6], 1e-9),
+    ([0.0, 1.0, 2.0], [1e-6, np.nan, -1e-6], 1e-9),
+    ([0.0, 1.0], [1e-6], 1e-9),
+    ([0.0, 2.0, 1.0], [1e-6, -1e-6, 1e-6], 1e-9),
+    ([0.0, 1.0, 2.0], [1e-12, -1e-12, 1e-12], 1e-9),
+    ([0.0, 1.0, 2.0], [1e-6, -1e-6, 1e-6], 0.0),
+])
+def test_operating_points_reject_garbled_input(volts, current, floor):
+    with pytest.raises(measure.MeasureError):
+        measure.count_operating_points(volts, current, floor)
 
 
 def test_toggles_after_both_edges():

@@ -4,6 +4,8 @@ Kapseg core loop gain: the analog part, broken between the second-stage output a
 * every node's guess from the end of the loop_start transient, because the npn models stall in DC
 * stepping from zero at slow_cold. kapseg/bench.py checks that the pin then carries no current.
 * At 10 Hz and above the inductor is open. kapseg/bench.py sets .param code and vgstart.
+* Then the pin's DC voltage is swept from vgstart to AVDD and from vgstart to 0 V; each point starts
+* from the last, and the pin current is zero wherever the closed loop could rest.
 Vavdd AVDD 0 {vdd}
 Vpd PD 0 0
 Vpdb PDB 0 {vdd}
@@ -39,5 +41,12 @@ let tl = ({$acv}.tv*ti - 1)/({$acv}.tv + ti + 2)
 let mag = db(tl)
 let ph = 180*cph(tl)/pi
 wrdata WRDATA_FILE mag ph
+* 1 Tohm from every node to ground (a picoampere): without it the upward sweep stalled where the
+* core turns off (3.07 V at tt), and a gmin of 1e-12 alone did not help
+option rshunt=1e12
+dc Vpin SWEEP_FROM SWEEP_TOP SWEEP_STEP
+wrdata SWEEP_UP vpin#branch
+dc Vpin SWEEP_FROM 0 -SWEEP_STEP
+wrdata SWEEP_DOWN vpin#branch
 .endc
 .end

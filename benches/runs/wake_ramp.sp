@@ -18,8 +18,8 @@ XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
 CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
-save v(VREF) v(READY)
+save v(VREF) v(READY) v(xdut.core_ok)
 tran 0.2u 260u 0 0.5u
-wrdata WRDATA_FILE v(VREF) v(READY)
+wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok)
 .endc
 .end

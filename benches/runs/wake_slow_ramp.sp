@@ -1,0 +1,25 @@
+Kapseg wake-up on a 10 ms AVDD ramp with EN already high and DVDD up, 2 pF on VREF
+* AVDD ramps from 0 at 1 us to the corner's supply at 10.001 ms; EN and CLK run from the start.
+Vavdd AVDD 0 PWL(0 0 1u 0 10.001m {vdd})
+Vdvdd DVDD 0 {dvdd}
+Ven ENS 0 {dvdd}
+Ren ENS EN 1k
+Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
+Rclk CLKS CLK 1k
+Vt0 TS0 0 {dvdd*(code-2*floor(code/2))}
+Vt1 TS1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+Vt2 TS2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+Vt3 TS3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+Rt0 TS0 TRIM0 1k
+Rt1 TS1 TRIM1 1k
+Rt2 TS2 TRIM2 1k
+Rt3 TS3 TRIM3 1k
+XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
+CLOAD VREF 0 2p
+CREADY READY 0 20f
+.control
+save v(VREF) v(READY)
+tran 0.2u 10.2m 0 0.5u
+wrdata WRDATA_FILE v(VREF) v(READY)
+.endc
+.end

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Run one bench of kapseg/bench.py outside the sign-off configuration, at a corner crossing."""
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import blockrun  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench")
+    parser.add_argument("crossing", choices=sorted(blockrun.CROSSINGS))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true", help="the kit's mismatch models, drawn from --seed")
+    args = parser.parse_args()
+
+    process, vdd, temp, dvdd = blockrun.CROSSINGS[args.crossing]
+    vdd = args.vdd if args.vdd is not None else vdd
+    temp = args.temp if args.temp is not None else temp
+    tag = f"_seed{args.seed}" if args.mismatch else ""
+    where = ROOT / "build" / "macro" / args.bench / f"{args.crossing}_{vdd:g}V_{temp:g}C{tag}"
+    where.mkdir(parents=True, exist_ok=True)
+
+    # the cells that signoff hands to the benches, from the configuration's library
+    config = tomllib.loads((ROOT / "signoff" / "kapseg.toml").read_text())
+    cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
+    (where / "header.spice").write_text(blockrun.header(process, vdd, temp, dvdd, seed=args.seed, cells=[],
+                                                        mismatch=args.mismatch))
+    (where / "cells.spice").write_text("".join(f".include {cell}\n" for cell in cells))
+
+    env = dict(os.environ, SIGNOFF_HEADER=str(where / "header.spice"), SIGNOFF_NETLIST=str(where / "cells.spice"),
+               SIGNOFF_DIR=str(where), SIGNOFF_CORNER=args.crossing, SIGNOFF_PROCESS=process,
+               SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED=str(args.seed), SIGNOFF_DVDD=f"{dvdd:g}")
+    print(f"# {args.bench} at {args.crossing} ({process}, {vdd:g} V, {temp:g} C"
+          f"{f', mismatch seed {args.seed}' if args.mismatch else ''}) in {where}", flush=True)
+    return subprocess.run([sys.executable, "-m", "kapseg.bench", args.bench], cwd=ROOT, env=env).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
