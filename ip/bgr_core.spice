@@ -257,9 +257,11 @@ XMLB OTA D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.6
 XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2N VGA NB VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* Miller capacitor with nulling resistor
-XCC VGA NZ cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
-XRZ NZ OTA VSS rppd w=0.5u l={(rz_um)*1e-6}
+* Miller capacitor with nulling resistor; the resistor sits on the second stage's side and the MIM's
+* top plate on OTA, so that their capacitance to the substrate loads a driven node. On OTA the
+* resistor's 0.1 pF drew 3 nA from the first stage while AVDD ramped, 0.6 mV of input offset.
+XCC OTA NZ cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
+XRZ VGA NZ VSS rppd w=0.5u l={(rz_um)*1e-6}
 
 * power-down: mirror gates, tail bias and the first-stage output high, sink bias and load gate low
 * The load gate is taken low because its diode then pulls it up fast at wake-up; from AVDD only the
