@@ -1,5 +1,5 @@
 * bgr_core: current-mode bandgap core with its OTA, Q3 PTAT copy and R1 trim
-.subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA VBN NB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
+.subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
 
 * mirror: one unit per branch, two for the output
 * W/L 0.5 for about 0.6 uA per branch in moderate inversion; L 16u for output resistance and area
@@ -236,8 +236,8 @@ XMPB FB TAPB TL TL sg13_hv_pmos w=64u l=8u as=21.76p ad=21.76p ps=128.68u pd=128
 * gate too slowly at wake-up
 XMSA FA VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSB FB VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-* sink bias: half a mirror unit into a diode at 0.8 of a sink's W/L; it and the tail copy are small
-* to keep the gate node light, as their matching does not matter
+* sink bias: half a mirror unit into a diode at 0.8 of a sink's W/L; it, the tail copy and the second
+* stage's sink are small to keep the gate node light, as their matching does not matter
 XMBP VBN VG AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBD VBN VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=1.92u
 
@@ -251,11 +251,12 @@ XMCB OTA TL FB VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMLA D D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMLB OTA D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* second stage; its sink is biased from the start-up's reference leg, 0.15 uA at 1.8 V to 0.5 uA at
-* 3.6 V, not from VBN: a sink that grows with the core current pulls VG down harder as the current
-* rises, and after the kick VREF overshot to 2.3 V before the first stage caught it
+* second stage, 0.39 uA from a sink copy, so that its current and with it VSG of its PMOS do not
+* follow AVDD: biased from the start-up's reference leg, it grew 3.5 times from 1.8 to 3.6 V, and
+* while AVDD ramped the Miller capacitor carried the change of VSG into the first stage (0.9 % of
+* VREF at 36 mV/us)
 XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2N VGA NB VSS VSS sg13_hv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2N VGA VBN VSS VSS sg13_hv_nmos w=0.8u l=20u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * Miller capacitor with nulling resistor; the resistor sits on the second stage's side and the MIM's
 * top plate on OTA, so that their capacitance to the substrate loads a driven node. On OTA the

@@ -46,8 +46,8 @@ CWPDB PDB VSS 40f
 .subckt kapseg_analog VREF VG VGA PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1_H C2_H C3_H C4_H C5_H C6_H
 + U1_H U2_H U3_H U4_H U5_H U6_H UB1_H UB2_H UB3_H UB4_H UB5_H UB6_H CORE_OK_H AVDD VSS
 * core, start-up and ladder
-XCORE VREF VG VGA VPT VPD VCAS VBT OTA VBN NB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
-XSTART VG VPD VCAS OTA VBN NB VREF CORE_OK_H PD PDB AVDD VSS startup
+XCORE VREF VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
+XSTART VG VPD VCAS OTA VBN VREF CORE_OK_H PD PDB AVDD VSS startup
 XLAD VREF T1 T2 T3 T4 T5 T6 VRC VSS ladder
 
 * segment comparators, V_BE tap against ladder taps

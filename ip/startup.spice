@@ -1,5 +1,5 @@
 * startup: core detector, output-headroom check, kick and core_ok
-.subckt startup VG VPD VCAS OTA VBN NB IOUT CORE_OK PD PDB AVDD VSS
+.subckt startup VG VPD VCAS OTA VBN IOUT CORE_OK PD PDB AVDD VSS
 
 * reference leg: rhigh 8 Mohm into an NMOS diode, 0.1 uA at 1.8 V to 0.35 uA at 3.6 V
 * it holds K low while the core is at zero current; a leg of stacked diodes starved to zero
@@ -37,12 +37,14 @@ XMNU HN NB VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* floor under the OTA's bias: a third of a reference leg, 30 to 105 nA, into its sink bias, so that
-* the OTA is never starved while the core current is still low. Its own bias is a copy of VG, and
-* after the kick the loop otherwise crawled up for 20 us at 125 C with VREF at 0.6 V.
+* floor under the OTA's bias until core_ok: a third of a reference leg, 30 to 105 nA, into its sink
+* bias, so that the OTA is never starved while the core current is still low. Its own bias is a
+* copy of VG, and after the kick the loop otherwise crawled up for 20 us at 125 C with VREF at 0.6 V.
+* core_ok removes it, so that the OTA's currents do not follow AVDD in use.
 XMFN FP NB VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMFP FP FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFO VBN FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFO FO FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFS VBN CORE_OK FO AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFPD FP PDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * K buffer, long channels keep the crowbar small while K moves
