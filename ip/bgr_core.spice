@@ -204,7 +204,7 @@ XQ3_7 QC A VSS VSS npn13G2 Nx=1 selft=0
 XQ3_8 QC A VSS VSS npn13G2 Nx=1 selft=0
 * cascode keeps Q3 within BVCEO; its gate is one long NMOS diode fed from VG, about 1.15 V
 * with the gate on VREF, Q3 saturated at low current and its base current made zero current stable
-XMCB VCAS VG AVDD AVDD sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVC VCAS VG AVDD AVDD sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCD VCAS VCAS VSS VSS sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 VPT VCAS QC VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPT VPT VPT AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u

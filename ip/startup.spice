@@ -18,6 +18,11 @@ XMSG ND VG AVDD AVDD sg13_hv_pmos w=0.5u l=32u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMND ND ND VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN K ND VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKPD K PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* the reference leg's diode and the cascode bias go to VSS in power-down, as they are at the first
+* start: left to leak down they were still up after 20 us, and the second start kicked earlier and
+* overshot to 1.5 V against 1.3 V
+XMNBPD NB PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMVCPD VCAS PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * headroom: conducts only when IOUT climbs to VG + |VT|, where the output mirror leaves saturation
 * it trips inside saturation because it turns on in weak inversion first; at 8/1 um against an

@@ -14,4 +14,4 @@ Attempts, each on the analog deck at tt:
 | 2 | the same capacitor into a separate NMOS diode mirrored onto the first-stage output (no standing current) | VREF 1.004 V during the ramp (error 0.28 %), but the diode node discharges as 1/t after the ramp ends, leaving VREF 0.57 % low 39 µs later |
 | 3 | the separate mirror biased at 12 nA from VG, with an equal VG copy into the first-stage output | VREF 1.0018 V during the ramp (error 0.03 %), but the 24 µs time constant of the biased diode left VREF 7 % low 9 µs after the ramp's end; at 80 nA of bias the core locked at VREF 1.79 V |
 
-Status: not fixed. wake_settled stays unmet for the ramp case, with 17 % as its figure, and is listed in `signoff/pending`. A fix needs either a cancellation path as fast as the Miller path (about 1 µs, which needs about 80 nA of matched standing current at the first-stage output) or a first stage whose output is referred to AVDD, as in a folded cascode, so that the capacitor sees no ramp.
+Fix: the OTA was reworked into a PMOS-input folded cascode whose output sits at AVDD − VSG of a PMOS common-source second stage, so the Miller capacitor joins two AVDD-referred nodes. The error that was left after the rework, and its two causes, are in `ramp-second-stage-bias.md`.
