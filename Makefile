@@ -4,7 +4,11 @@ CONFIG := signoff/kapseg.toml
 CORNERS := tt,slow_cold,fast_hot
 BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
 
-.PHONY: sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp layout layout_signoff clean
 
 # whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
 sim:
@@ -63,6 +67,24 @@ blocks:
 
 slow_ramp:
 	$(PYTHON) scripts/blockrun.py benches/blocks/slow_ramp.sp fast_hot_lv
+
+# drawn bgr_core: the PCell variants it needs, then the layout, read from ip/bgr_core.spice
+layout: build/gds/bgr_core.gds
+
+build/layout/pcells.json: ip/bgr_core.spice layout/bgr_core.py
+	$(PYTHON) layout/bgr_core.py --requests $@
+
+build/layout/pcells.gds: build/layout/pcells.json layout/pcells.py
+	klayout -zz -r layout/pcells.py -rd requests=$< -rd output=$@
+
+build/gds/bgr_core.gds: build/layout/pcells.gds ip/bgr_core.spice layout/bgr_core.py
+	$(PYTHON) layout/bgr_core.py --cache build/layout/pcells.gds --gds $@
+
+doc/bgr_core_layout.png: build/gds/bgr_core.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@ -rd size=1000
+
+layout_signoff: layout
+	signoff run signoff/bgr_core.toml
 
 clean:
 	rm -rf build

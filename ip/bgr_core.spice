@@ -76,36 +76,138 @@ XQD_53 A A A VSS npn13G2 Nx=1 selft=0
 XQD_54 A A A VSS npn13G2 Nx=1 selft=0
 XQD_55 A A A VSS npn13G2 Nx=1 selft=0
 XQD_56 A A A VSS npn13G2 Nx=1 selft=0
+XQD_57 A A A VSS npn13G2 Nx=1 selft=0
+XQD_58 A A A VSS npn13G2 Nx=1 selft=0
 
 * output leakage twin: cancels the two branch leakages that the mirror copies into IOUT above 100 C
-XQO_1 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_2 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_3 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_4 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_5 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_6 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_7 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_8 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_9 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_10 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_11 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_12 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_13 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_14 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_15 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_16 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_17 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_18 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_19 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_20 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_21 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_22 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_23 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_24 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_25 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_26 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_27 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
-XQO_28 IOUT VSS VSS VSS npn13G2 Nx=8 selft=0
+XQO_1 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_2 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_3 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_4 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_5 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_6 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_7 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_8 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_9 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_10 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_11 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_12 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_13 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_14 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_15 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_16 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_17 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_18 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_19 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_20 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_21 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_22 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_23 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_24 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_25 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_26 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_27 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_28 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_29 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_30 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_31 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_32 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_33 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_34 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_35 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_36 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_37 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_38 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_39 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_40 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_41 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_42 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_43 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_44 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_45 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_46 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_47 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_48 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_49 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_50 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_51 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_52 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_53 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_54 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_55 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_56 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_57 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_58 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_59 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_60 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_61 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_62 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_63 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_64 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_65 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_66 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_67 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_68 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_69 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_70 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_71 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_72 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_73 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_74 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_75 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_76 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_77 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_78 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_79 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_80 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_81 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_82 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_83 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_84 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_85 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_86 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_87 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_88 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_89 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_90 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_91 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_92 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_93 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_94 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_95 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_96 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_97 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_98 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_99 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_100 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_101 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_102 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_103 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_104 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_105 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_106 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_107 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_108 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_109 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_110 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_111 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_112 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_113 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_114 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_115 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_116 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_117 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_118 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_119 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_120 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_121 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_122 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_123 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_124 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_125 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_126 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_127 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+XQO_128 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
 
 * Q2: 64 unit npn, each instance its own IS draw
 XQ2_1 B B E2 VSS npn13G2 Nx=1 selft=0
@@ -213,7 +315,14 @@ XMPT VPT VPT AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16
 * Q4: a copy of Q1 into a small diode for the start-up detector
 * VPT carries the units' copies and lags by microseconds; a one-unit Q4 charged VPD too slowly
 * to stop the kick before the core overshot, so Q4 carries the full Q1 current
-XQ4 QD A VSS VSS npn13G2 Nx=8 selft=0
+XQ4_1 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_2 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_3 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_4 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_5 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_6 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_7 QD A VSS VSS npn13G2 Nx=1 selft=0
+XQ4_8 QD A VSS VSS npn13G2 Nx=1 selft=0
 XMC4 VPD VCAS QD VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
