@@ -29,11 +29,10 @@ METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
-VIA4 = (66, 0)
 METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 THICKOX = (44, 0)
@@ -47,7 +46,7 @@ CMIM = "cap_cmim"
 
 # routing pitch of every channel and of the spine
 TRACK = 0.3
-PITCH = 0.6
+PITCH = 0.55
 CUT = 0.19
 
 
@@ -352,7 +351,19 @@ class Finger:
     request: dict
     gates: list
     strips: list
-    device: str = None
+
+
+@dataclass
+class Row:
+    """A drawn row: its right end, its lower and upper extent, its Metal2 spans (net, x0, x1, y), the nets
+    that leave it, and the level of its gate contacts above its base."""
+    right: float
+    low: float
+    high: float
+    spans: list
+    external: set
+    base: float
+    gate_y: float
 
 
 def mos_geometry(kit, key):
@@ -370,9 +381,7 @@ def mos_geometry(kit, key):
 
 
 def mos_row(kit, cell, fingers, external, base):
-    """One row of PCells with its gate channel above and its source/drain channel below.
-
-    Returns the row's extent (x1, y0, y1), its ports to the block's edge and its gate level."""
+    """One row of PCells with its gate channel above and its source/drain channel below."""
     placed, cursor = [], 0.0
     for finger in fingers:
         pcell, active, gates, strips = mos_geometry(kit, finger.key)
@@ -418,33 +427,49 @@ def mos_row(kit, cell, fingers, external, base):
     spans += [(net, x0, x1, strip_levels[net]) for net, x0, x1 in strip_spans]
     low = base + strip_y - (strip_count - 1) * PITCH - 0.15
     high = base + gate_y + 0.5 + (gate_count - 1) * PITCH + 0.15
-    return right, low, high, spans, external, base + gate_y, gate_y
+    return Row(right, low, high, spans, external, base, gate_y)
+
+
+def pack_rows(kit, rows, external):
+    """Set short rows side by side, first fit by decreasing width, within the widest row's width."""
+    widths = [mos_row(kit, gdstk.Cell("scratch"), fingers, external, 0.0).right for fingers in rows]
+    limit = max(widths)
+    lines = []
+    for width, fingers in sorted(zip(widths, rows), key=lambda item: -item[0]):
+        for line in lines:
+            if line[0] + 0.6 + width <= limit:
+                line[0] += 0.6 + width
+                line[1].extend(fingers)
+                break
+        else:
+            lines.append([width, list(fingers)])
+    return [fingers for _, fingers in lines]
 
 
 def mos_block(kit, name, rows, model, bulk, external, reach=18.0):
     """Rows of one well and bulk stacked inside one tie ring, with a strip of ties between rows wherever
     a transistor would otherwise sit further than reach from a tie (latch-up rules LU.a and LU.b)."""
-    extents = [mos_row(kit, gdstk.Cell("scratch"), fingers, external, 0.0)[1:3] for fingers in rows]
-    heights = [result[6] - 0.35 for result in
-               (mos_row(kit, gdstk.Cell("scratch"), fingers, external, 0.0) for fingers in rows)]
+    rows = pack_rows(kit, rows, external)
+    trials = [mos_row(kit, gdstk.Cell("scratch"), fingers, external, 0.0) for fingers in rows]
     cell = gdstk.Cell(name)
     results, straps, base, tie = [], [], 0.0, None
-    for (low, high), height, fingers in zip(extents, heights, rows):
-        if tie is not None and base - low + height - tie > reach:
+    for trial, fingers in zip(trials, rows):
+        active_top = trial.gate_y - 0.35
+        if tie is not None and base - trial.low + active_top - tie > reach:
             straps.append(snap(base - 0.45))
             tie = straps[-1] + 0.78
             base += 0.78 + 0.45
-        base += -low
+        base -= trial.low
         if tie is None:
-            tie = base + low - 0.45
+            tie = base + trial.low - 0.45
         results.append(mos_row(kit, cell, fingers, external, base))
-        base += high + 0.9
-    right = max(result[0] for result in results)
+        base += trial.high + 0.9
+    right = max(result.right for result in results)
     if model == PMOS:
         for result in results:
-            box(cell, PSD, -0.18, result[5] - result[6] - 0.4, right + 0.18, result[5] + 0.35)
+            box(cell, PSD, -0.18, result.base - 0.4, right + 0.18, result.base + result.gate_y + 0.35)
     kind = "ntap1" if model == PMOS else "ptap1"
-    ring = ring_around(kit, cell, (-1.3, results[0][1] - 0.45, right + 1.3, results[-1][2] + 0.45), kind)
+    ring = ring_around(kit, cell, (-1.3, results[0].low - 0.45, right + 1.3, results[-1].high + 0.45), kind)
     columns = round((ring[2] - ring[0]) / 0.78)
     for y in straps:
         cell.add(gdstk.Reference(kit.cell(kind), (ring[0] + 0.78, y), columns=columns - 2, rows=1,
@@ -455,11 +480,11 @@ def mos_block(kit, name, rows, model, bulk, external, reach=18.0):
     edge = ring[2] + 1.5
     ports = []
     for result in results:
-        for net, x0, x1, level in result[3]:
-            hline(cell, METAL2, x0, edge if net in result[4] else x1, level)
-            if net in result[4]:
+        for net, x0, x1, level in result.spans:
+            hline(cell, METAL2, x0, edge if net in result.external else x1, level)
+            if net in result.external:
                 ports.append((net, level))
-    tie_y = snap(results[0][5] - results[0][6] / 2 - 0.35)
+    tie_y = snap(results[0].base + results[0].gate_y / 2 - 0.35)
     via(cell, VIA1, ring[2] - 0.39, tie_y)
     hline(cell, METAL2, ring[2] - 0.39, edge, tie_y)
     ports.append((bulk, tie_y))
@@ -503,7 +528,7 @@ def matched_rows(group, devices, row_width=120.0):
     size = len(sequence) // rows
     for row in range(rows):
         part = sequence[row * size:(row + 1) * size]
-        fingers = [Finger(key, request, [d.nets[1]], [d.nets[2], d.nets[0]], d.name) for d in part]
+        fingers = [Finger(key, request, [d.nets[1]], [d.nets[2], d.nets[0]]) for d in part]
         if dummies:
             dummy = Finger(key, request, [bulk], [bulk, bulk])
             fingers = [dummy] + fingers + [dummy]
@@ -530,7 +555,7 @@ def single_rows(group, devices, row_width=100.0, finger_max=5.0):
             plans.append(("mos", f"{group}_{len(plans)}", (fingers, model, bulk)))
             fingers, used = [], 0.0
         fingers.append(Finger(mos_key(model, finger_width, length, count),
-                              mos_request(model, finger_width, length, count), [gate] * count, strips, device.name))
+                              mos_request(model, finger_width, length, count), [gate] * count, strips))
         used += estimate
     plans.append(("mos", f"{group}_{len(plans)}", (fingers, model, bulk)))
     return plans
@@ -564,8 +589,8 @@ def core_array(small, large, dummies):
     if len(small) % 2:
         raise SystemExit("Q1 needs an even number of units for a common centroid")
     target = len(large) - len(small)
-    shapes_ = [(rows, inner // rows) for rows in range(2, inner) if inner % rows == 0 and rows <= inner // rows]
-    rows, columns = min(shapes_, key=lambda shape: (abs(2 * sum(shape) + 4 - target), shape[1] - shape[0]))
+    candidates = [(rows, inner // rows) for rows in range(2, inner) if inner % rows == 0 and rows <= inner // rows]
+    rows, columns = min(candidates, key=lambda shape: (abs(2 * sum(shape) + 4 - target), shape[1] - shape[0]))
     ring = 2 * (rows + columns) + 4
     if ring != len(dummies):
         raise SystemExit(f"the dummy ring around {rows} x {columns} units holds {ring} units; "
@@ -652,7 +677,7 @@ def npn_array(kit, name, grid, external):
                 via(cell, VIA1, x - 0.75, down)
                 pins.setdefault(("down", base, row), []).append(x - 0.75)
             if "emitter" in routes:
-                side = "up" if emitter in upper else "down"
+                side = "up" if emitter in emitters[:1] else "down"
                 level = levels[(side, emitter)]
                 box(cell, METAL2, x - 0.3, y, x + 0.3, level + (0.15 if side == "up" else -0.15))
                 pins.setdefault((side, emitter, row), []).append(x)
@@ -742,28 +767,17 @@ def resistor_plan(devices, target):
     ends = [None] * len(strips)
     for name, indices in chains.items():
         first, last = by_name[name].nets[:2]
-        count = len(indices)
+        # link k joins strip k to strip k + 1, at the top when k is even
+        side = lambda link: 1 if link % 2 == 0 else 0  # noqa: E731
         for position, index in enumerate(indices):
-            bottom = first if position == 0 else None
-            top = None
-            if position < count - 1:
-                link = f"{name}.{position}"
-                if position % 2 == 0:
-                    top = link
-                else:
-                    bottom = link
+            heads = [first if position == 0 else None, None]
             if position > 0:
-                link = f"{name}.{position - 1}"
-                if (position - 1) % 2 == 0:
-                    top = link
-                else:
-                    bottom = link
-            if position == count - 1:
-                if top is None:
-                    top = last
-                else:
-                    bottom = last
-            ends[index] = (bottom, top)
+                heads[side(position - 1)] = f"{name}.{position - 1}"
+            if position < len(indices) - 1:
+                heads[side(position)] = f"{name}.{position}"
+            else:
+                heads[heads.index(None)] = last
+            ends[index] = tuple(heads)
     for index, (_, name) in enumerate(strips):
         if name is None:
             ends[index] = ("VSS", "VSS")
@@ -876,8 +890,10 @@ def assemble(kit, left, right, port_names, capacitors):
     for block, y in right_places:
         for net, level in block.ports:
             pins.setdefault(net, []).append(("right", snap(level - block.bounds[1] + y)))
-    nets = sorted(pins, key=lambda net: (net not in ("AVDD", "VSS"), net))
-    spine = 2.0 + (len(nets) + 2 * len(capacitors)) * PITCH + 1.0
+    nets = sorted(set(pins) | {net for device in capacitors for net in device.nets[:2]},
+                  key=lambda net: (net not in ("AVDD", "VSS"), net))
+    spine = 2.0 + len(nets) * PITCH + 1.0
+    trunks = {net: snap(2.0 + index * PITCH) for index, net in enumerate(nets)}
     busy = [level for places in pins.values() for side, level in places if side == "right"]
     for device in capacitors:
         for side, places, edge, direction in (("left", left_places, 0.0, -1), ("right", right_places, spine, 1)):
@@ -889,8 +905,6 @@ def assemble(kit, left, right, port_names, capacitors):
     missing = [net for net in port_names if net not in pins]
     if missing:
         raise SystemExit(f"ports with no pin in any block: {', '.join(missing)}")
-    nets = sorted(pins, key=lambda net: (net not in ("AVDD", "VSS"), net))
-    trunks = {net: snap(2.0 + index * PITCH) for index, net in enumerate(nets)}
 
     for block, y in left_places:
         top.add(gdstk.Reference(block.cell, (-block.bounds[2], y - block.bounds[1])))
@@ -919,7 +933,8 @@ def assemble(kit, left, right, port_names, capacitors):
         if net in port_names:
             middle = snap((low + high) / 2)
             box(top, METAL3_PIN, x - TRACK / 2, low, x + TRACK / 2, high)
-            top.add(gdstk.Label(net, (x, middle), layer=METAL3_PIN[0], texttype=METAL3_PIN[1]))
+            for layer in (METAL3_PIN, METAL3_TEXT):
+                top.add(gdstk.Label(net, (x, middle), layer=layer[0], texttype=layer[1]))
     return top
 
 

@@ -1,0 +1,110 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+import bgr_core  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return bgr_core.read_schematic()
+
+
+def test_values_with_suffixes_and_params():
+    params = {"lsb_um": 5.1}
+    assert bgr_core.value("2.72p", params) == pytest.approx(2.72e-12)
+    assert bgr_core.value("80.68u", params) == pytest.approx(80.68e-6)
+    assert bgr_core.value("1meg", params) == pytest.approx(1e6)
+    assert bgr_core.value("{(8*lsb_um)*1e-6}", params) == pytest.approx(40.8e-6)
+    with pytest.raises(ValueError):
+        bgr_core.value("twelve", params)
+
+
+def test_schematic_read_whole(schematic):
+    ports, devices, wire_loads = schematic
+    assert ports[0] == "IOUT" and ports[-2:] == ["AVDD", "VSS"]
+    models = [device.model for device in devices]
+    assert models.count("npn13G2") == 8 + 64 + 58 + 128 + 8 + 8
+    assert models.count("rppd") == 10 and models.count("cap_cmim") == 1
+    assert wire_loads == ["CWA", "CWB", "CWG", "CWT"]
+    r1f = next(device for device in devices if device.name == "XR1F")
+    assert r1f.um("l") == pytest.approx(350.0) and r1f.nets == ["E2", "T3", "VSS"]
+
+
+def test_every_device_has_a_group(schematic):
+    groups = bgr_core.classify(schematic[1])
+    assert sum(len(members) for members in groups.values()) == len(schematic[1])
+    # the name XMCB is used twice, once for each polarity
+    assert {d.model for d in groups["pmos"] if d.name == "XMCB"} == {"sg13_hv_pmos"}
+    assert {d.model for d in groups["cascodes"] if d.name == "XMCB"} == {"sg13_hv_nmos"}
+
+
+def test_unknown_device_fails(schematic):
+    extra = bgr_core.Device("XMNEW", "sg13_hv_nmos", ["A", "B", "VSS", "VSS"], {"w": 1e-6, "l": 1e-6})
+    with pytest.raises(SystemExit, match="XMNEW"):
+        bgr_core.classify(schematic[1] + [extra])
+
+
+def test_multiple_emitter_npn_fails(schematic):
+    wide = bgr_core.Device("XQ3_9", "npn13G2", ["QC", "A", "VSS", "VSS"], {"nx": 8})
+    with pytest.raises(SystemExit, match="Nx=8"):
+        bgr_core.classify(schematic[1] + [wide])
+
+
+def test_core_array_common_centroid(schematic):
+    devices = bgr_core.classify(schematic[1])["npn_core"]
+    grid = bgr_core.npn_plans("npn_core", devices)[0]
+    places = {}
+    for row, line in enumerate(grid):
+        for column, unit in enumerate(line):
+            places.setdefault(unit[0].split("_")[0], []).append((row, column))
+    centroid = lambda points: tuple(sum(p[i] for p in points) / len(points) for i in (0, 1))  # noqa: E731
+    assert len(places["XQ1"]) == 8 and len(places["XQ2"]) == 64
+    assert centroid(places["XQ1"]) == pytest.approx(centroid(places["XQ2"]))
+    ring = [(r, c) for r, c in places["XQD"]]
+    assert all(r in (0, len(grid) - 1) or c in (0, len(grid[0]) - 1) for r, c in ring)
+
+
+def test_dummy_count_must_match_ring(schematic):
+    devices = [d for d in bgr_core.classify(schematic[1])["npn_core"] if d.name != "XQD_58"]
+    with pytest.raises(SystemExit, match="58 units"):
+        bgr_core.npn_plans("npn_core", devices)
+
+
+@pytest.mark.parametrize("target", bgr_core.STRIP_TARGETS)
+def test_resistor_strips_add_up(schematic, target):
+    devices = bgr_core.classify(schematic[1])["resistors"]
+    plan = bgr_core.resistor_plan(devices, target)
+    for device in devices:
+        total = sum(length for length, name in plan["strips"] if name == device.name)
+        assert total == pytest.approx(device.um("l"), abs=1e-6)
+    names = [name for _, name in plan["strips"]]
+    assert names[0] is None and names[-1] is None
+    # R2's four parts and R1's fixed part mirror about the binary segments in the middle
+    matched = names[1:names.index(None, 1)]
+    binary = ["XR1S3", "XR1S2", "XR1S1", "XR1S0"]
+    outer = [name for name in matched if name not in binary]
+    assert outer == outer[::-1]
+    middle = len(outer) // 2
+    assert sorted(matched[middle:middle + 4]) == sorted(binary)
+
+
+@pytest.mark.parametrize("target", bgr_core.STRIP_TARGETS)
+def test_resistor_chains_join_their_terminals(schematic, target):
+    devices = bgr_core.classify(schematic[1])["resistors"]
+    plan = bgr_core.resistor_plan(devices, target)
+    for device in devices:
+        ends = [plan["ends"][i] for i, (_, name) in enumerate(plan["strips"]) if name == device.name]
+        reached, frontier = {device.nets[0]}, [device.nets[0]]
+        while frontier:
+            net = frontier.pop()
+            for bottom, top in ends:
+                for here, there in ((bottom, top), (top, bottom)):
+                    if here == net and there not in reached:
+                        reached.add(there)
+                        frontier.append(there)
+        assert device.nets[1] in reached
+        assert len(reached) == len(ends) + 1
+    assert all(ends == ("VSS", "VSS") for ends, (_, name) in zip(plan["ends"], plan["strips"]) if name is None)
