@@ -64,6 +64,10 @@ make test
 
 `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/kapseg.toml`, and is what `.ci/run` calls after installing the Python packages. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the five supply and temperature crossings) and `make slow_ramp`.
 
+`make layout` draws `bgr_core` into `build/gds/bgr_core.gds`: it lists the IHP PCell variants that `ip/bgr_core.spice` needs, has KLayout generate them one at a time into `build/layout/pcells.gds` (KLayout and the kit's `libs.tech/klayout` are needed), and runs `layout/bgr_core.py`. `make layout_signoff` then runs `signoff run signoff/bgr_core.toml`, which judges the drawn core alone (DRC, LVS, extraction and its output current at the three corners), and `make doc/bgr_core_layout.png` redraws the picture below.
+
+![bgr_core as drawn by layout/bgr_core.py: npn arrays and resistor strips on the right, MOS rows in tie rings on the left, the Miller capacitor over the PMOS rows, the Metal3 spine between](doc/bgr_core_layout.png)
+
 | Path | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top level `kapseg.spice` |
@@ -72,5 +76,6 @@ make test
 | `benches/blocks/` | the block benches, run by `scripts/blockrun.py` |
 | `kapseg/` | the benches' driver and the measurements (box TC, line regulation, settling, average current, trim choice, loop margins) |
 | `scripts/gmid.py` | gm/ID and V_BE tables swept out of ngspice, for sizing |
+| `layout/` | the layout script of `bgr_core` and the KLayout script that makes its PCells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block descriptions and their results (`doc/blocks/`), every bench's figures (`doc/results.md`), the design review and the failure notes |
