@@ -4,8 +4,12 @@ CONFIG := signoff/kapseg.toml
 CORNERS := tt,slow_cold,fast_hot
 BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
 
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch wake_slow_ramp_macro clean
+	trim_scan tc_mismatch wake_slow_ramp_macro layout layout_signoff clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -85,6 +89,24 @@ wake_slow_ramp_macro:
 	for corner in tt slow_cold fast_hot; do \
 	  $(PYTHON) scripts/macro_run.py wake_slow_ramp $$corner --vdd 1.8 --temp 125 || exit 1; \
 	done
+
+# drawn bgr_core: the PCell variants it needs, then the layout, read from ip/bgr_core.spice
+layout: build/gds/bgr_core.gds
+
+build/layout/pcells.json: ip/bgr_core.spice layout/bgr_core.py
+	$(PYTHON) layout/bgr_core.py --requests $@
+
+build/layout/pcells.gds: build/layout/pcells.json layout/pcells.py
+	klayout -zz -r layout/pcells.py -rd requests=$< -rd output=$@
+
+build/gds/bgr_core.gds: build/layout/pcells.gds ip/bgr_core.spice layout/bgr_core.py
+	$(PYTHON) layout/bgr_core.py --cache build/layout/pcells.gds --gds $@
+
+doc/bgr_core_layout.png: build/gds/bgr_core.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@ -rd size=1000
+
+layout_signoff: layout
+	signoff run signoff/bgr_core.toml
 
 clean:
 	rm -rf build
