@@ -15,7 +15,7 @@ python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
 
 # whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
-sim: python_packages
+sim: python_packages layout
 	signoff sim $(CONFIG) func --corner tt
 	signoff sim $(CONFIG) iq --corner tt
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/kapseg.sim.func/spec/func/tt/func.txt build/wakeup.png
@@ -25,7 +25,9 @@ test: pytest signoff
 pytest: python_packages
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core alone, then the whole macro, which simulates the core's extracted layout
+signoff: python_packages layout
+	signoff run signoff/bgr_core.toml -j 8
 	signoff run $(CONFIG) -j 8
 
 # long sweeps, outside CI
@@ -91,7 +93,7 @@ wake_slow_ramp_macro:
 	done
 
 # drawn bgr_core: the PCell variants it needs, then the layout, read from ip/bgr_core.spice
-layout: build/gds/bgr_core.gds
+layout: python_packages build/gds/bgr_core.gds
 
 build/layout/pcells.json: ip/bgr_core.spice layout/bgr_core.py
 	$(PYTHON) layout/bgr_core.py --requests $@

@@ -1,6 +1,8 @@
 """Latch-up tie distance (LU.b) and the wide-line spacing rules, measured on a GDS layout."""
 import argparse
 import math
+import pathlib
+import re
 import sys
 from dataclasses import dataclass
 
@@ -83,6 +85,8 @@ class Layout:
                 raise LayoutError(f"{path} has no cell {cell_name}")
             cell = cells[0]
 
+        self.labels = {label.text for label in cell.get_labels(depth=0)}
+        self.cell_name = cell.name
         self.shapes = {name: [] for name in LAYERS}
         by_number = {number: name for name, number in LAYERS.items()}
         for polygon in cell.get_polygons(apply_repetitions=True, include_paths=True):
@@ -435,14 +439,40 @@ def wide_space(layout):
     return figures, notes
 
 
+def subcircuit_ports(path, name):
+    """Ports of subcircuit NAME in a SPICE netlist, continuation lines joined."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"{path} has no subcircuit {name}")
+
+
+def unlabelled_ports(layout, netlist):
+    """Ports of the netlist's subcircuit of the layout's top cell that no label in that cell names."""
+    ports = subcircuit_ports(netlist, layout.cell_name)
+    return [port for port in ports if port not in layout.labels]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kapseg.layout_rules",
                                      description="LU.b tie distance and wide-line spacing of a GDS layout")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top-level cell)")
+    parser.add_argument("--netlist", help="a netlist whose subcircuit of the top cell must have every port "
+                                          "labelled in the layout, so that the figures are of that circuit")
     arguments = parser.parse_args(argv)
     try:
         layout = Layout(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            missing = unlabelled_ports(layout, arguments.netlist)
+            if missing:
+                raise LayoutError(f"{arguments.gds} labels no {', '.join(missing)} of {layout.cell_name}")
+            print(f"note: every port of {layout.cell_name} in {arguments.netlist} is labelled")
         results = [latchup(layout), wide_space(layout)]
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)

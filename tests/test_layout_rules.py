@@ -383,3 +383,34 @@ def test_top_cell_must_exist_and_be_unique(tmp_path):
     library.write_gds(tmp_path / "two.gds")
     assert_fails(run(tmp_path / "two.gds"))
     assert measure(tmp_path / "two.gds", "--cell", "CORE")[0]["lu_b_worst_um"] == pytest.approx(5.0, abs=0.005)
+
+
+def labelled(tmp_path, names):
+    boxes = tie(0, 0, 1, 1) + [("Activ", (5, 0, 6, 1)), ("Metal1", (0, 0, 0.2, 1))]
+    path = draw(tmp_path / "core.gds", boxes, cell="CORE")
+    library = gdstk.read_gds(path)
+    top = next(cell for cell in library.cells if cell.name == "CORE")
+    for k, name in enumerate(names):
+        top.add(gdstk.Label(name, (0.1, 0.1 * k), layer=8, texttype=25))
+    library.write_gds(path)
+    return path
+
+
+def test_netlist_ports_must_be_labelled(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other X Y\n.ends other\n.subckt core IOUT VG\n+ AVDD VSS w=1u\n.ends core\n")
+    path = labelled(tmp_path, ["IOUT", "VG", "AVDD", "VSS"])
+    assert measure(path, "--cell", "CORE", "--netlist", str(netlist))[0]["lu_b_violations"] == 0
+
+    path = labelled(tmp_path, ["IOUT", "AVDD", "VSS"])
+    result = run(path, "--cell", "CORE", "--netlist", str(netlist))
+    assert_fails(result)
+    assert "VG" in result.stderr
+
+
+def test_netlist_without_the_subcircuit_or_missing_fails(tmp_path):
+    path = labelled(tmp_path, ["IOUT"])
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other IOUT\n.ends other\n")
+    assert_fails(run(path, "--cell", "CORE", "--netlist", str(netlist)))
+    assert_fails(run(path, "--cell", "CORE", "--netlist", str(tmp_path / "absent.spice")))
