@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kapseg.toml
 CORNERS := tt,slow_cold,fast_hot
-BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv
+BLOCK_CROSSINGS := tt slow_cold fast_hot slow_cold_hv fast_hot_lv sf_cold_lv sf_hot_lv fs_cold_lv fs_hot_lv
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -59,17 +59,20 @@ results:
 	$(PYTHON) scripts/results_table.py build/signoff
 
 # every block bench at the crossings of the specification's ranges
+# every run is made and printed; the target fails at the end if any run failed
 blocks:
+	status=0; \
 	for deck in comparator core_start dvdd_sense level_shift loop_core slow_ramp startup_release; do \
 	  for crossing in $(BLOCK_CROSSINGS); do \
-	    $(PYTHON) scripts/blockrun.py benches/blocks/$$deck.sp $$crossing || exit 1; \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/$$deck.sp $$crossing || status=1; \
 	  done; \
-	done
+	done; \
 	for crossing in $(BLOCK_CROSSINGS); do \
 	  for temp in -40 27 125; do \
-	    $(PYTHON) scripts/blockrun.py benches/blocks/units_dc.sp $$crossing --temp $$temp || exit 1; \
+	    $(PYTHON) scripts/blockrun.py benches/blocks/units_dc.sp $$crossing --temp $$temp || status=1; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 slow_ramp:
 	$(PYTHON) scripts/blockrun.py benches/blocks/slow_ramp.sp fast_hot_lv
@@ -93,7 +96,12 @@ wake_slow_ramp_macro:
 	done
 
 # drawn bgr_core: the PCell variants it needs, then the layout, read from ip/bgr_core.spice
-layout: python_packages build/gds/bgr_core.gds
+layout: python_packages build/gds/bgr_core.gds build/extracted/bgr_core_reduced.spice
+
+# Magic's extraction of the core, with its smallest coupling capacitors moved to ground
+build/extracted/bgr_core_reduced.spice: build/gds/bgr_core.gds scripts/reduce_extraction.py
+	signoff extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) scripts/reduce_extraction.py build/extracted/bgr_core.spice $@ --cell bgr_core
 
 build/layout/pcells.json: ip/bgr_core.spice layout/bgr_core.py
 	$(PYTHON) layout/bgr_core.py --requests $@

@@ -392,52 +392,39 @@ def spread():
 
 
 # nodes that loop_start hands to the loop bench as .nodeset guesses
-LOOP_NODES = (["vg", "vref", "core_ok"]
-              + [f"xan.{n}" for n in ("ota", "vbt", "vpt", "vpd", "vcas", "vrc", "t1", "t2", "t3", "t4", "t5", "t6")]
-              + [f"xan.xcore.{n}" for n in ("a", "b", "e2", "n0", "nz", "qc", "qd", "t0", "t1", "t2", "t3", "tapb",
-                                            "tl", "vcm")]
-              + [f"xan.xstart.{n}" for n in ("hd", "hdb", "hdd", "hn", "hnb", "k", "kb", "kg", "kg1", "kgb", "kp", "ks",
-                                             "nb", "nd", "ns", "okb")])
-
-
-# the loop's DC sweep: step and the pin-current floor below which the loop counts as off
-LOOP_STEP = 5e-3
+# the opened loop's slow fall of VG (its start and end), the pin-current floor below which the loop
+# counts as off, and the largest pin current at the AC operating point
+LOOP_SWEEP = (20e-6, 420e-6)
 LOOP_FLOOR = 1e-9
+LOOP_PIN_NA = 200
 
 
-def sweep(path, start, stop):
-    """Pin voltage and current of one DC sweep, which must have reached its end."""
-    volts, (current,) = read_wrdata(path)
-    points = int(abs(stop - start) / LOOP_STEP + 1e-6) + 1
-    if len(volts) < points or abs(volts[0] - start) > 1e-6 or abs(volts[-1] - stop) > LOOP_STEP:
-        raise RunError(f"{path.name}: the sweep from {start:.3f} V stopped at {volts[-1]:.3f} V, "
-                       f"not {stop:.3f} V, after {len(volts)} points")
-    return volts, current
+def sweep_volts(time, vdd):
+    """VG of the loop_sweep deck at each time: AVDD until 20 us, then falling to 0 V at 420 us."""
+    if time[0] > LOOP_SWEEP[0] + 1e-9 or time[-1] < LOOP_SWEEP[1] - 1e-9:
+        raise RunError(f"the sweep ran from {time[0] * 1e6:.1f} to {time[-1] * 1e6:.1f} us, "
+                       f"not over {LOOP_SWEEP[0] * 1e6:g} to {LOOP_SWEEP[1] * 1e6:g} us")
+    return vdd * (LOOP_SWEEP[1] - time) / (LOOP_SWEEP[1] - LOOP_SWEEP[0])
 
 
 def loop():
     code = trim_search()
-    vectors = " ".join(f"v({n})" for n in LOOP_NODES)
-    _, final = run("loop_start", "loop_start", code_params(code), tokens={"NODES": vectors})
-    guesses = dict(zip(LOOP_NODES, (column[-1] for column in final)))
-    nodeset = ".nodeset " + " ".join(f"v({n})={v:.6f}" for n, v in guesses.items())
-    vg, vdd = round(guesses["vg"], 6), float(env("SIGNOFF_VDD"))
-    tokens = {"NODESET": nodeset, "SWEEP_FROM": f"{vg:.6f}", "SWEEP_TOP": f"{vdd:g}", "SWEEP_STEP": f"{LOOP_STEP:g}",
-              "SWEEP_UP": "loop_up.txt", "SWEEP_DOWN": "loop_down.txt"}
-    for stale in ("loop_up.txt", "loop_down.txt"):
-        (folder() / stale).unlink(missing_ok=True)
-    freq, (mag, phase) = run("loop", "loop", dict(code_params(code), vgstart=f"{vg:.6f}"), tokens=tokens)
+    # the closed loop's own VG, from a start-up transient, where the loop is then pinned and opened
+    _, (vg_start,) = run("loop_start", "loop_start", code_params(code))
+    vg, vdd = round(float(vg_start[-1]), 6), float(env("SIGNOFF_VDD"))
+    freq, (mag, phase) = run("loop", "loop", dict(code_params(code), vgstart=f"{vg:.6f}"))
     pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
-    if not pin or abs(float(pin[-1])) > 20:
-        raise RunError(f"the DC pin still carries {pin[-1] if pin else 'an unknown'} nA")
+    # at 80 dB of loop gain a microvolt on the pin moves the second stage's current by tens of
+    # percent, so the pin is held only to keep that current within its linear range
+    if not pin or abs(float(pin[-1])) > LOOP_PIN_NA:
+        raise RunError(f"the DC pin carries {pin[-1] if pin else 'an unknown'} nA, over {LOOP_PIN_NA} nA")
+    print(f"pin_na = {float(pin[-1]):.1f}")
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")
-    up_volts, up_current = sweep(folder() / "loop_up.txt", vg, vdd)
-    down_volts, down_current = sweep(folder() / "loop_down.txt", vg, 0.0)
-    volts = np.concatenate((down_volts[::-1], up_volts[1:]))
-    current = np.concatenate((down_current[::-1], up_current[1:]))
-    print(f"operating_points = {measure.count_operating_points(volts, current, LOOP_FLOOR)}")
+    time, (current,) = run("loop_sweep", "loop_sweep", code_params(code))
+    volts = sweep_volts(time, vdd)
+    print(f"operating_points = {measure.count_operating_points(volts[::-1], current[::-1], LOOP_FLOOR)}")
 
 
 def wake_slow_ramp():

@@ -233,3 +233,4 @@ def loop_margins(freq, mag_db, phase_deg):
     return {"pm_deg": pm, "gm_db": gm, "ugf_hz": ugf, "f180_hz": f180, "dc_gain_db": float(mag_db[0]),
             "p1_hz": p1}
 
+

@@ -13,7 +13,9 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 # process, resistor, capacitor and bipolar sections of the kit's corner libraries
 PROCESS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
            "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
-           "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
+           "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"),
+           "sf": ("mos_sf", "res_typ", "cap_typ", "hbt_typ"),
+           "fs": ("mos_fs", "res_typ", "cap_typ", "hbt_typ")}
 
 CROSSINGS = {
     "tt": ("tt", 3.3, 27, 1.2),
@@ -21,6 +23,10 @@ CROSSINGS = {
     "fast_hot": ("ff", 3.6, 125, 1.32),
     "slow_cold_hv": ("ss", 3.6, -40, 1.08),
     "fast_hot_lv": ("ff", 1.8, 125, 1.32),
+    "sf_cold_lv": ("sf", 1.8, -40, 1.2),
+    "sf_hot_lv": ("sf", 1.8, 125, 1.2),
+    "fs_cold_lv": ("fs", 1.8, -40, 1.2),
+    "fs_hot_lv": ("fs", 1.8, 125, 1.2),
 }
 
 
@@ -36,7 +42,7 @@ def header(process, vdd, temp, dvdd, seed=1, ipdir=None, mismatch=False, cells=N
              f".lib {lib}/cornerRES.lib {res}",
              f".lib {lib}/cornerCAP.lib {cap}",
              f".lib {lib}/cornerHBT.lib {hbt}",
-             f".lib {lib}/cornerDIO.lib dio_{process}",
+             f".lib {lib}/cornerDIO.lib dio_{process if process in ('tt', 'ss', 'ff') else 'tt'}",
              f".option seed={seed}",
              f".temp {temp}",
              f".param vdd={vdd}",

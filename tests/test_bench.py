@@ -127,30 +127,16 @@ def test_settled_trim_run_is_sampled_once(monkeypatch, tmp_path):
     assert calls == ["trim"]
 
 
-def _sweep_file(path, start, stop, count):
-    volts = np.linspace(start, stop, count)
-    np.savetxt(path, np.column_stack((volts, 1e-6 * (volts - 1.0))))
-
-
-def test_loop_sweep_must_reach_its_end(tmp_path):
-    path = tmp_path / "loop_up.txt"
-    _sweep_file(path, 2.0, 3.3, 261)
-    volts, current = bench.sweep(path, 2.0, 3.3)
-    assert len(volts) == 261 and current[0] == pytest.approx(1e-6)
-    _sweep_file(path, 2.0, 2.7, 141)
+def test_loop_sweep_volts_fall_from_avdd_to_zero():
+    start, stop = bench.LOOP_SWEEP
+    time = np.linspace(start, stop, 401)
+    volts = bench.sweep_volts(time, 3.3)
+    assert volts[0] == pytest.approx(3.3) and volts[-1] == pytest.approx(0.0, abs=1e-9)
+    assert volts[200] == pytest.approx(1.65)
     with pytest.raises(bench.RunError):
-        bench.sweep(path, 2.0, 3.3)
-    _sweep_file(path, 2.0, 0.0, 401)
-    assert len(bench.sweep(path, 2.0, 0.0)[0]) == 401
-    # ngspice stops at the last step short of the end
-    _sweep_file(path, 2.343198, 0.003198, 469)
-    assert len(bench.sweep(path, 2.343198, 0.0)[0]) == 469
-    _sweep_file(path, 2.343198, 0.008198, 468)
+        bench.sweep_volts(np.linspace(start, stop / 2, 201), 3.3)
     with pytest.raises(bench.RunError):
-        bench.sweep(path, 2.343198, 0.0)
-    path.write_text("2.0 1e-6\n2.005 nan\n")
-    with pytest.raises(bench.RunError):
-        bench.sweep(path, 2.0, 3.3)
+        bench.sweep_volts(np.linspace(start + 5e-6, stop, 201), 3.3)
 
 
 def test_garbled_wrdata_fails(tmp_path):

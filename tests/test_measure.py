@@ -311,3 +311,4 @@ def test_toggles_after_rejects_bad_input():
         measure.toggles_after(time, np.zeros(11), 0.6, 11e-6)
     with pytest.raises(measure.MeasureError):
         measure.toggles_after(time, np.full(11, np.nan), 0.6, 1e-6)
+

@@ -1,11 +1,10 @@
 Kapseg core loop gain: the analog part, broken between the second-stage output and the mirror gate
 * Double injection (Middlebrook) at the break, with the comparators, units (off) and ladder in place.
-* The operating point: a 1 TH inductor pins VG to a source at the closed loop's own VG, taken with
-* every node's guess from the end of the loop_start transient, because the npn models stall in DC
-* stepping from zero at slow_cold. kapseg/bench.py checks that the pin then carries no current.
-* At 10 Hz and above the inductor is open. kapseg/bench.py sets .param code and vgstart.
-* Then the pin's DC voltage is swept from vgstart to AVDD and from vgstart to 0 V; each point starts
-* from the last, and the pin current is zero wherever the closed loop could rest.
+* The operating point: a 1 TH inductor pins VG to a source at the closed loop's own VG, taken from
+* the end of the loop_start transient. At 10 Hz and above the inductor is open. kapseg/bench.py sets
+* .param code and vgstart and checks the pin's current.
+* core_ok is held high through 1 kohm, as it is in use. Free, the start-up's switches, which core_ok
+* and the detector control, gave the operating point several solutions and it failed to converge.
 Vavdd AVDD 0 {vdd}
 Vpd PD 0 0
 Vpdb PDB 0 {vdd}
@@ -18,11 +17,12 @@ Vuboff UB 0 {vdd}
 XAN VREF VG VGA PD PDB TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 C1 C2 C3 C4 C5 C6 U U U U U U
 + UB UB UB UB UB UB CORE_OK AVDD 0 kapseg_analog
 CLOAD VREF 0 2p
+Vok OKS 0 {vdd}
+Rok OKS CORE_OK 1k
 Vmx BRK VGA DC 0 AC 0
 Vmy BRK VG DC 0 AC 1
 Iinj 0 BRK DC 0 AC 0
 Vpin PIN 0 DC {vgstart}
-NODESET
 Lpin PIN VG 1e12
 .options gmin=1e-15 itl1=1000 itl6=1000
 .control
@@ -41,12 +41,5 @@ let tl = ({$acv}.tv*ti - 1)/({$acv}.tv + ti + 2)
 let mag = db(tl)
 let ph = 180*cph(tl)/pi
 wrdata WRDATA_FILE mag ph
-* 1 Tohm from every node to ground (a picoampere): without it the upward sweep stalled where the
-* core turns off (3.07 V at tt), and a gmin of 1e-12 alone did not help
-option rshunt=1e12
-dc Vpin SWEEP_FROM SWEEP_TOP SWEEP_STEP
-wrdata SWEEP_UP vpin#branch
-dc Vpin SWEEP_FROM 0 -SWEEP_STEP
-wrdata SWEEP_DOWN vpin#branch
 .endc
 .end

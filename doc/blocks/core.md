@@ -1,17 +1,33 @@
 # Core, start-up, ladder and units
 
-`bgr_core` is a current-mode bandgap. Q1 (8 unit npn13G2) and Q2 (64 units, standing on R1) are diode connected, and each branch also feeds R2 to VSS, so the PMOS mirror (8/16 µm per branch, two units for the output) carries I_PTAT + I_CTAT. The two-stage Miller OTA (PMOS pair 24/12 µm at the 3/4 taps of R2, NMOS mirror load 10/4 µm, second stage into a PMOS diode that is the mirror gate VG, 2.4 pF MIM with 410 kΩ) forces the taps equal. R1 sits between Q2 and VSS and is trimmed by four binary rppd segments with 40/0.45 µm NMOS switches that see 0 to 60 mV, one LSB being about 6 mV of VREF. The switches are wide because their on-resistance follows the gate drive, which is AVDD (doc/failures/tc-low-supply-hot.md). Q3 copies I_PTAT into the diode VPT for the units, and Q4 copies Q1 into the detector's diode VPD. Every resistor that sets VREF is rppd, 0.5 µm wide.
+`bgr_core` is a current-mode bandgap. Q1 (8 unit npn13G2) and Q2 (64 units, standing on R1) are diode connected, and each branch also feeds R2 to VSS, so the PMOS mirror (8/16 µm per branch, two units for the output) carries I_PTAT + I_CTAT. R1 sits between Q2 and VSS and is trimmed by four binary rppd segments with NMOS switches that see 0 to 60 mV, one LSB being about 6 mV of VREF. Q3 copies I_PTAT into the diode VPT for the units, and Q4 copies Q1 into the detector's diode VPD. Every resistor that sets VREF is rppd, 0.5 µm wide.
 
-`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While it reads "off", a copy of the reference leg (0.2 µA at 1.8 V to 0.7 µA at 3.6 V) is sourced into the OTA's first-stage output, and the second stage pulls VG down at I_kick/Cc. `core_ok` also waits for two checks: an NMOS from VG with its gate on the first-stage output trips while the second stage is out of range (the loop has lost control), and a PMOS from VG to IOUT trips while the output mirror lacks headroom. The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its bottom resistor RC (40 kΩ) takes the units' current. Each unit subtracts ratioed copies of I_PTAT (from VPT) and of the total (from VGU) and mirrors the positive remainder into RC, so its current is zero at its own threshold. VGU is the units' own copy of the mirror gate (a quarter-size mirror unit through an NMOS mirror into a diode), because a unit that switches kicks the gates it hangs on, and on VG that moved VREF by 9 mV for 15 µs (doc/failures/unit-switch-kick.md).
+The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by a PMOS common-source stage. The pair (64/8 µm, gm/ID about 22) folds into NMOS sinks (3.6/90 µm) and a PMOS mirror load (6/60 µm), both at a gm/ID of 4.3 to 4.7, so that their mismatch reaches the input scaled down by five. The first-stage output sits at AVDD minus VSG of the second stage's PMOS, so the Miller capacitor (2.4 pF MIM, with 514 kΩ of rppd on the second stage's side) joins two AVDD-referred nodes and a supply ramp drives no current into the first stage. Three choices keep the stage working over the whole range of the mirror gate:
+
+- the tail is a copy of the sinks' own bias (VBN), through a small NMOS and a PMOS mirror, so the pair can never push more current into a fold node than its sink takes, not even while VBN charges at wake-up (doc/failures/ota-bias-lag.md);
+- the cascodes' gates sit on the pair's common source, so each side of the pair has VGS of a cascode across it and stays in saturation at any current (doc/failures/ota-fold-high-current.md);
+- the second stage's sink is another copy of VBN, so its current follows the core current and not AVDD (doc/failures/ramp-second-stage-bias.md).
+
+VBN itself is half a mirror unit into a small NMOS diode. Its sinks' gates are the only large devices on it.
+
+`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode, 0.1 µA at 1.8 V to 0.35 µA at 3.6 V) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While the detector reads "off", the kick sinks from VG three reference legs plus twenty times the amount by which one reference leg exceeds a copy of half a mirror unit, so its large part fades out as the mirror approaches its operating point instead of waiting for the detector, which sees the core only through node A. Meanwhile OTA is held by a wide PMOS diode a little above the point where the second stage's PMOS conducts, the kick feeds the OTA's sink bias and the cascode bias of Q3 and Q4, and a floor of a third of a reference leg sits under VBN until `core_ok`. From the kick's end until `core_ok` a PMOS diode keeps OTA within a threshold of VG, so the first stage has little to slew (doc/failures/startup-overshoot.md). `core_ok` also waits for two checks: a copy of the second stage's PMOS must conduct (the loop holds VG), and a PMOS from VG to IOUT must not (the output mirror has headroom).
+
+The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its bottom resistor RC (40 kΩ) takes the units' current. Each unit subtracts ratioed copies of I_PTAT (from VPT) and of the total (from VGU) and mirrors the positive remainder into RC, so its current is zero at its own threshold. VGU is the units' own copy of the mirror gate (a quarter-size mirror unit through an NMOS mirror into a diode), because a unit that switches kicks the gates it hangs on, and on VG that moved VREF by 9 mV for 15 µs (doc/failures/unit-switch-kick.md).
 
 ## Ports
 
 | Subcircuit | Ports |
 |---|---|
-| `bgr_core` | IOUT VG VGA VPT VPD VCAS VBT OTA TRIM_H0..3 PD PDB AVDD VSS |
-| `startup` | VG VPD VCAS OTA IOUT CORE_OK PD PDB AVDD VSS |
+| `bgr_core` | IOUT VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0..3 PD PDB AVDD VSS |
+| `startup` | VG VPD VCAS OTA VBN IOUT CORE_OK PD PDB AVDD VSS |
 | `ladder` | VREF T1..T6 VRC VSS |
 | `unit_cold`, `unit_hot` | EN ENB VPT VG OUT AVDD VSS, with the copy sizes as parameters |
+
+## Layout
+
+`layout/bgr_core.py` draws the core with its OTA from the schematic itself: it reads every device, size and net of `ip/bgr_core.spice`, places each group by rules of its own and wires it on straight tracks, with no router. The Q1 and Q2 units form a common-centroid array inside a ring of A-side dummies, beside a second array of Q3, Q4 and the output leakage twin. The mirror and tail devices are interdigitated, the pair is ABBA in two rows, and R1 and R2 are interleaved unit strips with dummies. The block is 288 × 165 µm (47,583 µm²) and passes DRC, LVS and its own row in `signoff/bgr_core.toml`. Every bench of `signoff/kapseg.toml` simulates its extracted layout, capacitance only.
+
+![bgr_core layout](../bgr_core_layout.png)
 
 ## Results
 
