@@ -9,7 +9,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch wake_slow_ramp_macro layout layout_signoff clean
+	trim_scan tc_mismatch wake_slow_ramp_macro layout layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -73,6 +73,12 @@ blocks:
 	  done; \
 	done; \
 	exit $$status
+
+# the spread with mismatch on one group of devices at a time, ten seeds each, analog part at tt
+spread_shares:
+	for group in npn pair sinks loads ota_rest mirror resistors; do \
+	  $(PYTHON) scripts/spread_shares.py $$group --seeds 10 --jobs 2 || exit 1; \
+	done
 
 slow_ramp:
 	$(PYTHON) scripts/blockrun.py benches/blocks/slow_ramp.sp fast_hot_lv

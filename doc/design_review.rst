@@ -119,3 +119,111 @@ Cases from the second reading
      - yes
      - The search runs at 27 °C and AVDD 3.3 V at every corner, whatever the bench's supply, and its code is used at every supply and temperature of that corner.
      - `tc` at 1.8 and 3.6 V prints the same trim_code at each corner (CI run on commit 71aee55): 8 at tt, 7 at slow_cold and 8 at fast_hot. The search now runs once per process corner, and every bench of that corner reads the stored codes.
+
+Repairs after the review of the first cut
+-----------------------------------------
+
+The first transistor-level cut of the whole macro was read as a design review: its netlists, benches, failure notes, the CI run's figures and the wake-up waveform. Each finding below was repaired. Figures marked "CI run" come from the `signoff run` of `.ci/run` named in `doc/results.md`; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 22 6 22 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run, and what it showed
+   * - 14
+     - Trim codes passed between benches through a store under `build/trim`.
+     - Benches share no results, and a stored code would hide a fault that moves VREF.
+     - serious
+     - The store is gone. Every bench but the spread runs its own search in its own ngspice process: the analog part alone, started from PD's fall, at 27 °C and 3.3 V, VREF at codes 0, 8 and 15 each sampled once settled, fitted exactly to a + b/(c0 − code), and the nearest code taken.
+     - Every bench prints `trim_code` (CI run). `make trim_scan` puts the 16-code scan of the same part beside the computed code at each corner (results in `doc/results.md`).
+   * - 15
+     - The wake row took only the first wake-up.
+     - After 20 µs of power-down the second wake-up took 71.5 µs at slow_cold.
+     - serious
+     - `wake` prints `ready_us` for both wake-ups, and every node that the start-up and the core leave to float in power-down (the reference leg's diode, the cascode bias, the load mirror's gate, the tail's bias) is driven to the value the first start sees.
+     - Row wake, both wake-ups at every corner (CI run).
+   * - 16
+     - READY rose on a wrong VREF during an AVDD ramp.
+     - With EN high and a 100 µs ramp, VREF was 17 to 20 % high when READY rose.
+     - serious
+     - OTA reworked into a folded cascode with a PMOS common-source second stage, so the Miller capacitor joins AVDD-referred nodes; nulling resistor moved to the second stage's side; second-stage bias made independent of AVDD (doc/failures/ramp-miller-feedthrough.md, doc/failures/ramp-second-stage-bias.md).
+     - Row wake_settled, ramp case at every corner (CI run).
+   * - 17
+     - Spread 3.73 %.
+     - The OTA's weak-inversion NMOS loads gave 2.9 mV of input offset.
+     - serious
+     - Sinks and loads at a gm/ID of 4.3 to 4.7 against 22 for a 64/8 µm pair; the npn arrays stay at 8 and 64 units (see the case 25 row below).
+     - Row spread (CI run), and the table of shares in `doc/results.md`.
+   * - 18
+     - Nothing noticed a second operating point of the loop.
+     - A stronger kick latched VREF at 1.3 to 1.8 V; degenerated loads locked it at 3.1 V.
+     - serious
+     - The cascodes sit on the pair's common source, so the pair stays in saturation at any mirror current (doc/failures/ota-fold-high-current.md). `loop` opens the loop at the mirror gate, lets a source take VG from AVDD to 0 V over 400 µs and counts the sign changes of its current (row loop_operating_points, one at every corner).
+     - Row loop_operating_points (CI run).
+   * - 19
+     - DC loop gain 48 to 53 dB against 70 dB.
+     - The second stage had a diode load.
+     - moderate
+     - Folded-cascode first stage and a current-source load on the second stage.
+     - `loop` prints `dc_gain_db` at every corner (CI run); the block bench `loop_core.sp` gave 80 dB at tt and 77 dB at fast_hot on the schematic.
+   * - 20
+     - VREF overshot to 1.09 V at the first wake-up and jumped 40 mV when EN fell.
+     - A downstream LDO copies both.
+     - moderate
+     - `wake` prints the peak of VREF in each wake-up and its jump when EN falls. The start-up was reworked (doc/failures/startup-overshoot.md), but the peak is still above 1.05 V at tt and fast_hot.
+     - `vref_peak_first_v`, `vref_peak_second_v`, `vref_peak_ramp_v` and `vref_jump_at_pd_mv` of `wake` (CI run, in `doc/results.md`).
+   * - 21
+     - CI printed only part of the pending list.
+     - Keys without a colon never appeared in the CI log.
+     - moderate
+     - `.ci/run` prints `signoff/pending` whole before the tests.
+     - The CI log.
+   * - 22
+     - Three commands on a fresh machine.
+     - A pip install before `make sim` and `make test`.
+     - moderate
+     - `make sim` and `make test` install the Python packages they need.
+     - `.ci/run` calls `make test` alone, with an empty HOME.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - Case
+     - Held?
+     - What was done
+     - Test or run, and what it showed
+   * - 23
+     - The kick may not start the core through the reworked second stage: the Miller capacitor drags the first-stage output with VG and the second stage takes the kick's current.
+     - yes
+     - The kick holds the first-stage output by a wide PMOS diode a little above the second stage's threshold, and from the kick's end until `core_ok` a PMOS diode keeps it within a threshold of VG.
+     - `benches/blocks/core_start.sp` at slow_cold with mismatch, seeds 1 to 8 (a copy printing the OTA's input offset at 35 to 40 µs and VG at 5 and 10 µs, schematic): every seed started, with `core_ok` at 11.8 to 12.4 µs. Seeds 3 and 4 have offsets of −1.00 and +0.23 mV and `core_ok` at 11.8 and 12.4 µs, VREF 0.987 and 1.013 V untrimmed.
+   * - 24
+     - A trim inside the bench's own run would be taken at the wrong temperature and hide the slope.
+     - yes
+     - The search is a separate ngspice process at 27 °C and 3.3 V, and `tc` prints one `trim_code`, used at every temperature.
+     - `tc` (CI run) prints one code per run. The run on a copy with R2 raised by 3 % is recorded in `doc/results.md`.
+   * - 25
+     - The spread budget undercounted the npn.
+     - yes
+     - The npn is counted as measured. The arrays stay at 8 and 64 units: 16 and 128 would halve the current density, move V_BE by 18 mV and every threshold and unit zero by about 12 K, and double the drawn array; the spread limit is met without them.
+     - Mismatch on one group at a time, analog part at tt, code 8 (scripts in `doc/results.md`): npn alone 0.96 % on 12 seeds; input pair 0.25 mV, sinks 0.25 mV, loads 0.10 mV and every other OTA device 0.02 mV of input offset on 10 seeds each. The whole macro on 30 seeds: row spread (CI run).
+   * - 26
+     - A `tc` sweep in 5 K steps costs more than all of CI.
+     - yes
+     - Nine temperatures: both ends and the middle of each segment (−40, −34, −21, −5, 45, 94, 108, 120, 125 °C); the model's 1 K sweep carries what lies between.
+     - CPU seconds of `tc` at each corner in `doc/results.md` (CI run).
+   * - 27
+     - The wake-up counts cannot meet 30 µs, and the ramp case has no EN edge to time.
+     - yes
+     - The ramp case is judged by wake_settled alone; `wake` prints `core_ok` and READY times of each case.
+     - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run, in `doc/results.md`); the stretch row wake_stretch stays missed and listed.

@@ -1,5 +1,6 @@
 core with start-up and ladder, AVDD ramps from 0 to {vdd} in 10 ms, PD low throughout
-* core_ok must not rise while VREF is still held down by the supply
+* core_ok must not rise while VREF is still held down by the supply. It is read as level_down reads
+* it, against half of DVDD, since below that an AVDD of a few tenths of a volt is no logic level.
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 Vavdd AVDD 0 PWL(0 0 10m {vdd})
 Vpd PD 0 0
@@ -12,12 +13,13 @@ Xcore VREF VG VG VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB
 Xsu VG VPD VCAS OTA VBN VREF CORE_OK PD PDB AVDD 0 startup
 Xlad VREF T1 T2 T3 T4 T5 T6 VRC 0 ladder
 Cload VREF 0 2p
+Vhalf DHALF 0 {dvdd/2}
 .control
-save v(VREF) v(CORE_OK) v(AVDD) v(VG) v(OTA) v(xcore.A) v(xcore.B) v(xsu.HN)
+save v(DHALF) v(VREF) v(CORE_OK) v(AVDD) v(VG) v(OTA) v(xcore.A) v(xcore.B) v(xsu.HN)
 tran 1u 10.2m 0 2u
-meas tran ok_ms when v(CORE_OK)='v(AVDD)/2' rise=1
-meas tran avdd_at_ok find v(AVDD) when v(CORE_OK)='v(AVDD)/2' rise=1
-meas tran vref_at_ok find v(VREF) when v(CORE_OK)='v(AVDD)/2' rise=1
+meas tran ok_ms when v(CORE_OK)=v(DHALF) rise=1
+meas tran avdd_at_ok find v(AVDD) when v(CORE_OK)=v(DHALF) rise=1
+meas tran vref_at_ok find v(VREF) when v(CORE_OK)=v(DHALF) rise=1
 meas tran vref_final find v(VREF) at=10.2m
 * READY can rise 36 cycles of 1 MHz after core_ok at the earliest (synchroniser, hold-off, samples, settling)
 let t_ready = ok_ms + 36u
