@@ -9,13 +9,13 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch wake_slow_ramp_macro layout layout_signoff spread_shares clean
+	trim_scan tc_mismatch wake_slow_ramp_macro layout extraction layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
 
 # whole circuit at tt: VREF and READY (func), AVDD current (iq), and a plot of the wake-up
-sim: python_packages layout
+sim: python_packages extraction
 	signoff sim $(CONFIG) func --corner tt
 	signoff sim $(CONFIG) iq --corner tt
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/kapseg.sim.func/spec/func/tt/func.txt build/wakeup.png
@@ -26,7 +26,7 @@ pytest: python_packages
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core alone, then the whole macro, which simulates the core's extracted layout
-signoff: python_packages layout
+signoff: python_packages extraction
 	signoff run signoff/bgr_core.toml -j 8
 	signoff run $(CONFIG) -j 8
 
@@ -102,7 +102,10 @@ wake_slow_ramp_macro:
 	done
 
 # drawn bgr_core: the PCell variants it needs, then the layout, read from ip/bgr_core.spice
-layout: python_packages build/gds/bgr_core.gds build/extracted/bgr_core_reduced.spice
+layout: python_packages build/gds/bgr_core.gds
+
+# what the whole macro's benches simulate of the drawn core
+extraction: layout build/extracted/bgr_core_reduced.spice
 
 # Magic's extraction of the core, with its smallest coupling capacitors moved to ground
 build/extracted/bgr_core_reduced.spice: build/gds/bgr_core.gds scripts/reduce_extraction.py

@@ -29,9 +29,16 @@ def main():
     where = ROOT / "build" / "macro" / args.bench / f"{args.crossing}_{vdd:g}V_{temp:g}C{tag}"
     where.mkdir(parents=True, exist_ok=True)
 
-    # the cells that signoff hands to the benches, from the configuration's library
+    # the cells that signoff hands to the benches, from the configuration's library: a drawn cell's own
+    # extracted netlist, which `make extraction` writes, and every other cell's schematic
     config = tomllib.loads((ROOT / "signoff" / "kapseg.toml").read_text())
-    cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
+    extracted = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
+    cells = [extracted.get(cell, ROOT / config["library"]["schematic"].format(cell=cell))
+             for cell in config["library"]["cells"]]
+    missing = [str(cell) for cell in cells if not cell.exists()]
+    if missing:
+        print(f"macro_run: no {', '.join(missing)}; run make extraction first", file=sys.stderr)
+        return 2
     (where / "header.spice").write_text(blockrun.header(process, vdd, temp, dvdd, seed=args.seed, cells=[],
                                                         mismatch=args.mismatch))
     (where / "cells.spice").write_text("".join(f".include {cell}\n" for cell in cells))

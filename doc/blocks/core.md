@@ -31,38 +31,27 @@ The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its b
 
 ## Results
 
-The figures are from the schematic. Block benches ran with `scripts/blockrun.py` at the crossings named (tt 3.3 V 27 °C, slow_cold ss 1.8 V −40 °C, slow_cold_hv ss 3.6 V −40 °C, fast_hot ff 3.6 V 125 °C, fast_hot_lv ff 1.8 V 125 °C), and the sweeps with `scripts/core_tc.py`.
+The figures are from the schematic. `make blocks` ran every block bench once with `scripts/blockrun.py` at nine crossings of process, supply and temperature (tt 3.3 V 27 °C; slow_cold ss 1.8 V −40 °C; fast_hot ff 3.6 V 125 °C; slow_cold_hv ss 3.6 V −40 °C; fast_hot_lv ff 1.8 V 125 °C; sf and fs at 1.8 V, each at −40 and 125 °C), on the circuit of commit 9b50dc7.
 
-The block runs below are the `make blocks` set (50 runs of `scripts/blockrun.py`, six at a time) on the circuit of commit 71aee55.
-
-Start-up of the core with the start-up block and the ladder (`core_start.sp`, PD released after AVDD is up, units off, code 8), VREF averaged over 35 to 40 µs:
+Start-up of the core with the start-up block and the ladder (`core_start.sp`, PD released after AVDD is up, units off, code 8), VREF averaged over 35 to 40 µs and the time at which `core_ok` rises:
 
 | Crossing | VREF | `core_ok` |
 |---|---|---|
-| tt, 3.3 V, 27 °C | 1.0020 V | 8.0 µs |
-| slow_cold, 1.8 V, −40 °C | 0.8836 V, still rising | 32.8 µs |
-| slow_cold_hv, 3.6 V, −40 °C | 1.0035 V | 2.7 µs |
-| fast_hot, 3.6 V, 125 °C | 0.9978 V | 4.6 µs |
-| fast_hot_lv, 1.8 V, 125 °C | 0.9968 V | 9.7 µs |
+| tt | 0.9987 V | 8.9 µs |
+| slow_cold | 0.9970 V | 12.2 µs |
+| fast_hot | 0.9886 V | 8.5 µs |
+| slow_cold_hv | 1.0007 V | 9.1 µs |
+| fast_hot_lv | 0.9883 V | 10.3 µs |
+| sf, −40 °C | 0.9963 V | 9.8 µs |
+| sf, 125 °C | 0.9879 V | 11.9 µs |
+| fs, −40 °C | 0.9962 V | 9.5 µs |
+| fs, 125 °C | 0.9853 V | 11.4 µs |
 
-At slow_cold and 1.8 V the kick is weakest (about 0.1 µA), so the core takes longer than the 40 µs of this bench to settle. The whole macro still has READY at 54.5 µs there with VREF settled (row wake).
+The comparator (`comparator.sp`) switched with 2.6 to 3.5 mV of hysteresis at every crossing but one, under 0.005 mV of systematic offset, and woke within 7.8 µs; at sf and 125 °C its hysteresis fell to 1.4 mV. `dvdd_sense.sp` and `level_shift.sp` passed their own checks at every crossing (no failed checks, level-up delays 0.4 to 3.4 ns, static currents under 1 nA).
 
-Release of `core_ok` on a slow V_SG ramp (`startup_release.sp`), as a fraction of the balance-point current and the OTA's restoring drive at that moment: 62 % and 22.9 mV (tt), 68 % and 17.3 mV (slow_cold), 81 % and 16.4 mV (slow_cold_hv), 50 % and 30.1 mV (fast_hot), 41 % and 33.2 mV (fast_hot_lv).
+What did not run or failed:
 
-The units forced on (`units_dc.sp`), current of each into RC:
-
-| Crossing | −40 °C | 27 °C | 125 °C |
-|---|---|---|---|
-| tt | unit 3 29.4 nA, unit 2 0.03 nA | all under 0.03 nA | unit 4 20.2 nA, 5 1.9 nA, 6 1.1 nA |
-| slow_cold (1.8 V) | unit 3 24.6 nA, unit 2 3.4 nA | all under 0.02 nA | unit 4 10.3 nA, 5 0.37 nA, 6 0.27 nA |
-| slow_cold_hv (3.6 V) | unit 3 29.1 nA | all under 0.07 nA | unit 4 14.2 nA, 5 0.54 nA, 6 0.36 nA |
-| fast_hot (3.6 V) | core not yet started at 30 µs | all under 0.02 nA | unit 4 27.2 nA, 5 5.3 nA, 6 4.0 nA |
-| fast_hot_lv (1.8 V) | unit 3 26.4 nA, unit 2 1.0 nA | all under 0.01 nA | unit 4 19.6 nA, 5 2.9 nA, 6 2.0 nA |
-
-Every unit is near zero at 27 °C, as intended. At the ends of the range only units 3 and 4, the first of each side, carry tens of nA; units 1, 2, 5 and 6 stay under about 5 nA at −40 and 125 °C, so the outer segments add little. That matches the core's bow, which the two inner units already take out (row tc met at every corner), but it means the outer units are sized for more curvature than the core shows.
-
-The core loop alone, broken at the OTA output (`loop_core.sp`): 70.7° and 16.9 dB with 123 kHz unity gain and 51.9 dB DC gain (tt), 74.1° and 14.0 dB (slow_cold_hv), 67.2° and 19.1 dB (fast_hot), 67.3° and 18.9 dB (fast_hot_lv). At slow_cold the deck finds no operating point (ngspice stops), so that crossing comes from the whole-macro `loop` bench, which starts from a transient: 68.5° and 19.1 dB.
-
-A 10 ms AVDD ramp to each crossing's supply at its temperature (`slow_ramp.sp`), VREF error 36 µs after `core_ok` against its value at the ramp's end: 0.059 % (tt), 0.032 % (slow_cold), 0.098 % (slow_cold_hv), 0.021 % (fast_hot), 0.008 % (fast_hot_lv), with `core_ok` at AVDD of 1.62, 1.53, 1.54, 1.74 and 1.74 V.
-
-`scripts/blockrun.py` first reported the five `slow_ramp.sp` runs as failed, because it took the figure name `error_pct` for an ngspice error message; it now matches "error" only as a whole word, and the figures above are those runs' own.
+- `loop_core.sp` found no operating point at any crossing. It pins VG with the start-up block free, and the start-up's switches, controlled by `core_ok` and the detector, give that point several solutions. The whole-macro `loop` bench holds `core_ok` high and is the loop's reference (row loop_phase_margin and loop_gain_margin).
+- `startup_release.sp` found no operating point at the four −40 °C crossings, for the same reason; at 27 and 125 °C the core released with VREF at 0.38 to 0.66 V of a slow V_SG ramp.
+- `slow_ramp.sp` (10 ms AVDD ramp to the crossing's supply) gave a VREF error 36 µs after `core_ok` of 0.065 % (slow_cold), 0.005 % (slow_cold_hv) and 0.27 % (fs, −40 °C), but 15.7 % at tt, where `core_ok` rose at AVDD 1.34 V with VREF at 0.52 V, and every 125 °C crossing stopped with a timestep too small on Q1 after `core_ok` had risen below 0.3 V of AVDD. Read against half of DVDD, as `level_down` reads it, and run at 1.8 V and 125 °C as its row asks, `core_ok` still rose at AVDD 0.78 V (fast_hot) and 1.03 V (slow_cold) with VREF at 0.31 to 0.33 V. The row slow_ramp_settled is listed in `signoff/pending`.
+- `units_dc.sp` stopped with a timestep too small on Q1 at 11.7 µs at fs and −40 °C; at the other crossings the units forced on gave 20 to 60 nA at −40 °C for the first cold unit and under 10 nA at 125 °C for the first hot unit.
