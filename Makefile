@@ -9,7 +9,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch wake_slow_ramp_macro layout extraction layout_signoff spread_shares clean
+	trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro layout extraction layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -90,10 +90,20 @@ trim_scan:
 	done
 
 # tc at tt and 3.3 V on the first five mismatch seeds of the spread row, each part trimmed on its own
-tc_mismatch:
-	for seed in 1 2 3 4 5; do \
-	  $(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --mismatch --seed $$seed || exit 1; \
-	done
+# one target per seed, so that make -j runs them side by side
+TC_SEEDS := 1 2 3 4 5
+tc_mismatch: $(addprefix tc_mismatch_,$(TC_SEEDS))
+
+tc_mismatch_%:
+	$(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --mismatch --seed $*
+
+# tc at tt and 3.3 V on a schematic copy of bgr_core with R2 (both of its parts on both sides) 3 % longer:
+# the slope that the 27 C trim cannot hide
+tc_r2_plus3: build/r2_plus3/bgr_core.spice
+	$(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --core $< --tag _r2_plus3
+
+build/r2_plus3/bgr_core.spice: ip/bgr_core.spice scripts/scale_param.py
+	$(PYTHON) scripts/scale_param.py $< $@ r2top_um r2bot_um --factor 1.03
 
 # a 10 ms AVDD ramp to 1.8 V at 125 C on the whole macro with the controller, EN high
 wake_slow_ramp_macro:

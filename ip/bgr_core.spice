@@ -19,195 +19,15 @@ XQ1_6 A A VSS VSS npn13G2 Nx=1 selft=0
 XQ1_7 A A VSS VSS npn13G2 Nx=1 selft=0
 XQ1_8 A A VSS VSS npn13G2 Nx=1 selft=0
 
-* A-side dummies: collector-substrate leakage of 64 units on each side, so hot leakage leaves dVBE alone
-XQD_1 A A A VSS npn13G2 Nx=1 selft=0
-XQD_2 A A A VSS npn13G2 Nx=1 selft=0
-XQD_3 A A A VSS npn13G2 Nx=1 selft=0
-XQD_4 A A A VSS npn13G2 Nx=1 selft=0
-XQD_5 A A A VSS npn13G2 Nx=1 selft=0
-XQD_6 A A A VSS npn13G2 Nx=1 selft=0
-XQD_7 A A A VSS npn13G2 Nx=1 selft=0
-XQD_8 A A A VSS npn13G2 Nx=1 selft=0
-XQD_9 A A A VSS npn13G2 Nx=1 selft=0
-XQD_10 A A A VSS npn13G2 Nx=1 selft=0
-XQD_11 A A A VSS npn13G2 Nx=1 selft=0
-XQD_12 A A A VSS npn13G2 Nx=1 selft=0
-XQD_13 A A A VSS npn13G2 Nx=1 selft=0
-XQD_14 A A A VSS npn13G2 Nx=1 selft=0
-XQD_15 A A A VSS npn13G2 Nx=1 selft=0
-XQD_16 A A A VSS npn13G2 Nx=1 selft=0
-XQD_17 A A A VSS npn13G2 Nx=1 selft=0
-XQD_18 A A A VSS npn13G2 Nx=1 selft=0
-XQD_19 A A A VSS npn13G2 Nx=1 selft=0
-XQD_20 A A A VSS npn13G2 Nx=1 selft=0
-XQD_21 A A A VSS npn13G2 Nx=1 selft=0
-XQD_22 A A A VSS npn13G2 Nx=1 selft=0
-XQD_23 A A A VSS npn13G2 Nx=1 selft=0
-XQD_24 A A A VSS npn13G2 Nx=1 selft=0
-XQD_25 A A A VSS npn13G2 Nx=1 selft=0
-XQD_26 A A A VSS npn13G2 Nx=1 selft=0
-XQD_27 A A A VSS npn13G2 Nx=1 selft=0
-XQD_28 A A A VSS npn13G2 Nx=1 selft=0
-XQD_29 A A A VSS npn13G2 Nx=1 selft=0
-XQD_30 A A A VSS npn13G2 Nx=1 selft=0
-XQD_31 A A A VSS npn13G2 Nx=1 selft=0
-XQD_32 A A A VSS npn13G2 Nx=1 selft=0
-XQD_33 A A A VSS npn13G2 Nx=1 selft=0
-XQD_34 A A A VSS npn13G2 Nx=1 selft=0
-XQD_35 A A A VSS npn13G2 Nx=1 selft=0
-XQD_36 A A A VSS npn13G2 Nx=1 selft=0
-XQD_37 A A A VSS npn13G2 Nx=1 selft=0
-XQD_38 A A A VSS npn13G2 Nx=1 selft=0
-XQD_39 A A A VSS npn13G2 Nx=1 selft=0
-XQD_40 A A A VSS npn13G2 Nx=1 selft=0
-XQD_41 A A A VSS npn13G2 Nx=1 selft=0
-XQD_42 A A A VSS npn13G2 Nx=1 selft=0
-XQD_43 A A A VSS npn13G2 Nx=1 selft=0
-XQD_44 A A A VSS npn13G2 Nx=1 selft=0
-XQD_45 A A A VSS npn13G2 Nx=1 selft=0
-XQD_46 A A A VSS npn13G2 Nx=1 selft=0
-XQD_47 A A A VSS npn13G2 Nx=1 selft=0
-XQD_48 A A A VSS npn13G2 Nx=1 selft=0
-XQD_49 A A A VSS npn13G2 Nx=1 selft=0
-XQD_50 A A A VSS npn13G2 Nx=1 selft=0
-XQD_51 A A A VSS npn13G2 Nx=1 selft=0
-XQD_52 A A A VSS npn13G2 Nx=1 selft=0
-XQD_53 A A A VSS npn13G2 Nx=1 selft=0
-XQD_54 A A A VSS npn13G2 Nx=1 selft=0
-XQD_55 A A A VSS npn13G2 Nx=1 selft=0
-XQD_56 A A A VSS npn13G2 Nx=1 selft=0
-XQD_57 A A A VSS npn13G2 Nx=1 selft=0
-XQD_58 A A A VSS npn13G2 Nx=1 selft=0
+* A-side dummies: collector-substrate leakage of 64 units on each side, so hot leakage leaves dVBE alone;
+* drawn as 58 units in the ring around Q1 and Q2, one instance of m=58 here: shorted, they carry no
+* mismatch draw that matters, and 58 instances made every macro transient slower
+XQD A A A VSS npn13G2 Nx=1 selft=0 m=58
 
-* output leakage twin: cancels the two branch leakages that the mirror copies into IOUT above 100 C
-XQO_1 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_2 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_3 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_4 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_5 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_6 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_7 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_8 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_9 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_10 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_11 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_12 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_13 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_14 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_15 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_16 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_17 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_18 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_19 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_20 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_21 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_22 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_23 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_24 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_25 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_26 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_27 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_28 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_29 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_30 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_31 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_32 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_33 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_34 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_35 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_36 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_37 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_38 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_39 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_40 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_41 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_42 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_43 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_44 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_45 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_46 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_47 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_48 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_49 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_50 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_51 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_52 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_53 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_54 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_55 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_56 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_57 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_58 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_59 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_60 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_61 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_62 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_63 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_64 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_65 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_66 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_67 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_68 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_69 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_70 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_71 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_72 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_73 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_74 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_75 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_76 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_77 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_78 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_79 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_80 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_81 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_82 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_83 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_84 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_85 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_86 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_87 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_88 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_89 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_90 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_91 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_92 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_93 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_94 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_95 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_96 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_97 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_98 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_99 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_100 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_101 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_102 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_103 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_104 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_105 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_106 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_107 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_108 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_109 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_110 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_111 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_112 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_113 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_114 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_115 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_116 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_117 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_118 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_119 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_120 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_121 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_122 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_123 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_124 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_125 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_126 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_127 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
-XQO_128 IOUT VSS VSS VSS npn13G2 Nx=1 selft=0
+* output leakage twin: cancels the two branch leakages that the mirror copies into IOUT above 100 C;
+* 128 drawn units, one instance of m=128 here: its one mismatch draw moves a leakage that matters only
+* above 100 C, where no mismatch run is made
+XQO IOUT VSS VSS VSS npn13G2 Nx=1 selft=0 m=128
 
 * Q2: 64 unit npn, each instance its own IS draw
 XQ2_1 B B E2 VSS npn13G2 Nx=1 selft=0
@@ -357,7 +177,7 @@ XMCA D TL FA VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMCB OTA TL FB VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * loads at gm/ID 4.7, 360 um2 each; VSG of 1.15 V at ss, -40 C leaves the cascodes 0.2 V at 1.8 V
-XMLA D D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMLA DL D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMLB OTA D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * second stage, 0.39 uA from a sink copy, so that its current and with it VSG of its PMOS do not
@@ -375,7 +195,10 @@ XRZ VGA NZ VSS rppd w=0.5u l={(rz_um)*1e-6}
 
 * power-down: mirror gates, tail bias and the first-stage output high, sink bias and load gate low
 * The load gate is taken low because its diode then pulls it up fast at wake-up; from AVDD only the
-* cascode's small current brought it down, over 10 us.
+* cascode's small current brought it down, over 10 us. XMSWL opens the diode meanwhile: with the
+* gate low and the diode closed, XMLA drew 7.6 uA in power-down at 125 C, 3.6 V. At 1.8 V and ss it
+* has 1 V of gate drive and drops under 10 mV at the load's 0.5 uA, which moves only XMLA's drain.
+XMSWL D PD DL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPDG VG PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDT VPT PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDD VPD PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -39,6 +39,9 @@ XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28
 XMNX HN OTA AVDD AVDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak pull-down, 5 to 17 nA
 XMNU HN NB VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* HN goes to VSS in power-down, where OTA is at AVDD and NB at VSS leave it floating: it settled
+* at 1.8 V and its inverter drew 7.6 uA at 125 C, 3.6 V
+XMHNPD HN PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

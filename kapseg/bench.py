@@ -21,7 +21,6 @@ from kapseg import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "benches" / "runs"
-TIMEOUT_S = 1500
 
 
 class RunError(RuntimeError):
@@ -105,21 +104,50 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True):
     text = text.replace("WRDATA_FILE", f"{name}.txt")
     for key, value in (tokens or {}).items():
         text = text.replace(key, value)
+    bad = simulate(where, name, text)
+    if bad and all(REVERSAL.search(line) for line in bad):
+        # the analog solver rejected a step after Icarus had run past it; the digital side then saw
+        # its inputs late, so the run is not taken, and is made once more with another largest step
+        print(f"note: {name}: {len(bad)} time reversals in d_cosim; run again with {RETRY_STEP} of the "
+              f"largest step")
+        bad = simulate(where, name, shorter_step(text, RETRY_STEP))
+    if bad:
+        raise RunError(f"{name}: " + "; ".join(bad[:3]))
+    return read_wrdata(where / f"{name}.txt")
+
+
+# Icarus' shim in d_cosim prints this when ngspice steps back behind the time that Icarus has reached
+REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
+RETRY_STEP = 0.9
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def shorter_step(text, factor):
+    """The deck TEXT with the largest step of its tran line (tran STEP STOP START MAX) times FACTOR."""
+    match = re.search(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\d*\.?\d+(?:e-?\d+)?)([fpnum]?)\s*$", text, re.M | re.I)
+    if match is None:
+        raise RunError("the deck has no tran line with a largest step")
+    step = float(match.group(2)) * SI.get(match.group(3).lower(), 1.0) * factor
+    return text[:match.start()] + f"{match.group(1)}{step:.6g}" + text[match.end():]
+
+
+def simulate(where, name, text):
+    """Write and run one deck; return the error lines of its log, or the exit code as one."""
     (where / f"{name}.sp").write_text(text)
     (where / f"{name}.txt").unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name}: ngspice timed out after {TIMEOUT_S} s")
+    # no limit in seconds, which would fail a run on a busy machine: ngspice stops on its own step
+    # and iteration counts, and signoff limits the bench as a whole
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (where / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()
            or "can not be reused" in line]
-    if result.returncode != 0 or bad:
-        raise RunError(f"{name}: " + ("; ".join(bad[:3]) or f"ngspice exited {result.returncode}"))
-    return read_wrdata(where / f"{name}.txt")
+    if result.returncode != 0 and not bad:
+        bad = [f"ngspice exited {result.returncode}"]
+    return bad
 
 
 # trim search: the codes, PD's fall, the start's and each later code's time, and the settling check
@@ -260,7 +288,7 @@ def wake():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         en_case = pool.submit(run, "wake", "wake", code_params(code))
         ramp_case = pool.submit(run, "wake_ramp", "wake_ramp", code_params(code))
-        time, (vref, ready, core_ok, mirror) = en_case.result()
+        time, (vref, ready, core_ok, drive) = en_case.result()
         ramp_time, (ramp_vref, ramp_ready, ramp_core_ok) = ramp_case.result()
     level = float(env("SIGNOFF_DVDD")) / 2
 
@@ -276,8 +304,8 @@ def wake():
     core_ok_first = measure.crossing_time(time, core_ok, level, rising=True, after=WAKE_FIRST)
     core_ok_second = measure.crossing_time(time, core_ok, level, rising=True, after=WAKE_SECOND)
     core_ok_ramp = measure.crossing_time(ramp_time, ramp_core_ok, level, rising=True, after=WAKE_RAMP)
-    i_final = measure.average(time, mirror, *settled)
-    mirror90 = measure.crossing_time(time, mirror, 0.9 * i_final, rising=True, after=WAKE_FIRST)
+    drive_final = measure.average(time, drive, *settled)
+    drive90 = measure.crossing_time(time, drive, 0.9 * drive_final, rising=True, after=WAKE_FIRST)
     # the rise above VREF's value at EN's fall; then the ladder discharges VREF to 0 V
     jump = measure.peak(time, vref, WAKE_OFF, WAKE_OFF + 20e-6) - measure.value_at(time, vref, WAKE_OFF)
 
@@ -295,7 +323,7 @@ def wake():
     print(f"ready_second_us = {(ready_second - WAKE_SECOND) * 1e6:.3f}")
     print(f"core_ok_ramp_us = {(core_ok_ramp - WAKE_RAMP) * 1e6:.3f}")
     print(f"ready_ramp_us = {(ramp_ready - WAKE_RAMP) * 1e6:.3f}")
-    print(f"mirror90_us = {(mirror90 - WAKE_FIRST) * 1e6:.3f}")
+    print(f"mirror_drive90_us = {(drive90 - WAKE_FIRST) * 1e6:.3f}")
 
 
 def supply_current(deck, code, ready_by, window):
@@ -337,7 +365,7 @@ def line():
 # both ends and the middle of each segment, where the corrected bow peaks; the comparator thresholds
 # are at about -28, -14, 4, 87, 102 and 115 C (ip/ladder.spice), and each middle is rounded down
 TC_TEMPS = [-40, -34, -21, -5, 45, 94, 108, 120, 125]
-TC_JOBS = 4
+TC_JOBS = 2
 TC_QUIET = 15e-6
 TC_HOLD = 0.2e-3
 
@@ -362,7 +390,7 @@ def tc():
                 return measure.average(time, vref, *window)
         raise RunError(f"READY did not rise, or VREF did not settle, by {stop * 1e6:.0f} us at {temp} C")
 
-    # four temperatures at a time, each ngspice on one thread
+    # two temperatures at a time, each ngspice on one thread: signoff runs eight benches side by side
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:
         values = list(pool.map(one, TC_TEMPS))
     for temp, value in zip(TC_TEMPS, values):
@@ -391,12 +419,44 @@ def spread():
     print(f"vref_v = {measure.average(time, vref, 25e-6, 30e-6):.6f}")
 
 
-# nodes that loop_start hands to the loop bench as .nodeset guesses
 # the opened loop's slow fall of VG (its start and end), the pin-current floor below which the loop
-# counts as off, and the largest pin current at the AC operating point
+# counts as off, and how far the AC operating point's VG and VREF may lie from the transient's end
 LOOP_SWEEP = (20e-6, 420e-6)
 LOOP_FLOOR = 1e-9
-LOOP_PIN_NA = 200
+LOOP_MATCH_V = 1e-3
+
+
+def nodesets(text):
+    """.nodeset lines for every circuit node in ngspice's wrnodev output (.ic v(NODE) = VALUE lines);
+    the devices' internal nodes, whose names hold '#', are left to the solver."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line)
+        if match is None:
+            raise RunError(f"unread line of node voltages: {line}")
+        name, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise RunError(f"unread node voltage: {line}")
+        if not np.isfinite(volts):
+            raise RunError(f"node voltage is not finite: {line}")
+        if "#" not in name:
+            lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise RunError("no node voltages to start the operating point from")
+    return "\n".join(lines)
+
+
+def printed(log, name):
+    """The last value that an ngspice print command gave for NAME in LOG."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.M)
+    if not found:
+        raise RunError(f"the deck printed no {name}")
+    return float(found[-1])
 
 
 def sweep_volts(time, vdd):
@@ -409,16 +469,21 @@ def sweep_volts(time, vdd):
 
 def loop():
     code = trim_search()
-    # the closed loop's own VG, from a start-up transient, where the loop is then pinned and opened
-    _, (vg_start,) = run("loop_start", "loop_start", code_params(code))
-    vg, vdd = round(float(vg_start[-1]), 6), float(env("SIGNOFF_VDD"))
-    freq, (mag, phase) = run("loop", "loop", dict(code_params(code), vgstart=f"{vg:.6f}"))
-    pin = re.findall(r"^pin_na = (\S+)", (folder() / "loop.log").read_text(), re.M)
-    # at 80 dB of loop gain a microvolt on the pin moves the second stage's current by tens of
-    # percent, so the pin is held only to keep that current within its linear range
-    if not pin or abs(float(pin[-1])) > LOOP_PIN_NA:
-        raise RunError(f"the DC pin carries {pin[-1] if pin else 'an unknown'} nA, over {LOOP_PIN_NA} nA")
-    print(f"pin_na = {float(pin[-1]):.1f}")
+    # the closed loop's state at the end of a start-up transient, as the operating point's starting guess
+    nodes = folder() / "loop_start_nodes.txt"
+    nodes.unlink(missing_ok=True)
+    _, (vg_start, vref_start) = run("loop_start", "loop_start", code_params(code))
+    if not nodes.exists():
+        raise RunError("loop_start wrote no node voltages")
+    vdd = float(env("SIGNOFF_VDD"))
+    freq, (mag, phase) = run("loop", "loop", code_params(code), tokens={"NODESETS": nodesets(nodes.read_text())})
+    log = (folder() / "loop.log").read_text()
+    offsets = [printed(log, "vg_op") - vg_start[-1], printed(log, "vref_op") - vref_start[-1]]
+    if max(abs(offset) for offset in offsets) > LOOP_MATCH_V:
+        raise RunError(f"the AC operating point is not the transient's: VG {offsets[0] * 1e3:+.3f} mV, "
+                       f"VREF {offsets[1] * 1e3:+.3f} mV from its end")
+    print(f"vg_op_offset_mv = {offsets[0] * 1e3:.4f}")
+    print(f"vref_op_offset_mv = {offsets[1] * 1e3:.4f}")
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")

@@ -116,7 +116,14 @@ def read_schematic(path=SCHEMATIC, cell=CELL):
         for setting in settings:
             key, text = setting.split("=", 1)
             values[key.lower()] = value(text, params)
-        devices.append(Device(name, model, nets, values))
+        count = values.pop("m", 1)
+        if count != 1 and (model != NPN or count != int(count) or count < 1):
+            raise SystemExit(f"{path}: {name} has m={count:g}; only an npn13G2 may be drawn as m units")
+        if count == 1:
+            devices.append(Device(name, model, nets, values))
+        else:
+            # an npn of m units is drawn as that many kit cells, NAME_1 to NAME_m
+            devices += [Device(f"{name}_{k}", model, nets, dict(values)) for k in range(1, int(count) + 1)]
     return ports, devices, wire_loads
 
 
@@ -141,7 +148,7 @@ MATCHED_STYLE = {
 }
 SINGLES = {
     "trim": (NMOS, ["XMT3", "XMT2", "XMT1", "XMT0"]),
-    "pmos": (PMOS, ["XMPT", "XMBP", "XMVC", "XMPD", "XM2P", "XMPDG", "XMPDT", "XMPDD", "XMPDB", "XMPDO"]),
+    "pmos": (PMOS, ["XMPT", "XMBP", "XMVC", "XMPD", "XM2P", "XMPDG", "XMPDT", "XMPDD", "XMPDB", "XMPDO", "XMSWL"]),
     "nmos": (NMOS, ["XMCD", "XMC3", "XMC4", "XMTC", "XMBD", "XM2N", "XMPDN", "XMPDL"]),
 }
 RESISTORS = {"r1": ["XR1F", "XR1S3", "XR1S2", "XR1S1", "XR1S0"], "r2": ["XR2AT", "XR2AB", "XR2BT", "XR2BB"],
@@ -1000,10 +1007,18 @@ def requests(plans):
 
 
 def draw(kit, plans, port_names):
+    # a net that two blocks, or two rows of one MOS block, share leaves its row for the wiring between blocks
     uses = {}
     for kind, name, payload in plans:
-        for net in plan_nets(kind, payload):
-            uses.setdefault(net, set()).add(name)
+        if kind == "mos":
+            rows, model, bulk = payload
+            for index, fingers in enumerate(rows):
+                for net in plan_nets(kind, ([fingers], model, bulk)) - {bulk}:
+                    uses.setdefault(net, set()).add((name, index))
+            uses.setdefault(bulk, set()).add((name, None))
+        else:
+            for net in plan_nets(kind, payload):
+                uses.setdefault(net, set()).add((name, None))
     external = {net for net, names in uses.items() if len(names) > 1} | set(port_names)
     blocks = {}
     for kind, name, payload in plans:

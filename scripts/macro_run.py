@@ -20,12 +20,14 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true", help="the kit's mismatch models, drawn from --seed")
+    parser.add_argument("--core", type=pathlib.Path, help="a netlist of bgr_core to run in place of the extracted one")
+    parser.add_argument("--tag", default="", help="added to the run folder's name")
     args = parser.parse_args()
 
     process, vdd, temp, dvdd = blockrun.CROSSINGS[args.crossing]
     vdd = args.vdd if args.vdd is not None else vdd
     temp = args.temp if args.temp is not None else temp
-    tag = f"_seed{args.seed}" if args.mismatch else ""
+    tag = (f"_seed{args.seed}" if args.mismatch else "") + args.tag
     where = ROOT / "build" / "macro" / args.bench / f"{args.crossing}_{vdd:g}V_{temp:g}C{tag}"
     where.mkdir(parents=True, exist_ok=True)
 
@@ -33,6 +35,8 @@ def main():
     # extracted netlist, which `make extraction` writes, and every other cell's schematic
     config = tomllib.loads((ROOT / "signoff" / "kapseg.toml").read_text())
     extracted = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
+    if args.core is not None:
+        extracted["bgr_core"] = args.core.resolve()
     cells = [extracted.get(cell, ROOT / config["library"]["schematic"].format(cell=cell))
              for cell in config["library"]["cells"]]
     missing = [str(cell) for cell in cells if not cell.exists()]
@@ -48,7 +52,12 @@ def main():
                SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED=str(args.seed), SIGNOFF_DVDD=f"{dvdd:g}")
     print(f"# {args.bench} at {args.crossing} ({process}, {vdd:g} V, {temp:g} C"
           f"{f', mismatch seed {args.seed}' if args.mismatch else ''}) in {where}", flush=True)
-    return subprocess.run([sys.executable, "-m", "kapseg.bench", args.bench], cwd=ROOT, env=env).returncode
+    # the figures go to the screen and to figures.txt in the run's folder
+    result = subprocess.run([sys.executable, "-m", "kapseg.bench", args.bench], cwd=ROOT, env=env,
+                            stdout=subprocess.PIPE, text=True)
+    print(result.stdout, end="")
+    (where / "figures.txt").write_text(result.stdout + f"exit = {result.returncode}\n")
+    return result.returncode
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import concurrent.futures
+import pathlib
+import subprocess
 
 import numpy as np
 import pytest
@@ -166,3 +168,83 @@ def test_controller_built_once_from_parallel_threads(tmp_path):
         paths = list(pool.map(lambda _: bench.build_controller(tmp_path), range(8)))
     assert len(set(paths)) == 1 and paths[0].stat().st_size > 0
     assert [path.name for path in tmp_path.iterdir()] == ["kapseg_ctrl.vvp"]
+
+
+def test_shorter_step_scales_only_the_largest_step():
+    deck = "title\ntran 0.2u 70u 0 0.5u\nwrdata x.txt v(a)\n"
+    assert bench.shorter_step(deck, 0.9) == "title\ntran 0.2u 70u 0 4.5e-07\nwrdata x.txt v(a)\n"
+    assert "tran 0.2u 1m 0 1e-06" in bench.shorter_step("tran 0.2u 1m 0 2u", 0.5)
+
+
+def test_shorter_step_needs_a_largest_step():
+    with pytest.raises(bench.RunError):
+        bench.shorter_step("title\ntran 0.2u 70u\n", 0.9)
+
+
+def fake_ngspice(tmp_path, monkeypatch, logs):
+    """ngspice replaced by a script that prints the next of LOGS and writes a small wrdata file."""
+    decks = []
+
+    def fake(command, cwd, **_):
+        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        (pathlib.Path(cwd) / "run.txt").write_text("0 1\n1e-6 1\n")
+        return subprocess.CompletedProcess(command, 0, logs[len(decks) - 1], "")
+
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "PDK_ROOT": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench.subprocess, "run", fake)
+    return decks
+
+
+REVERSAL_LINE = "Error: time reversal (4.1507164e-05->4.150686441e-05) in Icarus Shim VPI!\n"
+
+
+def test_time_reversal_is_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
+    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, "done\n"])
+    bench.run("func", "run", controller=False)
+    assert len(decks) == 2 and "0 0.5u" in decks[0] and "0 4.5e-07" in decks[1]
+    assert "time reversals in d_cosim" in capsys.readouterr().out
+
+
+def test_time_reversal_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, REVERSAL_LINE])
+    with pytest.raises(bench.RunError, match="time reversal"):
+        bench.run("func", "run", controller=False)
+
+
+def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE + "Error: timestep too small\n", "done\n"])
+    with pytest.raises(bench.RunError, match="timestep too small"):
+        bench.run("func", "run", controller=False)
+    assert len(decks) == 1
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: loop start
+* Recorded at simulation time: 0.00015
+.ic v(vg) = 0.7652567
+.ic v(xan.xcore.a) = 0.61
+.ic v(n.xan.xcore.xm1.nsg13_hv_pmos#bi) = 1.8
+.ic v(vavdd#branch) = -2e-06
+******
+"""
+
+
+def test_nodesets_from_wrnodev_skip_internal_nodes():
+    text = bench.nodesets(WRNODEV)
+    assert text.splitlines() == [".nodeset v(vg)=0.7652567", ".nodeset v(xan.xcore.a)=0.61"]
+
+
+@pytest.mark.parametrize("bad", ["", "* only a comment\n", ".ic v(vg) = lots\n", ".ic v(vg) = nan\n",
+                                 ".ic vg 0.7\n"])
+def test_nodesets_refuse_empty_or_garbled(bad):
+    with pytest.raises(bench.RunError):
+        bench.nodesets(bad)
+
+
+def test_printed_takes_the_last_value():
+    log = "vg_op = 7.0e-01\nx\nvg_op = 7.6527e-01\nvref_op = 9.9e-01\n"
+    assert bench.printed(log, "vg_op") == pytest.approx(0.76527)
+    with pytest.raises(bench.RunError):
+        bench.printed(log, "pin_na")

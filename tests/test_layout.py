@@ -107,3 +107,19 @@ def test_resistor_chains_join_their_terminals(schematic, target):
         assert device.nets[1] in reached
         assert len(reached) == len(ends) + 1
     assert all(ends == ("VSS", "VSS") for ends, (_, name) in zip(plan["ends"], plan["strips"]) if name is None)
+
+
+def test_npn_of_m_units_is_read_as_that_many_cells(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A VSS\nXQD A A A VSS npn13G2 Nx=1 selft=0 m=3\n"
+                    "XM1 A A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends cell\n")
+    _, devices, _ = bgr_core.read_schematic(path, "cell")
+    assert [device.name for device in devices] == ["XQD_1", "XQD_2", "XQD_3", "XM1"]
+    assert all("m" not in device.params for device in devices)
+
+
+def test_m_on_a_mos_is_refused(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=1u m=2\n.ends cell\n")
+    with pytest.raises(SystemExit, match="m=2"):
+        bgr_core.read_schematic(path, "cell")

@@ -88,3 +88,32 @@ def test_npn_gets_the_schematics_selft_unless_given():
     assert "X1 VG VG VSS VSS npn13g2 nx=1 selft=0" in text
     assert "X2 IOUT VG VSS VSS npn13g2 nx=1 selft=1\n" in text
     assert text.count("selft=0") == 1
+
+
+SHORTED = """.subckt core IOUT A B VSS
+X1 A A A VSS npn13g2 nx=1
+X2 B B E VSS npn13g2 nx=1
+X3 A A A VSS npn13g2 nx=1
+X4 IOUT VSS VSS VSS npn13g2 nx=1
+X5 B B E VSS npn13g2 nx=1
+X6 A A A VSS npn13g2 nx=1
+X7 IOUT VSS VSS VSS npn13g2 nx=1
+X8 A A A VSS npn13g2 nx=1 selft=1
+.ends core
+"""
+
+
+def test_npn_with_base_on_emitter_joined_per_set_of_nets():
+    text, _, _ = reduce_extraction.reduce(SHORTED, "core", "VSS", 1e-15)
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert lines == ["X1 A A A VSS npn13g2 nx=1 selft=0 m=3",
+                     "X2 B B E VSS npn13g2 nx=1 selft=0",
+                     "X4 IOUT VSS VSS VSS npn13g2 nx=1 selft=0 m=2",
+                     "X5 B B E VSS npn13g2 nx=1 selft=0",
+                     "X8 A A A VSS npn13g2 nx=1 selft=1"]
+
+
+def test_extracted_npn_with_its_own_m_fails():
+    with pytest.raises(reduce_extraction.NetlistError):
+        reduce_extraction.reduce(SHORTED.replace("X3 A A A VSS npn13g2 nx=1", "X3 A A A VSS npn13g2 nx=1 m=2"),
+                                 "core", "VSS", 1e-15)

@@ -1,8 +1,10 @@
 Kapseg core loop gain: the analog part, broken between the second-stage output and the mirror gate
 * Double injection (Middlebrook) at the break, with the comparators, units (off) and ladder in place.
-* The operating point: a 1 TH inductor pins VG to a source at the closed loop's own VG, taken from
-* the end of the loop_start transient. At 10 Hz and above the inductor is open. kapseg/bench.py sets
-* .param code and vgstart and checks the pin's current.
+* The operating point starts from every node voltage at the end of the loop_start transient, given as
+* .nodeset lines, so that it lands on the closed loop's own state and not on the zero-current
+* one; kapseg/bench.py checks that VG and VREF there agree with the transient's. A 1 TH inductor that
+* pinned VG to the transient's value instead needed 1.7 uA at slow_cold on the extracted core, 19 uV
+* from the operating point's own VG, and without any guess the operating point did not converge there.
 * core_ok is held high through 1 kohm, as it is in use. Free, the start-up's switches, which core_ok
 * and the detector control, gave the operating point several solutions and it failed to converge.
 Vavdd AVDD 0 {vdd}
@@ -22,14 +24,13 @@ Rok OKS CORE_OK 1k
 Vmx BRK VGA DC 0 AC 0
 Vmy BRK VG DC 0 AC 1
 Iinj 0 BRK DC 0 AC 0
-Vpin PIN 0 DC {vgstart}
-Lpin PIN VG 1e12
+NODESETS
 .options gmin=1e-15 itl1=1000 itl6=1000
 .control
 op
-let pin_na = vpin#branch * 1e9
+let vg_op = v(VG)
 let vref_op = v(VREF)
-print pin_na vref_op
+print vg_op vref_op
 ac dec 40 10 100meg
 let tv = -v(VGA)/v(VG)
 set acv = $curplot

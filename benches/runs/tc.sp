@@ -3,7 +3,9 @@ Kapseg VREF at one temperature: a wake-up, VREF averaged after READY
 * EN rises at 1 us; VREF is averaged over the last 5 us of the run (TSTOP, 70 to 130 us), once READY
 * is high, no unit enable has switched for 15 us and VREF is flat.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises with AVDD: with DVDD already up at 0 s, the operating point at 0 s went to NaN at
+* fast_hot, 1.8 V and -21 C (schematic and extracted core alike), and with every source at 0 V it is zero
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)

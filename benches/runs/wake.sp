@@ -1,7 +1,8 @@
 Kapseg wake-ups from EN with AVDD and DVDD up, 2 pF on VREF: a first one, and a second after 20 us of power-down
 * EN rises at 1 us, falls at 130 us once VREF has settled, and rises again at 150 us. VREF's error
 * when READY rises is taken against its mean just before EN falls (first) or its value 100 us
-* later (second). The branch mirror's current gives the time to 90 % of its final value.
+* later (second). The branch mirror's gate drive, AVDD - VG, gives the time to 90 % of its final value
+* (a node voltage, which the extracted core keeps under its schematic name, where device names change).
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
 Vdvdd DVDD 0 {dvdd}
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 130u {dvdd} 130.01u 0 150u 0 150.01u {dvdd})
@@ -20,8 +21,8 @@ XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
 CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
-save v(VREF) v(READY) v(xdut.core_ok) @n.xdut.xan.xcore.xm1.nsg13_hv_pmos[ids]
+save v(VREF) v(READY) v(xdut.core_ok) v(AVDD) v(xdut.vg)
 tran 0.2u 360u 0 0.5u
-wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok) @n.xdut.xan.xcore.xm1.nsg13_hv_pmos[ids]
+wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok) v(AVDD)-v(xdut.vg)
 .endc
 .end

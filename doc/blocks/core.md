@@ -7,6 +7,7 @@ The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by
 - the tail is a copy of the sinks' own bias (VBN), through a small NMOS and a PMOS mirror, so the pair can never push more current into a fold node than its sink takes, not even while VBN charges at wake-up (doc/failures/ota-bias-lag.md);
 - the cascodes' gates sit on the pair's common source, so each side of the pair has VGS of a cascode across it and stays in saturation at any current (doc/failures/ota-fold-high-current.md);
 - the second stage's sink is another copy of VBN, so its current follows the core current and not AVDD (doc/failures/ramp-second-stage-bias.md).
+- in power-down the load gate D is taken to VSS, so that the load diode pulls it up fast at wake-up, and a PMOS switch (XMSWL) between the diode's drain and D opens the diode meanwhile, which would otherwise draw 7.6 µA (doc/failures/power-down-load-diode.md).
 
 VBN itself is half a mirror unit into a small NMOS diode. Its sinks' gates are the only large devices on it.
 
@@ -25,7 +26,7 @@ The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its b
 
 ## Layout
 
-`layout/bgr_core.py` draws the core with its OTA from the schematic itself: it reads every device, size and net of `ip/bgr_core.spice`, places each group by rules of its own and wires it on straight tracks, with no router. The Q1 and Q2 units form a common-centroid array inside a ring of A-side dummies, beside a second array of Q3, Q4 and the output leakage twin. The mirror and tail devices are interdigitated, the pair is ABBA in two rows, and R1 and R2 are interleaved unit strips with dummies. The block is 288 × 165 µm (47,583 µm²) and passes DRC, LVS and its own row in `signoff/bgr_core.toml`. Every bench of `signoff/kapseg.toml` simulates its extracted layout, capacitance only.
+`layout/bgr_core.py` draws the core with its OTA from the schematic itself: it reads every device, size and net of `ip/bgr_core.spice`, places each group by rules of its own and wires it on straight tracks, with no router. The Q1 and Q2 units form a common-centroid array inside a ring of A-side dummies, beside a second array of Q3, Q4 and the output leakage twin. The mirror and tail devices are interdigitated, the pair is ABBA in two rows, and R1 and R2 are interleaved unit strips with dummies. The block is 288.7 × 166.7 µm (48,124 µm²) and passes DRC, LVS and its own row in `signoff/bgr_core.toml`. Every bench of `signoff/kapseg.toml` simulates its extracted layout, capacitance only.
 
 ![bgr_core layout](../bgr_core_layout.png)
 

@@ -9,3 +9,5 @@ Cause: the self-biased core has two states, and the start-up circuit adds a latc
 Fix: the loop bench pins VG through a 1 TH inductor to a source, which removes the feedback from the DC problem, sweeps the source and then refines it until the pin carries no current (under 10 nA of a 0.2 µA diode); that is the closed loop's own point, and at 10 Hz and above the inductor is open. Benches that need VREF or a current take it from a transient start, as the part would start.
 
 Later: after the start-up gained its headroom and range checks, the DC temperature sweeps `core_dc` and `units_dc` found no operating point even at tt. `core_dc` was removed, since `scripts/core_tc.py` runs the analog part from a transient start at each temperature, and `units_dc` now starts the same way at one temperature per run.
+
+Later again: with the folded-cascode OTA and the extracted core, the pinned operating point of the whole-macro `loop` bench failed at slow_cold (transient fallback, timestep too small on a Q1 unit; CI run on 65f1265), and pinned to the start-up transient's VG (rounded to 1 µV) it needed 1.7 µA, with its own VG 19 µV away. The pin is gone: `loop_start` writes every node voltage at its end (`wrnodev`), `loop` gives them to its operating point as `.nodeset`, and the bench fails unless VG and VREF there lie within 1 mV of the transient's end. That operating point converged at slow_cold in 6 CPU seconds (run by hand on the deck of that bench). In the same runs, the whole macro's `tc` operating point at 0 s went to NaN at fast_hot, 1.8 V and −21 °C with DVDD already up and AVDD at 0 V, on the schematic core too; `tc` now ramps DVDD with AVDD, so that every node starts at 0 V.
