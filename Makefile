@@ -95,12 +95,12 @@ TC_SEEDS := 1 2 3 4 5
 tc_mismatch: $(addprefix tc_mismatch_,$(TC_SEEDS))
 
 tc_mismatch_%:
-	$(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --mismatch --seed $*
+	KAPSEG_TC_JOBS=1 $(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --mismatch --seed $*
 
 # tc at tt and 3.3 V on a schematic copy of bgr_core with R2 (both of its parts on both sides) 3 % longer:
 # the slope that the 27 C trim cannot hide
 tc_r2_plus3: build/r2_plus3/bgr_core.spice
-	$(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --core $< --tag _r2_plus3
+	KAPSEG_TC_JOBS=1 $(PYTHON) scripts/macro_run.py tc tt --vdd 3.3 --core $< --tag _r2_plus3
 
 build/r2_plus3/bgr_core.spice: ip/bgr_core.spice scripts/scale_param.py
 	$(PYTHON) scripts/scale_param.py $< $@ r2top_um r2bot_um --factor 1.03

@@ -140,43 +140,43 @@ The first transistor-level cut of the whole macro was read as a design review: i
      - Benches share no results, and a stored code would hide a fault that moves VREF.
      - serious
      - The store is gone. Every bench but the spread runs its own search in its own ngspice process: the analog part alone, started from PD's fall, at 27 °C and 3.3 V, VREF at codes 0, 8 and 15 each sampled once settled, fitted exactly to a + b/(c0 − code), and the nearest code taken.
-     - Every bench prints `trim_code` (CI run). `make trim_scan` puts the 16-code scan of the same part beside the computed code at each corner (results in `doc/results.md`).
+     - Every bench prints `trim_code` (CI run: 9 at tt, 8 at slow_cold, 9 at fast_hot). `make trim_scan` (extracted core, on the tree of 65f1265) put the 16-code scan beside the computed code: the nearest at tt (code 9, +0.23 mV) and slow_cold (code 8, −1.26 mV); at fast_hot the search took 10 (+3.28 mV) where 9 (−3.15 mV) is nearer, a near tie that the fit's error of up to 0.63 mV decides wrongly.
    * - 15
      - The wake row took only the first wake-up.
      - After 20 µs of power-down the second wake-up took 71.5 µs at slow_cold.
      - serious
      - `wake` prints `ready_us` for both wake-ups, and every node that the start-up and the core leave to float in power-down (the reference leg's diode, the cascode bias, the load mirror's gate, the tail's bias) is driven to the value the first start sees.
-     - Row wake, both wake-ups at every corner (CI run).
+     - Row wake, both wake-ups at every corner (CI run): 41.5 and 40.5 µs at tt, 55.5 and 49.5 µs at slow_cold, 41.5 and 42.5 µs at fast_hot.
    * - 16
      - READY rose on a wrong VREF during an AVDD ramp.
      - With EN high and a 100 µs ramp, VREF was 17 to 20 % high when READY rose.
      - serious
      - OTA reworked into a folded cascode with a PMOS common-source second stage, so the Miller capacitor joins AVDD-referred nodes; nulling resistor moved to the second stage's side; second-stage bias made independent of AVDD (doc/failures/ramp-miller-feedthrough.md, doc/failures/ramp-second-stage-bias.md).
-     - Row wake_settled, ramp case at every corner (CI run).
+     - Row wake_settled, ramp case (CI run, extracted core): 0.023 % at slow_cold, but 0.53 % at tt and 0.93 % at fast_hot, where READY rises while AVDD still ramps and the extracted couplings of the first stage carry the ramp into VREF; unmet and listed (doc/failures/ramp-extracted-parasitics.md). The schematic read 0.194 % at tt.
    * - 17
      - Spread 3.73 %.
      - The OTA's weak-inversion NMOS loads gave 2.9 mV of input offset.
      - serious
      - Sinks and loads at a gm/ID of 4.3 to 4.7 against 22 for a 64/8 µm pair; the npn arrays stay at 8 and 64 units (see the case 25 row below).
-     - Row spread (CI run), and the table of shares in `doc/results.md`.
+     - Row spread (CI run): 1.49 % on 30 seeds, met, with 1.1 % not reached; the table of shares is in `doc/results.md`.
    * - 18
      - Nothing noticed a second operating point of the loop.
      - A stronger kick latched VREF at 1.3 to 1.8 V; degenerated loads locked it at 3.1 V.
      - serious
      - The cascodes sit on the pair's common source, so the pair stays in saturation at any mirror current (doc/failures/ota-fold-high-current.md). `loop` opens the loop at the mirror gate, lets a source take VG from AVDD to 0 V over 400 µs and counts the sign changes of its current (row loop_operating_points, one at every corner).
-     - Row loop_operating_points (CI run).
+     - Row loop_operating_points (CI run): one at every corner.
    * - 19
      - DC loop gain 48 to 53 dB against 70 dB.
      - The second stage had a diode load.
      - moderate
      - Folded-cascode first stage and a current-source load on the second stage.
-     - `loop` prints `dc_gain_db` at every corner (CI run); the block bench `loop_core.sp` gave 80 dB at tt and 77 dB at fast_hot on the schematic.
+     - `loop` prints `dc_gain_db` at every corner (CI run): 80.2 dB at tt, 82.1 dB at slow_cold, 76.8 dB at fast_hot.
    * - 20
      - VREF overshot to 1.09 V at the first wake-up and jumped 40 mV when EN fell.
      - A downstream LDO copies both.
      - moderate
      - `wake` prints the peak of VREF in each wake-up and its jump when EN falls. The start-up was reworked (doc/failures/startup-overshoot.md), but the peak is still above 1.05 V at tt and fast_hot.
-     - `vref_peak_first_v`, `vref_peak_second_v`, `vref_peak_ramp_v` and `vref_jump_at_pd_mv` of `wake` (CI run, in `doc/results.md`).
+     - `vref_peak_first_v`, `vref_peak_second_v`, `vref_peak_ramp_v` and `vref_jump_at_pd_mv` of `wake` (CI run, extracted core): first wake-up 1.73 V at tt, 1.05 V at slow_cold and 1.59 V at fast_hot, jumps of 20 to 40 mV; above 1.05 V, recorded and not met.
    * - 21
      - CI printed only part of the pending list.
      - Keys without a colon never appeared in the CI log.
@@ -211,19 +211,19 @@ Review of the revised plan
      - A trim inside the bench's own run would be taken at the wrong temperature and hide the slope.
      - yes
      - The search is a separate ngspice process at 27 °C and 3.3 V, and `tc` prints one `trim_code`, used at every temperature.
-     - `tc` (CI run) prints one code per run. The run on a copy with R2 raised by 3 % is recorded in `doc/results.md`.
+     - `tc` (CI run) prints one code per run. `make tc_r2_plus3` runs `tc` on a copy with R2 3 % longer; its result is in `doc/results.md`.
    * - 25
      - The spread budget undercounted the npn.
      - yes
      - The npn is counted as measured. The arrays stay at 8 and 64 units: 16 and 128 would halve the current density, move V_BE by 18 mV and every threshold and unit zero by about 12 K, and double the drawn array; the spread limit is met without them.
-     - Mismatch on one group at a time, analog part at tt, code 8 (scripts in `doc/results.md`): npn alone 0.96 % on 12 seeds; input pair 0.25 mV, sinks 0.25 mV, loads 0.10 mV and every other OTA device 0.02 mV of input offset on 10 seeds each. The whole macro on 30 seeds: row spread (CI run).
+     - Mismatch on one group at a time, analog part at tt, code 8, ten seeds each (`make spread_shares`, on the tree of 7d3a8cf, schematic; table in `doc/results.md`): npn 0.59 %, mirror 0.51 %, sinks 0.38 %, pair 0.34 %, resistors 0.30 %, loads 0.16 %, every other OTA device 0.01 %. The whole macro on 30 seeds: row spread (CI run), 1.49 %.
    * - 26
      - A `tc` sweep in 5 K steps costs more than all of CI.
      - yes
      - Nine temperatures: both ends and the middle of each segment (−40, −34, −21, −5, 45, 94, 108, 120, 125 °C); the model's 1 K sweep carries what lies between.
-     - CPU seconds of `tc` at each corner in `doc/results.md` (CI run).
+     - CPU seconds of `tc` in `doc/results.md` (CI run): 2,300 to 3,100 a run of nine points on the extracted core, a point at −40 °C about three times one at 125 °C.
    * - 27
      - The wake-up counts cannot meet 30 µs, and the ramp case has no EN edge to time.
      - yes
      - The ramp case is judged by wake_settled alone; `wake` prints `core_ok` and READY times of each case.
-     - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run, in `doc/results.md`); the stretch row wake_stretch stays missed and listed.
+     - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run): `core_ok` 4.7 to 11.2 µs after EN, READY 40.5 to 55.5 µs; the stretch row wake_stretch stays missed and listed.

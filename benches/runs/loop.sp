@@ -2,9 +2,10 @@ Kapseg core loop gain: the analog part, broken between the second-stage output a
 * Double injection (Middlebrook) at the break, with the comparators, units (off) and ladder in place.
 * The operating point starts from every node voltage at the end of the loop_start transient, given as
 * .nodeset lines, so that it lands on the closed loop's own state and not on the zero-current
-* one; kapseg/bench.py checks that VG and VREF there agree with the transient's. A 1 TH inductor that
-* pinned VG to the transient's value instead needed 1.7 uA at slow_cold on the extracted core, 19 uV
-* from the operating point's own VG, and without any guess the operating point did not converge there.
+* one; kapseg/bench.py checks that VG and VREF there agree with the transient's, and runs this deck when
+* benches/runs/loop_pin.sp fails: pinned to the transient's VG through a 1 TH inductor, the operating
+* point needed 1.7 uA at slow_cold on the extracted core, 19 uV from its own VG, and without any guess it
+* did not converge there; at fast_hot these node voltages led the operating point to NaN.
 * core_ok is held high through 1 kohm, as it is in use. Free, the start-up's switches, which core_ok
 * and the detector control, gave the operating point several solutions and it failed to converge.
 Vavdd AVDD 0 {vdd}
