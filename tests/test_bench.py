@@ -248,3 +248,31 @@ def test_printed_takes_the_last_value():
     assert bench.printed(log, "vg_op") == pytest.approx(0.76527)
     with pytest.raises(bench.RunError):
         bench.printed(log, "pin_na")
+
+
+def test_loop_falls_back_without_echoing_ngspice_errors(tmp_path, monkeypatch, capsys):
+    """A pinned operating point that ngspice cannot find leads to the node-voltage one, and the bench's
+    output, which signoff reads, carries no error line of ngspice."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(bench, "trim_search", lambda: 8)
+    freq = np.logspace(1, 8, 300)
+    gain = 1e4 / (1 + 1j * freq / 10) / (1 + 1j * freq / 3e5)
+    sweep = np.linspace(20e-6, 420e-6, 50)
+
+    def fake(deck, name, params=None, tokens=None, **_):
+        if deck == "loop_start":
+            (tmp_path / "loop_start_nodes.txt").write_text(".ic v(vg) = 0.765\n")
+            return np.array([0.0, 1.0]), [np.array([0.7, 0.765]), np.array([0.9, 1.0])]
+        if deck == "loop_pin":
+            raise bench.RunError("loop_pin: Error: Transient op failed, timestep too small")
+        if deck == "loop":
+            assert ".nodeset v(vg)=0.765" in tokens["NODESETS"]
+            (tmp_path / "loop.log").write_text("vg_op = 0.76501\nvref_op = 1.0001\n")
+            return freq, [20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))]
+        return sweep, [np.where(sweep < 220e-6, -1e-8, 1e-8)]
+
+    monkeypatch.setattr(bench, "run", fake)
+    bench.loop()
+    out = capsys.readouterr().out
+    assert "error" not in out.lower() and "vg_op_offset_mv = 0.0100" in out and "operating_points = 1" in out
