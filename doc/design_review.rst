@@ -211,7 +211,7 @@ Review of the revised plan
      - A trim inside the bench's own run would be taken at the wrong temperature and hide the slope.
      - yes
      - The search is a separate ngspice process at 27 °C and 3.3 V, and `tc` prints one `trim_code`, used at every temperature.
-     - `tc` (CI run) prints one code per run. `make tc_r2_plus3` runs `tc` on a copy with R2 3 % longer; its result is in `doc/results.md`.
+     - `tc` (CI run) prints one code per run. `make tc_r2_plus3` runs `tc` on a copy with R2 3 % longer; its run was stopped before its box TC and stays listed in `signoff/pending` (`doc/results.md`).
    * - 25
      - The spread budget undercounted the npn.
      - yes

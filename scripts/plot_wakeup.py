@@ -12,7 +12,7 @@ def main(argv):
     if len(argv) not in (3, 4):
         print("usage: plot_wakeup.py FUNC_WRDATA OUT_PNG [RUN]", file=sys.stderr)
         return 2
-    run = argv[3] if len(argv) == 4 else "signoff sim func"
+    run = argv[3] if len(argv) == 4 else "extracted core, signoff sim func"
     data = np.loadtxt(argv[1], ndmin=2)
     if data.shape[1] != 4:
         print(f"{argv[1]}: expected 4 columns of wrdata, found {data.shape[1]}", file=sys.stderr)
@@ -29,7 +29,7 @@ def main(argv):
     bottom.set_ylabel("READY (V)")
     bottom.set_xlabel("time (µs); EN rises at 1 µs, falls at 100 µs, rises at 120 µs")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"Kapseg wake-up, tt, 3.3 V, 27 °C, 2 pF (schematic, {run})", fontsize=9)
+    figure.suptitle(f"Kapseg wake-up, tt, 3.3 V, 27 °C, 2 pF ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=100)
     return 0

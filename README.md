@@ -19,7 +19,7 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitance only, with the coupling capacitors under 1 fF moved to ground by `scripts/reduce_extraction.py`) and every other cell from its schematic. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Every bench but the spread's trims its own part first, as a tester would: a separate ngspice run of the analog part alone (no controller, no level shifters) at 27 °C and 3.3 V starts the part with 2 pF on VREF and holds codes 0, 8 and 15 in turn, each sampled once VREF has moved less than 0.1 mV over 2 µs. R1's trim segments are binary, so VREF(code) = a + b / (c0 − code), and the three values fix a, b and c0. The bench takes the code whose predicted VREF is nearest 1.000 V, prints it as `trim_code` and keeps it at every supply and temperature of its own run, as a part is trimmed once. No bench reads what another wrote. The spread is taken at code 8. `doc/results.md` has every figure of every run, with the CPU seconds.
 
-Figures from `signoff run` in `.ci/run` on CI_COMMIT (extracted core). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from `signoff run` in `.ci/run` on commit 584734c, on a clean clone (extracted core; 78 min 53 s and 30,220 CPU seconds on 8 cores). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise. That run ended in SIGNOFF FAIL for one reason beyond the listed rows: at slow_cold the `loop` bench printed the figures below, but its note quoted ngspice's error line from the pinned operating point, which it had left for the node-voltage one, and signoff reads such a line as the run's failure. The note names no error line since bcb1d1c.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Figures from `signoff run` in `.ci/run` on CI_COMMIT (extracted core). Two value
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
-The wake-up above is the `func` run at tt of an earlier CI run (c723c20, schematic, first cut of the OTA). On the extracted core VREF peaks at 1.73 V (tt) and 1.59 V (fast_hot) in the first wake-up, at the hand-over from the start-up's kick to the loop, and drops by 20 to 40 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
+The wake-up above is the `func` run at tt of the same CI run; VREF goes off the top of the plot. On the extracted core VREF peaks at 1.73 V (tt) and 1.59 V (fast_hot) in the first wake-up (`wake`), at the hand-over from the start-up's kick to the loop, and drops by 20 to 40 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
 
 Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md); `wake_settled` in the AVDD ramp case at tt and fast_hot, where READY rises while AVDD still moves and the extracted couplings of the first stage carry the ramp into VREF (doc/failures/ramp-extracted-parasitics.md); and `slow_ramp_settled`. The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
@@ -62,7 +62,7 @@ make sim
 make test
 ```
 
-Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it takes about 75 minutes on 8 cores. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
+Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it takes about 80 minutes on 8 cores. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
 
 These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/`, and write its figures to `figures.txt` there:
 

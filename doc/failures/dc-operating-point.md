@@ -10,4 +10,4 @@ Fix: the loop bench pins VG through a 1 TH inductor to a source, which removes t
 
 Later: after the start-up gained its headroom and range checks, the DC temperature sweeps `core_dc` and `units_dc` found no operating point even at tt. `core_dc` was removed, since `scripts/core_tc.py` runs the analog part from a transient start at each temperature, and `units_dc` now starts the same way at one temperature per run.
 
-Later again: with the folded-cascode OTA and the extracted core, the pinned operating point of the whole-macro `loop` bench failed at slow_cold (transient fallback, timestep too small on a Q1 unit; CI run on 65f1265), and pinned to the start-up transient's VG (rounded to 1 µV) it needed 1.7 µA, with its own VG 19 µV away. The pin is gone: `loop_start` writes every node voltage at its end (`wrnodev`), `loop` gives them to its operating point as `.nodeset`, and the bench fails unless VG and VREF there lie within 1 mV of the transient's end. That operating point converged at slow_cold in 6 CPU seconds (run by hand on the deck of that bench). In the same runs, the whole macro's `tc` operating point at 0 s went to NaN at fast_hot, 1.8 V and −21 °C with DVDD already up and AVDD at 0 V, on the schematic core too; `tc` now ramps DVDD with AVDD, so that every node starts at 0 V.
+Later again: with the folded-cascode OTA and the extracted core, the pinned operating point of the whole-macro `loop` bench failed at slow_cold (transient fallback, timestep too small on a Q1 unit; CI run on 65f1265), and pinned to the start-up transient's VG (rounded to 1 µV) it needed 1.7 µA, with its own VG 19 µV away. `loop_start` now writes every node voltage at its end (`wrnodev`). `loop` tries the pin first, and when ngspice finds no pinned point or the pin carries over 200 nA, it gives those voltages to the operating point as `.nodeset` instead (`benches/runs/loop.sp`); either way the bench fails unless VREF there lies within 1 mV of the transient's end. Neither way converges everywhere: the node voltages led to NaN at fast_hot, where the pin held with 14.7 nA, and at tt the pin carried 202 nA. In the CI run on 584734c the pin served at fast_hot and the node voltages at tt and slow_cold, with VREF 0.002 to 0.137 mV from the transient's. In the same runs, the whole macro's `tc` operating point at 0 s went to NaN at fast_hot, 1.8 V and −21 °C with DVDD already up and AVDD at 0 V, on the schematic core too; `tc` now ramps DVDD with AVDD, so that every node starts at 0 V.

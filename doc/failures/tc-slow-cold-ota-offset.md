@@ -1,6 +1,6 @@
 # tc: VREF falls at hot at slow_cold with the folded-cascode OTA
 
-What failed: the box TC at slow_cold read 20.59 ppm/°C at 1.8 V and 26.58 ppm/°C at 3.6 V against 20 (`tc`, extracted core, a signoff run of the working tree before 35ef81c). VREF falls 3.4 mV (1.8 V) and 4.2 mV (3.6 V) from 45 to 125 °C, where the first cut of the OTA, on the schematic, gave 12.17 and 9.35 ppm/°C (CI run on c723c20). tt reads 12.36 and 17.25 ppm/°C and fast_hot 8.56 and 14.05 ppm/°C.
+What failed: the box TC at slow_cold read 20.59 ppm/°C at 1.8 V and 26.58 ppm/°C at 3.6 V against 20 (`tc`, extracted core, CI run on 584734c). VREF falls 3.4 mV (1.8 V) and 4.2 mV (3.6 V) from 45 to 125 °C, where the first cut of the OTA, on the schematic, gave 12.17 and 9.35 ppm/°C (CI run on c723c20). tt reads 12.36 and 17.25 ppm/°C and fast_hot 8.56 and 14.05 ppm/°C.
 
 Cause, as far as it was run down: the OTA's systematic input offset grows with temperature. A copy of the `tc` deck that also writes VBT, TAPB, A and B (slow_cold, 3.6 V, code 8, schematic, run by hand) gave TAPB − VBT = −173 µV at 45 °C and −475 µV at 125 °C, with A − B at 1.33 times it, as the R2 dividers set. The core puts about 13 times the OTA's offset on VREF, so the 302 µV of growth is about 4 mV, the whole fall. In weak inversion that offset is about a 1 % current imbalance between the fold's two sides at 125 °C. The first-stage output sits one VSG of the second stage's PMOS (8/2 µm at 0.39 µA, weak inversion, about 0.45 V at hot) below AVDD, so the output-side load (6/60 µm at a gm/ID of 4.7, saturation voltage about 0.43 V) is at the edge of saturation, while the diode side has a full load VSG across it; the leakage of the power-down switches on the fold (8 pA on D, 35 pA on OTA at 125 °C, ss, a deck of the devices alone) is too small to matter.
 
