@@ -508,7 +508,10 @@ def loop():
     if not pinned:
         freq, (mag, phase) = run("loop", "loop", code_params(code), tokens={"NODESETS": nodesets(nodes.read_text())})
         log = (folder() / "loop.log").read_text()
-        print(f"vg_op_offset_mv = {(printed(log, 'vg_op') - vg_start[-1]) * 1e3:.4f}")
+        vg_offset = printed(log, "vg_op") - vg_start[-1]
+        if abs(vg_offset) > LOOP_MATCH_V:
+            raise RunError(f"the AC operating point is not the transient's: VG {vg_offset * 1e3:+.3f} mV from its end")
+        print(f"vg_op_offset_mv = {vg_offset * 1e3:.4f}")
     offset = printed(log, "vref_op") - vref_start[-1]
     if abs(offset) > LOOP_MATCH_V:
         raise RunError(f"the AC operating point is not the transient's: VREF {offset * 1e3:+.3f} mV from its end")
