@@ -9,7 +9,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro layout extraction layout_signoff spread_shares clean
+	trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro ramp_ac layout extraction layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -104,6 +104,13 @@ tc_r2_plus3: build/r2_plus3/bgr_core.spice
 
 build/r2_plus3/bgr_core.spice: ip/bgr_core.spice scripts/scale_param.py
 	$(PYTHON) scripts/scale_param.py $< $@ r2top_um r2bot_um --factor 1.03
+
+# VREF's term in dAVDD/dt (an AC run of VREF against AVDD at the closed loop's operating point), as the
+# offset it gives on the wake bench's 100 us ramp to 3.3 V, at each corner's temperature
+ramp_ac:
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) scripts/macro_run.py ramp_ac $$corner --vdd 3.3 || exit 1; \
+	done
 
 # a 10 ms AVDD ramp to 1.8 V at 125 C on the whole macro with the controller, EN high
 wake_slow_ramp_macro:

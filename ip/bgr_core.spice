@@ -193,6 +193,13 @@ XM2N VGA VBN VSS VSS sg13_hv_nmos w=0.8u l=20u as=0.272p ad=0.272p ps=2.28u pd=2
 XCC OTA NZ cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
 XRZ VGA NZ VSS rppd w=0.5u l={(rz_um)*1e-6}
 
+* ramp compensation: while AVDD ramps, the capacitance from the first stage's AVDD-referred nodes and
+* from the core's devices to VSS-referred ones lifts VREF by about 3 mV at 33 mV/us (AC run of VREF
+* against AVDD on the extracted core, 27 C, tt), which READY can catch on a 100 us supply ramp.
+* C dAVDD/dt into B lowers VREF by 0.8 mV per 10 fF; 35 fF cancels it at tt. Its bottom plate is on AVDD,
+* so that the plate's capacitance to the substrate does not load B.
+XCB B AVDD cap_cmim w=2.4u l=9.6u
+
 * power-down: mirror gates, tail bias and the first-stage output high, sink bias and load gate low
 * The load gate is taken low because its diode then pulls it up fast at wake-up; from AVDD only the
 * cascode's small current brought it down, over 10 us. XMSWL opens the diode meanwhile: with the

@@ -137,6 +137,11 @@ def shorter_step(text, factor):
     return text[:match.start()] + f"{match.group(1)}{step:.6g}" + text[match.end():]
 
 
+# d_cosim warns and runs on with its outputs at zero where Icarus could not load the controller: ngspice
+# lowercases the path in sim_args, so a run folder with a capital letter left the units off for good
+DEAD_CONTROLLER = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file")
+
+
 def simulate(where, name, text):
     """Write and run one deck; return the error lines of its log, or the exit code as one."""
     (where / f"{name}.sp").write_text(text)
@@ -148,7 +153,7 @@ def simulate(where, name, text):
     (where / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()
-           or "can not be reused" in line]
+           or "can not be reused" in line or DEAD_CONTROLLER.search(line)]
     if result.returncode != 0 and not bad:
         bad = [f"ngspice exited {result.returncode}"]
     return bad
@@ -474,11 +479,11 @@ def sweep_volts(time, vdd):
     return vdd * (LOOP_SWEEP[1] - time) / (LOOP_SWEEP[1] - LOOP_SWEEP[0])
 
 
-def loop_pinned(code, vg):
-    """The loop's AC run with VG pinned through a 1 TH inductor to the transient's VG; the pin must carry
+def pinned_ac(deck, code, vg):
+    """DECK's AC run with VG pinned through a 1 TH inductor to the transient's VG; the pin must carry
     under LOOP_PIN_NA, which keeps the second stage's current within its linear range."""
-    result = run("loop_pin", "loop_pin", dict(code_params(code), vgstart=f"{vg:.9f}"))
-    log = (folder() / "loop_pin.log").read_text()
+    result = run(deck, deck, dict(code_params(code), vgstart=f"{vg:.9f}"))
+    log = (folder() / f"{deck}.log").read_text()
     pin = printed(log, "pin_na")
     if abs(pin) > LOOP_PIN_NA:
         raise PinError(f"the DC pin carries {pin:.1f} nA, over {LOOP_PIN_NA} nA")
@@ -486,28 +491,31 @@ def loop_pinned(code, vg):
     return result[0], result[1], log
 
 
-def loop():
-    code = trim_search()
+def closed_loop_ac(pin_deck, node_deck, code):
+    """An AC run at the closed loop's operating point: PIN_DECK pinned to the start-up transient's VG
+    first, and NODE_DECK from the transient's node voltages where the pin fails. Either operating point
+    must hold VG and VREF within LOOP_MATCH_V of the transient's end. Returns the frequency and the
+    deck's columns."""
     # the closed loop's state at the end of a start-up transient, as the operating point's starting guess
     nodes = folder() / "loop_start_nodes.txt"
     nodes.unlink(missing_ok=True)
     _, (vg_start, vref_start) = run("loop_start", "loop_start", code_params(code))
     if not nodes.exists():
         raise RunError("loop_start wrote no node voltages")
-    vdd = float(env("SIGNOFF_VDD"))
     pinned = False
     try:
-        freq, (mag, phase), log = loop_pinned(code, vg_start[-1])
+        freq, columns, log = pinned_ac(pin_deck, code, vg_start[-1])
     except PinError as error:
         print(f"note: the pinned operating point is not taken, {error}; it starts from the transient's node voltages")
     except RunError:
-        # ngspice's own lines stay in loop_pin.log: signoff reads an error line in the bench's output as its failure
-        print("note: ngspice found no pinned operating point (loop_pin.log); it starts from the transient's node voltages")
+        # ngspice's own lines stay in the deck's log: signoff reads an error line in the bench's output as its failure
+        print(f"note: ngspice found no pinned operating point ({pin_deck}.log); it starts from the transient's "
+              f"node voltages")
     else:
         pinned = True
     if not pinned:
-        freq, (mag, phase) = run("loop", "loop", code_params(code), tokens={"NODESETS": nodesets(nodes.read_text())})
-        log = (folder() / "loop.log").read_text()
+        freq, columns = run(node_deck, node_deck, code_params(code), tokens={"NODESETS": nodesets(nodes.read_text())})
+        log = (folder() / f"{node_deck}.log").read_text()
         vg_offset = printed(log, "vg_op") - vg_start[-1]
         if abs(vg_offset) > LOOP_MATCH_V:
             raise RunError(f"the AC operating point is not the transient's: VG {vg_offset * 1e3:+.3f} mV from its end")
@@ -516,12 +524,35 @@ def loop():
     if abs(offset) > LOOP_MATCH_V:
         raise RunError(f"the AC operating point is not the transient's: VREF {offset * 1e3:+.3f} mV from its end")
     print(f"vref_op_offset_mv = {offset * 1e3:.4f}")
+    return freq, columns
+
+
+def loop():
+    code = trim_search()
+    freq, (mag, phase) = closed_loop_ac("loop_pin", "loop", code)
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
         print(f"{key} = {figures[key]:.6g}")
+    vdd = float(env("SIGNOFF_VDD"))
     time, (current,) = run("loop_sweep", "loop_sweep", code_params(code))
     volts = sweep_volts(time, vdd)
     print(f"operating_points = {measure.count_operating_points(volts[::-1], current[::-1], LOOP_FLOOR)}")
+
+
+# the wake bench's AVDD ramp case (benches/runs/wake_ramp.sp): 0 V to the supply in 100 us
+RAMP_TIME = 100e-6
+
+
+def ramp_ac():
+    """VREF's term in dAVDD/dt, as the offset it gives on the wake bench's 100 us ramp to the bench's
+    supply, and the term of the OTA's input, TAPB - VBT, on the same ramp."""
+    code = trim_search()
+    freq, (real, imag, off_real, off_imag) = closed_loop_ac("ramp_ac", "ramp_ac_nodes", code)
+    rate = float(env("SIGNOFF_VDD")) / RAMP_TIME
+    term = measure.ramp_term(freq, real, imag)
+    print(f"ramp_term_ns = {term * 1e9:.4f}")
+    print(f"ramp_vref_mv = {term * rate * 1e3:.4f}")
+    print(f"ramp_ota_offset_uv = {measure.ramp_term(freq, off_real, off_imag) * rate * 1e6:.2f}")
 
 
 def wake_slow_ramp():
@@ -536,7 +567,8 @@ def wake_slow_ramp():
 
 
 BENCHES = {"func": func, "loop": loop, "wake": wake, "iq": iq, "pd": pd, "line": line, "tc": tc, "startup": startup,
-           "spread": spread, "trim_scan": trim_scan, "wake_slow_ramp": wake_slow_ramp}
+           "spread": spread, "trim_scan": trim_scan, "wake_slow_ramp": wake_slow_ramp,
+           "ramp_ac": ramp_ac}
 
 
 def main(argv):

@@ -234,3 +234,20 @@ def loop_margins(freq, mag_db, phase_deg):
             "p1_hz": p1}
 
 
+
+
+def ramp_term(freq, real, imag, agree=0.05):
+    """The first-order term b of a response H(s) = a + b s + ..., from H(j 2 pi f) at its two lowest
+    frequencies: b = Im H / (2 pi f). A ramp of slope r at the input then holds the output b r away
+    from its static value. The two lowest frequencies must give b within AGREE of each other, or the
+    sweep does not start low enough for the first-order term to stand alone."""
+    freq, real, imag = _clean(freq, real, imag)
+    if len(freq) < 2:
+        raise MeasureError("the response needs at least two frequencies")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not positive and increasing")
+    first, second = (imag[:2] / (2 * math.pi * freq[:2]))
+    if abs(first - second) > agree * max(abs(first), abs(second)):
+        raise MeasureError(f"the first-order term is {first:.4g} s at {freq[0]:g} Hz and {second:.4g} s at "
+                           f"{freq[1]:g} Hz: the sweep does not start low enough")
+    return float(first)

@@ -153,7 +153,7 @@ SINGLES = {
 }
 RESISTORS = {"r1": ["XR1F", "XR1S3", "XR1S2", "XR1S1", "XR1S0"], "r2": ["XR2AT", "XR2AB", "XR2BT", "XR2BB"],
              "nulling": ["XRZ"]}
-CAPACITORS = ["XCC"]
+CAPACITORS = ["XCC", "XCB"]
 NPN_ARRAYS = {"core": r"XQ1_\d+|XQ2_\d+|XQD_\d+", "output": r"XQO_\d+|XQ3_\d+|XQ4(?:_\d+)?"}
 
 
@@ -311,6 +311,27 @@ def assign_tracks(spans, separation=0.8):
     return tracks, len(ends)
 
 
+# The cascode row's strips run the whole row side by side. With D between FA and FB, D coupled 18.6 fF
+# to FB: while AVDD ramps, that current leaves the load diode and enters the output side's fold node,
+# and both move OTA the same way. In this order each fold node lies beside its own side's output, and
+# D and OTA, which both follow AVDD, lie beside each other.
+FOLD_STRIPS = ["FA", "D", "OTA", "FB"]
+
+
+def fold_order(tracks):
+    """Tracks with the fold's strips permuted into FOLD_STRIPS order, where no other net shares their tracks."""
+    present = [net for net in FOLD_STRIPS if net in tracks]
+    if len(present) < 2:
+        return tracks
+    slots = sorted(tracks[net] for net in present)
+    if any(net not in present and index in slots for net, index in tracks.items()):
+        return tracks
+    ordered = dict(tracks)
+    for net, slot in zip(present, slots):
+        ordered[net] = slot
+    return ordered
+
+
 def channel_spans(pins, external, edge):
     """pins: (net, x) pairs on one channel; an external net runs on to the block's right edge."""
     places = {}
@@ -421,6 +442,7 @@ def mos_row(kit, cell, fingers, external, base):
     strip_spans = channel_spans([(net, (x0 + x1) / 2) for net, x0, x1, _ in strip_pins], external, edge)
     gate_tracks, gate_count = assign_tracks(gate_spans)
     strip_tracks, strip_count = assign_tracks(strip_spans)
+    strip_tracks = fold_order(strip_tracks)
     gate_levels = {net: base + gate_y + 0.5 + index * PITCH for net, index in gate_tracks.items()}
     strip_levels = {net: base + strip_y - index * PITCH for net, index in strip_tracks.items()}
     for net, x in gate_pins:
@@ -715,9 +737,11 @@ def npn_array(kit, name, grid, external):
 # resistors: rppd strips side by side, 0.5 um wide, joined at alternate ends
 
 STRIP_PITCH = 0.8
-# strip lengths tried, and row lengths of the output array, for the smallest bounding box
+# strip lengths tried, and row lengths of the output array, for the smallest bounding box; the output
+# array's ties are only in its ring, and 16 columns made nine rows whose middle lay 28.7 um from them
+# (LU.b allows 20 um), so only rows of 24 (six rows) are tried
 STRIP_TARGETS = (40.0, 55.0, 70.0)
-OUTPUT_COLUMNS = (16, 24)
+OUTPUT_COLUMNS = (24,)
 
 
 def split_length(total, count):
@@ -851,6 +875,40 @@ def stack_levels(low, high, busy, count=2, clearance=1.3, apart=3.0):
     return levels
 
 
+def has_levels(low, high, busy):
+    try:
+        stack_levels(low, high, busy)
+    except SystemExit:
+        return False
+    return True
+
+
+def capacitor_offsets(capacitors, busy, center, gap=3.0, reach=30.0):
+    """Each capacitor with its centre's height relative to the host block's centre (at CENTER): the
+    first in CAPACITORS order there, each next one the nearest 0.1 um step beyond gap below the column,
+    then above it, where the ports leave Metal4 levels free for its plates."""
+    placed, low, high = [], None, None
+    for device in sorted(capacitors, key=lambda device: CAPACITORS.index(device.name)):
+        length = device.um("l")
+        if low is None:
+            placed.append((device, 0.0))
+            low, high = -length / 2, length / 2
+            continue
+        for shift in [step * 0.1 for step in range(int(reach * 10) + 1)]:
+            below = low - gap - shift - length / 2
+            above = high + gap + shift + length / 2
+            middle = next((offset for offset in (below, above)
+                           if has_levels(center + offset - length / 2 + 2.0, center + offset + length / 2 - 2.0,
+                                         busy)), None)
+            if middle is not None:
+                break
+        else:
+            raise SystemExit(f"no place within {reach} um of the capacitors for {device.name}'s plates")
+        placed.append((device, middle))
+        low, high = min(low, middle - length / 2), max(high, middle + length / 2)
+    return placed
+
+
 def capacitor(kit, top, device, edge, direction, center, busy):
     """Draw the MIM with its near side 4 um from edge, toward direction (+1 right, -1 left); return its pins."""
     width, length = device.um("w"), device.um("l")
@@ -873,6 +931,20 @@ def capacitor(kit, top, device, edge, direction, center, busy):
 
 
 # spine: one vertical Metal3 trunk per net between the two columns of blocks
+
+# The first stage's output (OTA) and its loads' gate (D, DL) sit a fixed voltage below AVDD. While AVDD
+# ramps, a trunk beside them that sits a fixed voltage above VSS draws C dAVDD/dt out of them, which
+# the first stage must make up from 0.2 uA a side: alphabetical order put PD beside OTA and B beside D,
+# and VREF read 0.53 % high at READY on a 100 us ramp at tt. Their trunks therefore lie among nets that
+# also follow AVDD, which carry no such current; VSS then starts the rest.
+SUPPLY_SIDE = ["AVDD", "VPT", "VPD", "TB", "D", "DL", "OTA", "NZ", "VGA", "VG", "PDB", "VSS"]
+
+
+def trunk_order(net):
+    if net in SUPPLY_SIDE:
+        return (0, SUPPLY_SIDE.index(net), net)
+    return (1, 0, net)
+
 
 def stack(blocks, gap=1.2):
     places, y = [], 0.0
@@ -897,18 +969,18 @@ def assemble(kit, left, right, port_names, capacitors):
     for block, y in right_places:
         for net, level in block.ports:
             pins.setdefault(net, []).append(("right", snap(level - block.bounds[1] + y)))
-    nets = sorted(set(pins) | {net for device in capacitors for net in device.nets[:2]},
-                  key=lambda net: (net not in ("AVDD", "VSS"), net))
+    nets = sorted(set(pins) | {net for device in capacitors for net in device.nets[:2]}, key=trunk_order)
     spine = 2.0 + len(nets) * PITCH + 1.0
     trunks = {net: snap(2.0 + index * PITCH) for index, net in enumerate(nets)}
     busy = [level for places in pins.values() for side, level in places if side == "right"]
-    for device in capacitors:
-        for side, places, edge, direction in (("left", left_places, 0.0, -1), ("right", right_places, spine, 1)):
-            for block, y in places:
-                if block.name == CAPACITOR_HOST:
-                    center = y + block.height / 2
-                    for net, x, level in capacitor(kit, top, device, edge, direction, center, busy):
-                        pins.setdefault(net, []).append(("capacitor", level, x))
+    hosts = [(side, places, edge, direction, block, y)
+             for side, places, edge, direction in (("left", left_places, 0.0, -1), ("right", right_places, spine, 1))
+             for block, y in places if block.name == CAPACITOR_HOST]
+    for side, places, edge, direction, block, y in hosts:
+        for device, offset in capacitor_offsets(capacitors, busy, y + block.height / 2):
+            center = y + block.height / 2 + offset
+            for net, x, level in capacitor(kit, top, device, edge, direction, center, busy):
+                pins.setdefault(net, []).append(("capacitor", level, x))
     missing = [net for net in port_names if net not in pins]
     if missing:
         raise SystemExit(f"ports with no pin in any block: {', '.join(missing)}")

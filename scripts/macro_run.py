@@ -28,7 +28,8 @@ def main():
     vdd = args.vdd if args.vdd is not None else vdd
     temp = args.temp if args.temp is not None else temp
     tag = (f"_seed{args.seed}" if args.mismatch else "") + args.tag
-    where = ROOT / "build" / "macro" / args.bench / f"{args.crossing}_{vdd:g}V_{temp:g}C{tag}"
+    # lower case only: ngspice lowercases the controller's path in d_cosim's sim_args
+    where = ROOT / "build" / "macro" / args.bench / f"{args.crossing}_{vdd:g}v_{temp:g}c{tag}".lower()
     where.mkdir(parents=True, exist_ok=True)
 
     # the cells that signoff hands to the benches, from the configuration's library: a drawn cell's own

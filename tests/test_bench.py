@@ -220,6 +220,17 @@ def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
     assert len(decks) == 1
 
 
+@pytest.mark.parametrize("line", [
+    "Instance: a.xdut.xctrl.acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 9/0.\n",
+    "/tmp/sa/spec/wake/tt/kapseg_ctrl.vvp: Unable to open input file.\n",
+])
+def test_a_controller_that_did_not_load_fails_the_run(tmp_path, monkeypatch, line):
+    decks = fake_ngspice(tmp_path, monkeypatch, [line, "done\n"])
+    with pytest.raises(bench.RunError, match="co-simulator|Unable to open"):
+        bench.run("func", "run", controller=False)
+    assert len(decks) == 1
+
+
 WRNODEV = """* Intermediate Transient Solution
 * Circuit: loop start
 * Recorded at simulation time: 0.00015
@@ -276,3 +287,27 @@ def test_loop_falls_back_without_echoing_ngspice_errors(tmp_path, monkeypatch, c
     bench.loop()
     out = capsys.readouterr().out
     assert "error" not in out.lower() and "vg_op_offset_mv = 0.0100" in out and "operating_points = 1" in out
+
+
+def test_ramp_ac_prints_the_offset_on_the_wake_ramp(tmp_path, monkeypatch, capsys):
+    """A response of 1e-3 + 5e-8 s at VREF and 2e-9 s at the OTA's input, pinned: on 3.3 V in 100 us
+    (33,000 V/s) VREF is 1.65 mV off and the input 66 uV."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setattr(bench, "trim_search", lambda: 9)
+    freq = np.logspace(2, 6, 41)
+    s = 2j * np.pi * freq
+    vref, off = 1e-3 + 5e-8 * s, 2e-9 * s
+
+    def fake(deck, name, params=None, tokens=None, **_):
+        if deck == "loop_start":
+            (tmp_path / "loop_start_nodes.txt").write_text(".ic v(vg) = 2.3\n")
+            return np.array([0.0, 1.0]), [np.array([2.0, 2.3]), np.array([0.9, 1.0])]
+        assert deck == "ramp_ac" and params["vgstart"] == "2.300000000"
+        (tmp_path / "ramp_ac.log").write_text("pin_na = 12.0\nvref_op = 1.0002\n")
+        return freq, [vref.real, vref.imag, off.real, off.imag]
+
+    monkeypatch.setattr(bench, "run", fake)
+    bench.ramp_ac()
+    out = capsys.readouterr().out
+    assert "ramp_vref_mv = 1.6500" in out and "ramp_ota_offset_uv = 66.00" in out and "pin_na = 12.0" in out

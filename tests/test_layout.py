@@ -27,7 +27,7 @@ def test_schematic_read_whole(schematic):
     assert ports[0] == "IOUT" and ports[-2:] == ["AVDD", "VSS"]
     models = [device.model for device in devices]
     assert models.count("npn13G2") == 8 + 64 + 58 + 128 + 8 + 8
-    assert models.count("rppd") == 10 and models.count("cap_cmim") == 1
+    assert models.count("rppd") == 10 and models.count("cap_cmim") == 2
     assert wire_loads == []
     r1f = next(device for device in devices if device.name == "XR1F")
     assert r1f.um("l") == pytest.approx(350.0) and r1f.nets == ["E2", "T3", "VSS"]
@@ -123,3 +123,50 @@ def test_m_on_a_mos_is_refused(tmp_path):
     path.write_text(".subckt cell A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=1u m=2\n.ends cell\n")
     with pytest.raises(SystemExit, match="m=2"):
         bgr_core.read_schematic(path, "cell")
+
+
+def test_fold_strips_take_their_order_on_their_own_tracks():
+    # as drawn before: D between FA and FB
+    tracks = {"VSS": 0, "FA": 1, "D": 2, "FB": 3, "OTA": 4}
+    assert bgr_core.fold_order(tracks) == {"VSS": 0, "FA": 1, "D": 2, "OTA": 3, "FB": 4}
+    # the other way round it is put right too
+    assert bgr_core.fold_order({"OTA": 0, "FB": 1, "D": 2, "FA": 3}) == {"FA": 0, "D": 1, "OTA": 2, "FB": 3}
+
+
+def test_fold_strips_left_alone_where_a_track_is_shared():
+    # TL reuses D's track after D's span ends: permuting would move TL's neighbour, so nothing moves
+    tracks = {"FA": 0, "D": 1, "TL": 1, "FB": 2, "OTA": 3}
+    assert bgr_core.fold_order(tracks) == tracks
+    assert bgr_core.fold_order({"D": 0, "VSS": 1}) == {"D": 0, "VSS": 1}
+
+
+def test_supply_side_trunks_come_first_in_their_order():
+    nets = ["VSS", "A", "OTA", "B", "D", "AVDD", "PD", "DL"]
+    assert sorted(nets, key=bgr_core.trunk_order) == ["AVDD", "D", "DL", "OTA", "VSS", "A", "B", "PD"]
+
+
+class _Cap:
+    def __init__(self, name, length):
+        self.name, self.length = name, length
+
+    def um(self, key):
+        assert key == "l"
+        return self.length
+
+
+def test_capacitors_stack_below_the_first_and_skip_busy_levels():
+    big, small = _Cap("XCC", 40.0), _Cap("XCB", 9.6)
+    # no busy levels: the second sits gap below the first
+    placed = bgr_core.capacitor_offsets([small, big], [], 50.0)
+    assert [device.name for device, _ in placed] == ["XCC", "XCB"]
+    assert placed[1][1] == pytest.approx(-20.0 - 3.0 - 4.8)
+    # port levels all along below it: it moves above the first instead
+    busy = [y / 2 for y in range(0, 60)]
+    placed = bgr_core.capacitor_offsets([big, small], busy, 50.0)
+    assert placed[1][1] > 20.0
+
+
+def test_capacitors_with_no_free_place_fail():
+    busy = [y / 4 for y in range(-400, 800)]
+    with pytest.raises(SystemExit):
+        bgr_core.capacitor_offsets([_Cap("XCC", 40.0), _Cap("XCB", 9.6)], busy, 50.0)

@@ -312,3 +312,43 @@ def test_toggles_after_rejects_bad_input():
     with pytest.raises(measure.MeasureError):
         measure.toggles_after(time, np.full(11, np.nan), 0.6, 1e-6)
 
+
+
+def _first_order(freq, a, b, pole):
+    s = 2j * np.pi * np.asarray(freq)
+    return a + b * s / (1 + s / (2 * np.pi * pole))
+
+
+def test_ramp_term_known_answer_and_sign():
+    freq = np.logspace(2, 7, 51)
+    for b in (1.7e-7, -2.8e-8):
+        h = _first_order(freq, 1e-3, b, 1e6)
+        assert measure.ramp_term(freq, h.real, h.imag) == pytest.approx(b, rel=1e-3)
+
+
+def test_ramp_term_ignores_the_static_term():
+    freq = np.logspace(2, 7, 51)
+    small = _first_order(freq, 1e-3, 6e-8, 1e6)
+    large = _first_order(freq, 0.5, 6e-8, 1e6)
+    assert measure.ramp_term(freq, small.real, small.imag) == pytest.approx(
+        measure.ramp_term(freq, large.real, large.imag), rel=1e-6)
+
+
+def test_ramp_term_refuses_a_sweep_that_starts_too_high():
+    # a pole at 1 kHz: at 100 kHz and up, Im H / w is far from its low-frequency value
+    freq = np.logspace(5, 7, 21)
+    h = _first_order(freq, 1e-3, 1e-7, 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_term(freq, h.real, h.imag)
+
+
+@pytest.mark.parametrize("freq, real, imag", [
+    ([100.0], [1e-3], [1e-5]),
+    ([100.0, 1000.0], [1e-3, float("nan")], [1e-5, 1e-4]),
+    ([1000.0, 100.0], [1e-3, 1e-3], [1e-4, 1e-5]),
+    ([0.0, 100.0], [1e-3, 1e-3], [0.0, 1e-5]),
+    ([100.0, 1000.0], [1e-3], [1e-5, 1e-4]),
+])
+def test_ramp_term_refuses_garbled_data(freq, real, imag):
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_term(freq, real, imag)

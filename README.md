@@ -64,20 +64,21 @@ make test
 
 Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it takes about 80 minutes on 8 cores. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
 
-These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/`, and write its figures to `figures.txt` there:
+These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/` (folders in lower case, as ngspice lowercases the controller's path), and write its figures to `figures.txt` there:
 
 | Target | What it runs |
 |---|---|
 | `make trim_scan` | at each process corner, all 16 codes of the analog part in turn at 27 °C and 3.3 V beside the code that the benches compute, and whether that code is the scan's nearest to 1.000 V |
 | `make -j5 tc_mismatch` | `tc` at tt and 3.3 V on mismatch seeds 1 to 5, each part trimmed on its own with the same mismatch sample |
 | `make tc_r2_plus3` | `tc` at tt and 3.3 V on a schematic copy of `bgr_core` with R2 3 % longer (`scripts/scale_param.py`), to show the slope that a 27 °C trim cannot hide |
+| `make ramp_ac` | at each process corner and its temperature, 3.3 V, an AC run of VREF against AVDD at the closed loop's operating point: the offset that VREF holds while AVDD ramps as in the wake bench's ramp case (0 to 3.3 V in 100 µs), and the OTA's input offset on the same ramp |
 | `make wake_slow_ramp_macro` | a 10 ms AVDD ramp to 1.8 V at 125 °C on the whole macro with the controller, EN high: READY's time, VREF then and its error against its value 100 µs later |
 
 The trim run draws mismatch as the macro does: kapseg/bench.py puts grounded copies of the instances that precede the analog part in the top level (the level shifters of EN and TRIM, and the DVDD sense) ahead of it, because ngspice draws each instance's mismatch in netlist order.
 
 `make extraction` (which `make sim` and `make test` call) draws the core and writes the reduced extraction that the macro's benches simulate. `make layout` draws `bgr_core` into `build/gds/bgr_core.gds`: it lists the IHP PCell variants that `ip/bgr_core.spice` needs, has KLayout generate them one at a time into `build/layout/pcells.gds` (KLayout and the kit's `libs.tech/klayout` are needed), and runs `layout/bgr_core.py`. `make layout_signoff` then runs `signoff run signoff/bgr_core.toml`, which judges the drawn core alone (DRC, LVS, extraction and its output current at the three corners), and `make doc/bgr_core_layout.png` redraws the picture below.
 
-![bgr_core as drawn by layout/bgr_core.py: npn arrays and resistor strips on the right, MOS rows in tie rings on the left, the Miller capacitor over the PMOS rows, the Metal3 spine between](doc/bgr_core_layout.png)
+![bgr_core as drawn by layout/bgr_core.py: npn arrays and resistor strips on the right, MOS rows in tie rings on the left, the Miller capacitor and the ramp compensation capacitor over the PMOS rows, the Metal3 spine between](doc/bgr_core_layout.png)
 
 | Path | Contents |
 |---|---|
@@ -85,7 +86,7 @@ The trim run draws mismatch as the macro does: kapseg/bench.py puts grounded cop
 | `rtl/kapseg_ctrl.sv` | the controller, run in ngspice through d_cosim and Icarus |
 | `benches/runs/` | the decks of the whole-macro benches, run by `kapseg/bench.py` |
 | `benches/blocks/` | the block benches, run by `scripts/blockrun.py` |
-| `kapseg/` | the benches' driver and the measurements (box TC, line regulation, settling, average current, trim choice, loop margins) |
+| `kapseg/` | the benches' driver and the measurements (box TC, line regulation, settling, average current, trim choice, loop margins, the ramp term of a low-frequency response) |
 | `scripts/gmid.py` | gm/ID and V_BE tables swept out of ngspice, for sizing |
 | `layout/` | the layout script of `bgr_core` and the KLayout script that makes its PCells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
