@@ -140,7 +140,7 @@ The first transistor-level cut of the whole macro was read as a design review: i
      - Benches share no results, and a stored code would hide a fault that moves VREF.
      - serious
      - The store is gone. Every bench but the spread runs its own search in its own ngspice process: the analog part alone, started from PD's fall, at 27 °C and 3.3 V, VREF at codes 0, 8 and 15 each sampled once settled, fitted exactly to a + b/(c0 − code), and the nearest code taken.
-     - Every bench prints `trim_code` (CI run: 9 at tt, 8 at slow_cold, 9 at fast_hot). `make trim_scan` (extracted core, on the tree of 65f1265) put the 16-code scan beside the computed code: the nearest at tt (code 9, +0.23 mV) and slow_cold (code 8, −1.26 mV); at fast_hot the search took 10 (+3.28 mV) where 9 (−3.15 mV) is nearer, a near tie that the fit's error of up to 0.63 mV decides wrongly.
+     - Every bench prints `trim_code` (CI run: 9 at tt, 8 at slow_cold, 9 at fast_hot). `make trim_scan` (extracted core, on the tree of 8ac6d0b) put the 16-code scan beside the computed code: the computed code is the scan's nearest at every corner (tt code 9, +0.57 mV; slow_cold code 8, −0.89 mV; fast_hot code 9, −2.85 mV), with the fit's error at most 0.63 mV. An earlier scan, on the tree of 65f1265, had found a near tie at fast_hot decided the wrong way (code 10 at +3.28 mV against code 9 at −3.15 mV).
    * - 15
      - The wake row took only the first wake-up.
      - After 20 µs of power-down the second wake-up took 71.5 µs at slow_cold.
@@ -211,7 +211,7 @@ Review of the revised plan
      - A trim inside the bench's own run would be taken at the wrong temperature and hide the slope.
      - yes
      - The search is a separate ngspice process at 27 °C and 3.3 V, and `tc` prints one `trim_code`, used at every temperature.
-     - `tc` (CI run) prints one code per run. `make tc_r2_plus3` runs `tc` on a copy with R2 3 % longer; its run was stopped before its box TC and stays listed in `signoff/pending` (`doc/results.md`).
+     - `tc` (CI run) prints one code per run. `make tc_r2_plus3` (tt, 3.3 V, schematic core with R2 3 % longer, on the tree of 8ac6d0b) trimmed the copy to code 11 and 1.002 V at 27 °C, and `tc` read 84.6 ppm/°C: VREF rises 14.0 mV from −40 to 125 °C, a slope that the 27 °C trim does not hide. `make tc_mismatch` (tt, 3.3 V, seeds 1 to 5, each trimmed by its own search) read 5.9, 39.4, 31.8, 24.4 and 15.3 ppm/°C, so three of five parts miss 20 ppm/°C (`doc/results.md`; listed in `signoff/pending` as tc_mismatch).
    * - 25
      - The spread budget undercounted the npn.
      - yes

@@ -47,7 +47,7 @@ CWPDB PDB VSS 40f
 + U1_H U2_H U3_H U4_H U5_H U6_H UB1_H UB2_H UB3_H UB4_H UB5_H UB6_H CORE_OK_H AVDD VSS
 * core, start-up and ladder
 XCORE VREF VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS bgr_core
-XSTART VG VPD VCAS OTA VBN VREF CORE_OK_H PD PDB AVDD VSS startup
+XSTART VG VPD VCAS OTA VBN VBT VREF CORE_OK_H PD PDB AVDD VSS startup
 XLAD VREF T1 T2 T3 T4 T5 T6 VRC VSS ladder
 
 * segment comparators, V_BE tap against ladder taps

@@ -1,5 +1,5 @@
 * startup: core detector, output-headroom check, kick and core_ok
-.subckt startup VG VPD VCAS OTA VBN IOUT CORE_OK PD PDB AVDD VSS
+.subckt startup VG VPD VCAS OTA VBN VBT IOUT CORE_OK PD PDB AVDD VSS
 
 * reference leg: rhigh 8 Mohm into an NMOS diode, 0.1 uA at 1.8 V to 0.35 uA at 3.6 V
 * it holds K low while the core is at zero current; a leg of stacked diodes starved to zero
@@ -112,8 +112,37 @@ XMCS1 CL1 KG OTA AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMCS2 CL CORE_OK CL1 AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCL VG VG CL AVDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* core_ok = NOR(KB, HDD, PD, HNB), buffered
-XMO0P O0 HNB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* first-stage headroom: the OTA's load-side cascode needs its drain D, AVDD less a load's VSG, above
+* its source FA, which sits within 20 mV of VBT at every corner. On a 10 ms AVDD ramp at 125 C the
+* other checks passed at AVDD 0.78 V (ff) and 0.9 V (tt), where D = FA and the first stage had no
+* gain, so core_ok rose with VREF at 0.3 V. A replica of half the first stage (100 nA at 27 C)
+* rebuilds FA and compares AVDD less a load's VSG with it. Its FR was within 13 mV of FA at 40 us of
+* core_start.sp (ss 1.8 V -40 C, tt 3.3 V 27 C, ff 3.6 V 125 C, schematic).
+* tail replica from VG, 5 nA; pair replica on VBT at the pair's density gives TR, about TL
+XRT TR VG AVDD AVDD sg13_hv_pmos w=0.3u l=72u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRP VSS VBT TR TR sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode replica on TR gives FR, about FA; sink replica at the real sinks' density, on their bias
+XRC AVDD TR FR VSS sg13_hv_nmos w=4.2u l=2u as=1.43p ad=1.43p ps=8.88u pd=8.88u
+XRS FR VBN VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* detection: a PMOS from AVDD with its gate on FR, at 1.2 times a load's current density, against
+* the sink replica's current: HR rises once D would clear FA by a few tens of mV (49 mV, at AVDD
+* 1.42 V, ss, 125 C, in a form with half these currents); at ss, -40 C and 1.8 V the real D clears FA
+* by 99 mV. The replica's sinks add 36 um2 to the 690 um2 of gate on the sinks' bias: with 108 um2
+* the loop's phase margin at slow_cold was 59.4 deg, with 36 um2 61.0, and 62.3 without the replica
+XRQ HR FR AVDD AVDD sg13_hv_pmos w=1u l=59u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRR HR VBN VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* in power-down TR, FR and HR go to VSS, where the next start expects them: FR left at AVDD took
+* 25 us to fall through the sink replica at 3.6 V and held core_ok back
+XRTPD TR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRFPD FR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRHPD HR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMI5P HRB HR AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMI5N HRB HR VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* core_ok = NOR(KB, HDD, PD, HNB, HRB), buffered
+XMO6P O6 HRB AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMO6N OKB HRB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMO0P O0 HNB O6 AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMO0N OKB HNB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMO1P O1 KB O0 AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u
 XMO2P O2 HDD O1 AVDD sg13_hv_pmos w=0.9u l=0.45u as=0.31p ad=0.31p ps=2.48u pd=2.48u

@@ -8,7 +8,7 @@ Vt1 TRIM_H1 0 0
 Vt2 TRIM_H2 0 0
 Vt3 TRIM_H3 0 {vdd}
 Xcore VREF VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD 0 bgr_core
-Xsu VG VPD VCAS OTA VBN VREF CORE_OK PD PDB AVDD 0 startup
+Xsu VG VPD VCAS OTA VBN VBT VREF CORE_OK PD PDB AVDD 0 startup
 Xlad VREF T1 T2 T3 T4 T5 T6 VRC 0 ladder
 Cload VREF 0 2p
 Vmx BRK VGA DC 0 AC 0

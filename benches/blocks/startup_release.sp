@@ -12,7 +12,7 @@ Vt3 TRIM_H3 0 {vdd}
 Vvg VGS 0 PWL(0 {vdd-0.3} 10u {vdd-0.3} 210u {vdd-1.25})
 Rvg VGS VG 1k
 Xcore VREF VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD 0 bgr_core
-Xsu VG VPD VCAS OTA VBN VREF CORE_OK PD PDB AVDD 0 startup
+Xsu VG VPD VCAS OTA VBN VBT VREF CORE_OK PD PDB AVDD 0 startup
 Xlad VREF T1 T2 T3 T4 T5 T6 VRC 0 ladder
 Cload VREF 0 2p
 .control

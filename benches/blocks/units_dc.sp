@@ -12,7 +12,7 @@ Vt3 TRIM_H3 0 PWL(0 0 0.5u {vdd})
 Ven EN 0 PWL(0 0 0.5u {vdd})
 Venb ENB 0 0
 Xcore VREF VG VG VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD 0 bgr_core
-Xsu VG VPD VCAS OTA VBN VREF CORE_OK PD PDB AVDD 0 startup
+Xsu VG VPD VCAS OTA VBN VBT VREF CORE_OK PD PDB AVDD 0 startup
 Xlad VREF T1 T2 T3 T4 T5 T6 VRC 0 ladder
 Xu1 EN ENB VPT VG O1 AVDD 0 unit_cold wt=0.150u lt=64u wp=0.90u lp=64u
 Xu2 EN ENB VPT VG O2 AVDD 0 unit_cold wt=0.340u lt=64u wp=1.191u lp=64u

@@ -11,7 +11,7 @@ The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by
 
 VBN itself is half a mirror unit into a small NMOS diode. Its sinks' gates are the only large devices on it.
 
-`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode, 0.1 µA at 1.8 V to 0.35 µA at 3.6 V) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While the detector reads "off", the kick sinks from VG three reference legs plus twenty times the amount by which one reference leg exceeds a copy of half a mirror unit, so its large part fades out as the mirror approaches its operating point instead of waiting for the detector, which sees the core only through node A. Meanwhile OTA is held by a wide PMOS diode a little above the point where the second stage's PMOS conducts, the kick feeds the OTA's sink bias and the cascode bias of Q3 and Q4, and a floor of a third of a reference leg sits under VBN until `core_ok`. From the kick's end until `core_ok` a PMOS diode keeps OTA within a threshold of VG, so the first stage has little to slew (doc/failures/startup-overshoot.md). `core_ok` also waits for two checks: a copy of the second stage's PMOS must conduct (the loop holds VG), and a PMOS from VG to IOUT must not (the output mirror has headroom).
+`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode, 0.1 µA at 1.8 V to 0.35 µA at 3.6 V) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While the detector reads "off", the kick sinks from VG three reference legs plus twenty times the amount by which one reference leg exceeds a copy of half a mirror unit, so its large part fades out as the mirror approaches its operating point instead of waiting for the detector, which sees the core only through node A. Meanwhile OTA is held by a wide PMOS diode a little above the point where the second stage's PMOS conducts, the kick feeds the OTA's sink bias and the cascode bias of Q3 and Q4, and a floor of a third of a reference leg sits under VBN until `core_ok`. From the kick's end until `core_ok` a PMOS diode keeps OTA within a threshold of VG, so the first stage has little to slew (doc/failures/startup-overshoot.md). `core_ok` also waits for three checks: a copy of the second stage's PMOS must conduct (the loop holds VG), a PMOS from VG to IOUT must not (the output mirror has headroom), and a replica of half the OTA's first stage must show its load-side cascode room to work (AVDD less a load's VSG above the rebuilt fold node, which sits at about VBT). Without the third, `core_ok` rose at AVDD 0.78 V on a slow supply ramp at 125 °C while the first stage had no gain (doc/failures/slow-ramp-headroom.md). The replica runs all the time and draws 100 nA at 27 °C.
 
 The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its bottom resistor RC (40 kΩ) takes the units' current. Each unit subtracts ratioed copies of I_PTAT (from VPT) and of the total (from VGU) and mirrors the positive remainder into RC, so its current is zero at its own threshold. VGU is the units' own copy of the mirror gate (a quarter-size mirror unit through an NMOS mirror into a diode), because a unit that switches kicks the gates it hangs on, and on VG that moved VREF by 9 mV for 15 µs (doc/failures/unit-switch-kick.md).
 
@@ -32,27 +32,30 @@ The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its b
 
 ## Results
 
-The figures are from the schematic. `make blocks` ran every block bench once with `scripts/blockrun.py` at nine crossings of process, supply and temperature (tt 3.3 V 27 °C; slow_cold ss 1.8 V −40 °C; fast_hot ff 3.6 V 125 °C; slow_cold_hv ss 3.6 V −40 °C; fast_hot_lv ff 1.8 V 125 °C; sf and fs at 1.8 V, each at −40 and 125 °C), on the circuit of commit 9b50dc7.
+The figures are from the schematic. The block benches of `make blocks` ran once with `scripts/blockrun.py` at nine crossings of process, supply and temperature (tt 3.3 V 27 °C; slow_cold ss 1.8 V −40 °C; fast_hot ff 3.6 V 125 °C; slow_cold_hv ss 3.6 V −40 °C; fast_hot_lv ff 1.8 V 125 °C; sf and fs at 1.8 V, each at −40 and 125 °C), six at a time, on the working tree that became the commit after 8ac6d0b (the start-up with its first-stage replica).
 
 Start-up of the core with the start-up block and the ladder (`core_start.sp`, PD released after AVDD is up, units off, code 8), VREF averaged over 35 to 40 µs and the time at which `core_ok` rises:
 
 | Crossing | VREF | `core_ok` |
 |---|---|---|
-| tt | 0.9987 V | 8.9 µs |
-| slow_cold | 0.9970 V | 12.2 µs |
-| fast_hot | 0.9886 V | 8.5 µs |
-| slow_cold_hv | 1.0007 V | 9.1 µs |
-| fast_hot_lv | 0.9883 V | 10.3 µs |
-| sf, −40 °C | 0.9963 V | 9.8 µs |
-| sf, 125 °C | 0.9879 V | 11.9 µs |
-| fs, −40 °C | 0.9962 V | 9.5 µs |
-| fs, 125 °C | 0.9853 V | 11.4 µs |
+| tt | 0.9992 V | 9.1 µs |
+| slow_cold | 0.9974 V | 12.3 µs |
+| fast_hot | 0.9888 V | 8.8 µs |
+| slow_cold_hv | 1.0010 V | 9.3 µs |
+| fast_hot_lv | 0.9881 V | 10.6 µs |
+| sf, −40 °C | 0.9968 V | 9.8 µs |
+| sf, 125 °C | 0.9874 V | 12.2 µs |
+| fs, −40 °C | 0.9969 V | 9.6 µs |
+| fs, 125 °C | 0.9850 V | 11.7 µs |
 
-The comparator (`comparator.sp`) switched with 2.6 to 3.5 mV of hysteresis at every crossing but one, under 0.005 mV of systematic offset, and woke within 7.8 µs; at sf and 125 °C its hysteresis fell to 1.4 mV. `dvdd_sense.sp` and `level_shift.sp` passed their own checks at every crossing (no failed checks, level-up delays 0.4 to 3.4 ns, static currents under 1 nA).
+The comparator (`comparator.sp`) switched with 2.6 to 3.6 mV of hysteresis at every crossing but one, under 0.005 mV of systematic offset, and woke within 7.8 µs; at sf and 125 °C its hysteresis fell to 1.4 mV at one threshold. `dvdd_sense.sp` passed its own checks at every crossing (no failed checks), and `level_shift.sp` gave delays of 0.43 to 3.4 ns. `startup_release.sp` released the kick at 40 to 78 % of the balance-point current with 16 to 33 mV of restoring drive, above the architecture's 35 to 65 % at tt, slow_cold, slow_cold_hv and fs −40 °C (69 to 78 %).
+
+`slow_ramp.sp` (10 ms AVDD ramp to the crossing's own supply, READY taken 36 µs after `core_ok`'s last rise) gave 0.225 % (fast_hot, 3.6 V), 0.054 % (slow_cold_hv), 0.088 % (fast_hot_lv), 0.136 % (sf, −40 °C), 0.071 % (sf, 125 °C), 0.014 % (fs, −40 °C) and 0.056 % (fs, 125 °C), with `core_ok`'s last rise at AVDD 1.53 to 1.75 V. The row slow_ramp_settled is taken at 1.8 V and 125 °C, where the sign-off run on the extracted core is the reference.
 
 What did not run or failed:
 
-- `loop_core.sp` found no operating point at any crossing. It pins VG with the start-up block free, and the start-up's switches, controlled by `core_ok` and the detector, give that point several solutions. The whole-macro `loop` bench holds `core_ok` high and is the loop's reference (row loop_phase_margin and loop_gain_margin).
-- `startup_release.sp` found no operating point at the four −40 °C crossings, for the same reason; at 27 and 125 °C the core released with VREF at 0.38 to 0.66 V of a slow V_SG ramp.
-- `slow_ramp.sp` (10 ms AVDD ramp to the crossing's supply) gave a VREF error 36 µs after `core_ok` of 0.065 % (slow_cold), 0.005 % (slow_cold_hv) and 0.27 % (fs, −40 °C), but 15.7 % at tt, where `core_ok` rose at AVDD 1.34 V with VREF at 0.52 V, and every 125 °C crossing stopped with a timestep too small on Q1 after `core_ok` had risen below 0.3 V of AVDD. Read against half of DVDD, as `level_down` reads it, and run at 1.8 V and 125 °C as its row asks, `core_ok` still rose at AVDD 0.78 V (fast_hot) and 1.03 V (slow_cold) with VREF at 0.31 to 0.33 V. The row slow_ramp_settled is listed in `signoff/pending`.
-- `units_dc.sp` stopped with a timestep too small on Q1 at 11.7 µs at fs and −40 °C; at the other crossings the units forced on gave 20 to 60 nA at −40 °C for the first cold unit and under 10 nA at 125 °C for the first hot unit.
+- `slow_ramp.sp` stopped with a timestep too small on Q1 at tt (4.89 ms, AVDD 1.61 V, just after `core_ok` first rose) and at slow_cold (9.06 ms, AVDD 1.63 V, as the core started), so neither has a figure; at fast_hot (3.6 V, 125 °C) its 0.225 % is above the row's 0.2 %, a supply the row does not take.
+- `core_start.sp` run once more at ss, 1.8 V and 125 °C, a crossing outside the nine, for 100 µs: `core_ok` at 13.4 µs, VREF 0.9614 V at 35 to 40 µs, 0.9937 V at 50 µs and 0.9976 V at 60 µs against 0.9985 V at 100 µs. READY comes about 35 µs after `core_ok` (`wake`), so a wake-up there would be about 0.5 % low at READY. No sign-off corner is at ss and 125 °C.
+- `loop_core.sp` found no operating point at any crossing (ngspice: transient operating point failed, timestep too small). It pins VG with the start-up block free, and the start-up's switches, controlled by `core_ok` and the detector, give that point several solutions. The whole-macro `loop` bench holds `core_ok` high and is the loop's reference (rows loop_phase_margin, loop_gain_margin and loop_operating_points).
+- `startup_release.sp` found no operating point at sf and −40 °C, for the same reason.
+- `units_dc.sp` ran at every crossing and temperature: with the units forced on, the first cold unit gave 2 to 14 nA and the third 28 to 58 nA at −40 °C, and the first hot unit 0.03 to 17 nA at 125 °C. Its VREF, sampled at 25 to 30 µs, was still settling at ss, 1.8 V, 125 °C (0.49 V; 0.999 V at 100 µs in a longer copy of the deck).
