@@ -131,11 +131,12 @@ XRS FR VBN VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * the loop's phase margin at slow_cold was 59.4 deg, with 36 um2 61.0, and 62.3 without the replica
 XRQ HR FR AVDD AVDD sg13_hv_pmos w=1u l=59u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRR HR VBN VSS VSS sg13_hv_nmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* in power-down TR, FR and HR go to VSS, where the next start expects them: FR left at AVDD took
-* 25 us to fall through the sink replica at 3.6 V and held core_ok back
+* in power-down TR and FR go to VSS, where the next start expects them: FR left at AVDD took 25 us
+* to fall through the sink replica at 3.6 V and held core_ok back. HR is left to XRQ, which holds it
+* at AVDD while FR is low: pulled to VSS as well, it drew 1.3 to 1.5 uA through XRQ in power-down
+* (row power_down, fast_hot, 3.6 V, 125 C). PD itself holds core_ok low there.
 XRTPD TR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XRFPD FR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XRHPD HR PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI5P HRB HR AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI5N HRB HR VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

@@ -109,12 +109,14 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True):
     for key, value in (tokens or {}).items():
         text = text.replace(key, value)
     bad = simulate(where, name, text)
-    if bad and all(REVERSAL.search(line) for line in bad):
+    for factor in RETRY_STEPS:
+        if not (bad and all(REVERSAL.search(line) for line in bad)):
+            break
         # the analog solver rejected a step after Icarus had run past it; the digital side then saw
-        # its inputs late, so the run is not taken, and is made once more with another largest step
-        print(f"note: {name}: {len(bad)} time reversals in d_cosim; run again with {RETRY_STEP} of the "
+        # its inputs late, so the run is not taken, and is made again with another largest step
+        print(f"note: {name}: {len(bad)} time reversals in d_cosim; run again with {factor} of the "
               f"largest step")
-        bad = simulate(where, name, shorter_step(text, RETRY_STEP))
+        bad = simulate(where, name, shorter_step(text, factor))
     if bad:
         raise RunError(f"{name}: " + "; ".join(bad[:3]))
     return read_wrdata(where / f"{name}.txt")
@@ -122,7 +124,8 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True):
 
 # Icarus' shim in d_cosim prints this when ngspice steps back behind the time that Icarus has reached
 REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
-RETRY_STEP = 0.9
+# one retry at 0.9 left a reversal at fast_hot (startup, 1.8 V) and at slow_cold (tc, 3.6 V, -21 C)
+RETRY_STEPS = (0.9, 0.75, 0.6)
 
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -207,10 +207,17 @@ def test_time_reversal_is_run_again_with_a_shorter_step(tmp_path, monkeypatch, c
     assert "time reversals in d_cosim" in capsys.readouterr().out
 
 
-def test_time_reversal_twice_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, REVERSAL_LINE])
+def test_time_reversal_again_takes_the_next_step(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, REVERSAL_LINE, "done\n"])
+    bench.run("func", "run", controller=False)
+    assert len(decks) == 3 and "0 4.5e-07" in decks[1] and "0 3.75e-07" in decks[2]
+
+
+def test_time_reversal_at_every_step_fails(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE] * 4)
     with pytest.raises(bench.RunError, match="time reversal"):
         bench.run("func", "run", controller=False)
+    assert len(decks) == 4 and "0 3e-07" in decks[3]
 
 
 def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
