@@ -107,8 +107,8 @@ Cases from the second reading
    * - 1
      - On a slow AVDD ramp READY can rise while VREF is still limited by the supply, because `core_ok` compared core currents only.
      - yes
-     - `core_ok` also waits for the loop's regulation (second stage in range) and for output headroom, with the headroom check made stricter (doc/failures/slow-ramp-headroom.md).
-     - Row slow_ramp_settled (own row, `benches/blocks/slow_ramp.sp`, 10 ms ramp to 1.8 V, 125 °C, every process, READY taken 36 µs after `core_ok`; CI run on commit 71aee55): 0.054 % (tt), 0.097 % (slow_cold), 0.008 % (fast_hot), met. The 10 ms ramp on the whole macro is not run (listed).
+     - `core_ok` also waits for the loop's regulation (second stage in range) and for output headroom, with the headroom check made stricter, and, since the OTA's rework, for a replica of half its first stage to show the load-side cascode room to work (doc/failures/slow-ramp-headroom.md).
+     - Row slow_ramp_settled (own row, `benches/blocks/slow_ramp.sp`, 10 ms ramp to 1.8 V, 125 °C, every process, READY taken 36 µs after `core_ok`'s last rise; CI run, extracted core): 0.069 % (tt), 0.048 % (slow_cold), 0.091 % (fast_hot), met, with `core_ok` last rising at AVDD 1.727 to 1.744 V. Before the replica, `core_ok` rose at AVDD 0.78 V (ff) with VREF at 0.3 V. The 10 ms ramp on the whole macro is not run (listed).
    * - 2
      - Trim steps of 3 mV cover only 1.4 to 2.4 sigma of the spread.
      - yes
@@ -146,19 +146,19 @@ The first transistor-level cut of the whole macro was read as a design review: i
      - After 20 µs of power-down the second wake-up took 71.5 µs at slow_cold.
      - serious
      - `wake` prints `ready_us` for both wake-ups, and every node that the start-up and the core leave to float in power-down (the reference leg's diode, the cascode bias, the load mirror's gate, the tail's bias) is driven to the value the first start sees.
-     - Row wake, both wake-ups at every corner (CI run): 41.5 and 40.5 µs at tt, 55.5 and 49.5 µs at slow_cold, 41.5 and 42.5 µs at fast_hot.
+     - Row wake, both wake-ups at every corner (CI run): 41.5 and 40.5 µs at tt, 55.5 and 50.5 µs at slow_cold, 42.5 and 43.5 µs at fast_hot.
    * - 16
      - READY rose on a wrong VREF during an AVDD ramp.
      - With EN high and a 100 µs ramp, VREF was 17 to 20 % high when READY rose.
      - serious
-     - OTA reworked into a folded cascode with a PMOS common-source second stage, so the Miller capacitor joins AVDD-referred nodes; nulling resistor moved to the second stage's side; second-stage bias made independent of AVDD (doc/failures/ramp-miller-feedthrough.md, doc/failures/ramp-second-stage-bias.md).
-     - Row wake_settled, ramp case (CI run, extracted core): 0.023 % at slow_cold, but 0.53 % at tt and 0.93 % at fast_hot, where READY rises while AVDD still ramps and the extracted couplings of the first stage carry the ramp into VREF; unmet and listed (doc/failures/ramp-extracted-parasitics.md). The schematic read 0.194 % at tt.
+     - OTA reworked into a folded cascode with a PMOS common-source second stage, so the Miller capacitor joins AVDD-referred nodes; nulling resistor moved to the second stage's side; second-stage bias made independent of AVDD (doc/failures/ramp-miller-feedthrough.md, doc/failures/ramp-second-stage-bias.md). On the drawn core the first stage's AVDD-referred trunks and fold strips lie side by side, and a 35 fF MIM from AVDD to B cancels the rest of VREF's term in dAVDD/dt.
+     - Row wake_settled, ramp case (CI run, extracted core): 0.010 % at tt, 0.022 % at slow_cold and 0.192 % at fast_hot, met, with 0.008 % to spare at fast_hot. On the first drawn core it read 0.53 % at tt and 0.93 % at fast_hot, where the extracted couplings of the first stage carried the ramp into VREF; the drawn core's trunk and fold order and 35 fF from AVDD to B took the term out (doc/failures/ramp-extracted-parasitics.md; `make ramp_ac`, on the tree of 8ac6d0b: +0.13 mV at tt, −0.81 mV at slow_cold, +0.89 mV at fast_hot on the 100 µs ramp).
    * - 17
      - Spread 3.73 %.
      - The OTA's weak-inversion NMOS loads gave 2.9 mV of input offset.
      - serious
      - Sinks and loads at a gm/ID of 4.3 to 4.7 against 22 for a 64/8 µm pair; the npn arrays stay at 8 and 64 units (see the case 25 row below).
-     - Row spread (CI run): 1.49 % on 30 seeds, met, with 1.1 % not reached; the table of shares is in `doc/results.md`.
+     - Row spread (CI run on 584734c): 1.490 % on 30 seeds, met, with 1.1 % not reached; on the samples that the start-up's new instances gave 1.625 % (CI run on 0c3defc) and 1.666 % (CI run on f0f536e), not met, and listed in `signoff/pending`. The table of shares is in `doc/results.md`.
    * - 18
      - Nothing noticed a second operating point of the loop.
      - A stronger kick latched VREF at 1.3 to 1.8 V; degenerated loads locked it at 3.1 V.
@@ -176,7 +176,7 @@ The first transistor-level cut of the whole macro was read as a design review: i
      - A downstream LDO copies both.
      - moderate
      - `wake` prints the peak of VREF in each wake-up and its jump when EN falls. The start-up was reworked (doc/failures/startup-overshoot.md), but the peak is still above 1.05 V at tt and fast_hot.
-     - `vref_peak_first_v`, `vref_peak_second_v`, `vref_peak_ramp_v` and `vref_jump_at_pd_mv` of `wake` (CI run, extracted core): first wake-up 1.73 V at tt, 1.05 V at slow_cold and 1.59 V at fast_hot, jumps of 20 to 40 mV; above 1.05 V, recorded and not met.
+     - `vref_peak_first_v`, `vref_peak_second_v`, `vref_peak_ramp_v` and `vref_jump_at_pd_mv` of `wake` (CI run, extracted core): first wake-up 1.81 V at tt, 1.08 V at slow_cold and 1.52 V at fast_hot, second 1.39, 1.00 and 1.58 V, jumps of 23 to 51 mV when EN falls; above 1.05 V, recorded and not met.
    * - 21
      - CI printed only part of the pending list.
      - Keys without a colon never appeared in the CI log.
@@ -221,9 +221,9 @@ Review of the revised plan
      - A `tc` sweep in 5 K steps costs more than all of CI.
      - yes
      - Nine temperatures: both ends and the middle of each segment (−40, −34, −21, −5, 45, 94, 108, 120, 125 °C); the model's 1 K sweep carries what lies between.
-     - CPU seconds of `tc` in `doc/results.md` (CI run): 2,300 to 3,100 a run of nine points on the extracted core, a point at −40 °C about three times one at 125 °C.
+     - CPU seconds of `tc` in `doc/results.md` (CI run): 1,820 to 3,400 a run of nine points on the extracted core, a point at −40 °C about three times one at 125 °C.
    * - 27
      - The wake-up counts cannot meet 30 µs, and the ramp case has no EN edge to time.
      - yes
      - The ramp case is judged by wake_settled alone; `wake` prints `core_ok` and READY times of each case.
-     - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run): `core_ok` 4.7 to 11.2 µs after EN, READY 40.5 to 55.5 µs; the stretch row wake_stretch stays missed and listed.
+     - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run): `core_ok` 5.1 to 11.3 µs after EN, READY 40.5 to 55.5 µs; the stretch row wake_stretch stays missed and listed.

@@ -19,33 +19,33 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitance only, with the coupling capacitors under 1 fF moved to ground by `scripts/reduce_extraction.py`) and every other cell from its schematic. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Every bench but the spread's trims its own part first, as a tester would: a separate ngspice run of the analog part alone (no controller, no level shifters) at 27 °C and 3.3 V starts the part with 2 pF on VREF and holds codes 0, 8 and 15 in turn, each sampled once VREF has moved less than 0.1 mV over 2 µs. R1's trim segments are binary, so VREF(code) = a + b / (c0 − code), and the three values fix a, b and c0. The bench takes the code whose predicted VREF is nearest 1.000 V, prints it as `trim_code` and keeps it at every supply and temperature of its own run, as a part is trimmed once. No bench reads what another wrote. The spread is taken at code 8. `doc/results.md` has every figure of every run, with the CPU seconds.
 
-Figures from `signoff run` in `.ci/run` on commit 584734c, on a clean clone (extracted core; 78 min 53 s and 30,220 CPU seconds on 8 cores). Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise. That run ended in SIGNOFF FAIL for one reason beyond the listed rows: at slow_cold the `loop` bench printed the figures below, but its note quoted ngspice's error line from the pinned operating point, which it had left for the node-voltage one, and signoff reads such a line as the run's failure. The note names no error line since bcb1d1c.
+Figures from `signoff run` in `.ci/run` on commit f0f536e, on a clean clone (extracted core; 76 min 36 s and 31,854 CPU seconds of bench commands on 8 cores), which ended in SIGNOFF OPEN: every failed row is on the pending list. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00057 V | | | met |
 | function | 0.99 to 1.01 V | 1.00057 V | 0.99821 V | 0.99374 V | met |
-| tc, box method, −40 to 125 °C | 20 ppm/°C | 12.36 / 17.25 | 20.59 / 26.58 | 8.56 / 14.05 | not met at slow_cold, listed |
-| tc_typical_stretch (3.3 V) | 8 ppm/°C | 10.01 | | | missed (stretch), listed |
-| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.49 % | | | met |
+| tc, box method, −40 to 125 °C | 20 ppm/°C | 12.36 / 17.25 | 20.56 / 26.49 | 8.56 / 14.20 | not met at slow_cold, listed |
+| tc_typical_stretch (3.3 V) | 8 ppm/°C | 10.00 | | | missed (stretch), listed |
+| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.666 % | | | not met, listed (1.490 % on an earlier sample) |
 | line, 1.8 to 3.6 V | 0.4 %/V | 0.070 | 0.033 | 0.196 | met |
-| iq, READY high | 7 µA | 6.15 µA | | | met |
-| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 14.7 / 6.6 nA | 12.1 / 3.6 nA | 25.9 / 17.9 nA | met |
-| wake, EN to READY, first / second wake-up | 60 µs | 41.5 / 40.5 µs | 55.5 / 49.5 µs | 41.5 / 42.5 µs | met |
-| wake_stretch | 25 µs | 41.5 µs | 55.5 µs | 42.5 µs | missed (stretch), listed |
-| wake_settled, first / second wake-up / 100 µs AVDD ramp | 0.2 % | 0.003 / 0.002 / 0.53 % | 0.023 / 0.023 / 0.023 % | 0.016 / 0.013 / 0.93 % | not met in the ramp case, listed |
-| loop_phase_margin | 45° | 56.7° | 63.6° | 55.2° | met |
-| loop_gain_margin | 10 dB | 14.3 dB | 11.9 dB | 20.2 dB | met |
+| iq, READY high | 7 µA | 6.25 µA | | | met |
+| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 14.8 / 6.6 nA | 12.1 / 3.6 nA | 26.0 / 17.9 nA | met |
+| wake, EN to READY, first / second wake-up | 60 µs | 41.5 / 40.5 µs | 55.5 / 50.5 µs | 42.5 / 43.5 µs | met |
+| wake_stretch | 25 µs | 41.5 µs | 55.5 µs | 43.5 µs | missed (stretch), listed |
+| wake_settled, first / second wake-up / 100 µs AVDD ramp | 0.2 % | 0.005 / 0.003 / 0.010 % | 0.022 / 0.022 / 0.022 % | 0.015 / 0.012 / 0.192 % | met |
+| loop_phase_margin | 45° | 54.5° | 61.0° | 53.7° | met |
+| loop_gain_margin | 10 dB | 14.2 dB | 12.7 dB | 20.7 dB | met |
 | loop_operating_points (own row) | exactly 1 | 1 | 1 | 1 | met |
 | startup, 1 µs and 100 µs AVDD ramps, EN high | 0.95 to 1.05 V | 0.9996 to 1.0005 V | 0.9980 to 0.9983 V | 0.9937 to 0.9959 V | met |
-| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | no value | no value | no value | not met, listed |
+| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.069 % | 0.048 % | 0.091 % | met |
 | model, logic_bench, logic_reset, flow_drc, flow_antenna, flow_setup, flow_hold | | | | | not built yet, listed |
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
-The wake-up above is the `func` run at tt of the same CI run; VREF goes off the top of the plot. On the extracted core VREF peaks at 1.73 V (tt) and 1.59 V (fast_hot) in the first wake-up (`wake`), at the hand-over from the start-up's kick to the loop, and drops by 20 to 40 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
+The wake-up above is the `func` run at tt of the same CI run; VREF goes off the top of the plot. On the extracted core VREF peaks at 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up (`wake`), at the hand-over from the start-up's kick to the loop, and drops by 23 to 51 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
 
-Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md); `wake_settled` in the AVDD ramp case at tt and fast_hot, where READY rises while AVDD still moves and the extracted couplings of the first stage carry the ramp into VREF (doc/failures/ramp-extracted-parasitics.md); and `slow_ramp_settled`. The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md), and `spread`, which sits at about its limit: the same 30 seeds read 1.490, 1.625 and 1.666 % as the start-up's instances changed the mismatch draws (doc/failures/spread-ota-load-offset.md). On five mismatch parts at tt, each trimmed at 27 °C on its own, the box TC was 5.9 to 39.4 ppm/°C, three of them above 20 (`make tc_mismatch`, doc/results.md, listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
 The drawn core is 288.7 × 166.7 µm (48,124 µm², `signoff run signoff/bgr_core.toml`); it passes DRC, LVS and its own row of output current at the three corners.
 

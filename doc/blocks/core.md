@@ -32,7 +32,7 @@ The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its b
 
 ## Results
 
-The figures are from the schematic. The block benches of `make blocks` ran once with `scripts/blockrun.py` at nine crossings of process, supply and temperature (tt 3.3 V 27 °C; slow_cold ss 1.8 V −40 °C; fast_hot ff 3.6 V 125 °C; slow_cold_hv ss 3.6 V −40 °C; fast_hot_lv ff 1.8 V 125 °C; sf and fs at 1.8 V, each at −40 and 125 °C), six at a time, on the working tree that became the commit after 8ac6d0b (the start-up with its first-stage replica).
+The figures are from the schematic. The block benches of `make blocks` ran once with `scripts/blockrun.py` at nine crossings of process, supply and temperature (tt 3.3 V 27 °C; slow_cold ss 1.8 V −40 °C; fast_hot ff 3.6 V 125 °C; slow_cold_hv ss 3.6 V −40 °C; fast_hot_lv ff 1.8 V 125 °C; sf and fs at 1.8 V, each at −40 and 125 °C), six at a time, on the tree of commit 0c3defc (the start-up with its first-stage replica).
 
 Start-up of the core with the start-up block and the ladder (`core_start.sp`, PD released after AVDD is up, units off, code 8), VREF averaged over 35 to 40 µs and the time at which `core_ok` rises:
 

@@ -20,4 +20,6 @@ Attempt 2: a replica of half the first stage in `startup` (tail from VG, pair on
 
 What that run then showed: `core_ok`'s first rise takes the floor off the OTA's bias and opens the handover clamp, VREF rings by up to 15 mV, the output-headroom check trips again, and `core_ok` falls and rises once or twice more within 15 to 40 µs. VREF 36 µs after the first rise was 1.44 % (tt), 0.15 % (ss) and 1.20 % (ff) off. Each fall of `core_ok` resets the controller (asynchronous assertion), so READY can follow only the last rise: the bench now takes that one, and prints the first as `ok_first_ms`. Taken from the last rise, the bench gives 0.069 % (tt), 0.048 % (ss) and 0.091 % (ff) (`signoff sim slow_ramp`, extracted core). The chatter has no hysteresis to stop it; it is harmless to READY, which stays low through it.
 
+A slip in that cut: HR was also pulled to VSS in power-down, where FR is low and XRQ conducts, so power-down drew 1.28 to 1.49 µA (row power_down, CI run on 0c3defc). HR is now left to XRQ in power-down, where PD holds `core_ok` low by itself: 26.0 and 17.9 nA at fast_hot (CI run on f0f536e).
+
 Bench: steps of at most 0.2 µs in `slow_ramp.sp`. With 2 µs ngspice stopped with a timestep too small on Q1 at 5.7 ms at ss, 125 °C, where the start-up relaxes below the first stage's headroom; with 0.2 µs the run completed. The same deck under `blockrun.py` (schematic core) still stops at tt and ff; under `signoff sim` (extracted core) all three corners completed.

@@ -26,4 +26,4 @@ Two more directions were tried briefly. Loads in strong inversion (2/40 µm) lef
 
 Fix: the OTA was reworked into a folded cascode whose offset-setting devices (the NMOS sinks and the PMOS loads) run at a gm/ID of 4.3 to 4.7, against 22 for the input pair, which is 64/8 µm. With mismatch on one group at a time (analog part at tt, code 8, ten seeds each) the pair gave 0.25 mV of input offset, the sinks 0.25 mV, the loads 0.10 mV and every other OTA device together 0.02 mV. The spread of the whole macro is in `doc/results.md`.
 
-Later: the row read 1.490 % on 30 seeds (CI run on 584734c) and 1.625 % on the same seeds after the start-up gained its first-stage replica (CI run on 0c3defc). The replica adds no DC path into the core, but its instances change which mismatch draw falls to which device after them; the two samples' VREFs correlate 0.66. The spread sits at about the limit, and one sample of 30 cannot show it met. The next step in the share table is the npn: 16 and 128 units, with the V_BE shift that the design review's case 25 counts.
+Later: the row read 1.490 % on 30 seeds (CI run on 584734c), then 1.625 % and 1.666 % on the same seeds after the start-up gained its first-stage replica (CI runs on 0c3defc and f0f536e). The replica adds no DC path into the core, but its instances change which mismatch draw falls to which device after them; the two samples' VREFs correlate 0.66. The spread sits at about the limit, and one sample of 30 cannot show it met. The next step in the share table is the npn: 16 and 128 units, with the V_BE shift that the design review's case 25 counts.
