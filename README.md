@@ -45,9 +45,9 @@ Figures from `signoff run` in `.ci/run` on commit f0f536e, on a clean clone (ext
 
 The wake-up above is the `func` run at tt of the same CI run; VREF goes off the top of the plot. On the extracted core VREF peaks at 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up (`wake`), at the hand-over from the start-up's kick to the loop, and drops by 23 to 51 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
 
-Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md), and `spread`, which sits at about its limit: the same 30 seeds read 1.490, 1.625 and 1.666 % as the start-up's instances changed the mismatch draws (doc/failures/spread-ota-load-offset.md). On five mismatch parts at tt, each trimmed at 27 °C on its own, the box TC was 5.9 to 39.4 ppm/°C, three of them above 20 (`make tc_mismatch`, doc/results.md, listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md), and `spread`, which sits at about its limit: the same 30 seeds read 1.490, 1.625 and 1.666 % as the start-up's instances changed the mismatch draws (doc/failures/spread-ota-load-offset.md). On five mismatch parts at tt, each trimmed at 27 °C on its own, the box TC was 5.9 to 39.4 ppm/°C, three of them above 20 (`make tc_mismatch` at tt and 3.3 V on the tree of 8ac6d0b, extracted core; doc/results.md, listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
-The drawn core is 288.7 × 166.7 µm (48,124 µm², `signoff run signoff/bgr_core.toml`); it passes DRC, LVS and its own row of output current at the three corners.
+The drawn core is 288.7 × 166.7 µm (48,124 µm², `signoff run signoff/bgr_core.toml` in the CI run on f0f536e); in that run it passed DRC, LVS and its own row of output current at the three corners.
 
 ## Sign-off
 
@@ -62,7 +62,7 @@ make sim
 make test
 ```
 
-Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it takes about 80 minutes on 8 cores. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
+Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
 
 These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/` (folders in lower case, as ngspice lowercases the controller's path), and write its figures to `figures.txt` there:
 
