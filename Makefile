@@ -9,7 +9,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro ramp_ac layout extraction layout_signoff spread_shares clean
+	model model_sweeps datasheet_plots logic flow trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro ramp_ac layout extraction layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -39,6 +39,32 @@ spread:
 
 wake_corners:
 	signoff sim $(CONFIG) wake --corner $(CORNERS)
+
+# the Verilog-A model fitted at each corner and held against the transistors (each corner about 2,500 CPU s)
+model: extraction
+	signoff sim $(CONFIG) model --corner $(CORNERS)
+
+# the fitted models of a model run (make model, or the sign-off run's build/signoff/kapseg/spec/model) through
+# 1 K sweeps at every supply and a thousand mismatch samples from ten seeds of core_tc.sp
+MODEL_RUN ?= build/signoff/kapseg.sim.model/spec/model
+model_sweeps:
+	$(PYTHON) scripts/model_sweeps.py $(MODEL_RUN)/tt/kapseg_model.params $(MODEL_RUN)/slow_cold/kapseg_model.params \
+	  $(MODEL_RUN)/fast_hot/kapseg_model.params --seeds 10 --samples 1000
+
+# the datasheet's curves from a sign-off run and the model's sweeps
+SIGNOFF_SPEC ?= build/signoff/kapseg/spec
+datasheet_plots:
+	$(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_SPEC) build/model_sweeps doc
+
+# the controller: its SystemVerilog bench and reset test in Icarus, and the stock OpenROAD flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+doc/kapseg_ctrl_layout.png: build/flow/results/ihp-sg13g2/kapseg_ctrl/base/6_final.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@ -rd size=600
 
 # the analog part over temperature with every unit held off, at each corner
 core_tc:

@@ -383,29 +383,31 @@ TC_QUIET = 15e-6
 TC_HOLD = 0.2e-3
 
 
+def tc_point(code, temp):
+    """VREF of the whole macro at TEMP after a wake-up at CODE."""
+    # READY comes by about 56 us at every corner; a point is taken only once no unit has switched
+    # for 15 us and VREF holds within 0.2 mV over the window, so a late switch gets a longer run
+    for stop in (70e-6, 100e-6, 130e-6):
+        time, (vref, ready, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
+                                          tokens={"TSTOP": f"{stop * 1e6:g}u"})
+        window = (stop - 5e-6, stop)
+        try:
+            t_ready = ready_time(time, ready, 1e-6)
+        except measure.MeasureError:
+            continue
+        level = float(env("SIGNOFF_DVDD")) / 2
+        switched = any(measure.toggles_after(time, unit, level, stop - TC_QUIET) for unit in units)
+        if t_ready < window[0] - 1e-6 and not switched and measure.span(time, vref, *window) <= TC_HOLD:
+            return measure.average(time, vref, *window)
+    raise RunError(f"READY did not rise, or VREF did not settle, by {stop * 1e6:.0f} us at {temp} C")
+
+
 def tc():
     code = trim_search()
 
-    def one(temp):
-        # READY comes by about 56 us at every corner; a point is taken only once no unit has switched
-        # for 15 us and VREF holds within 0.2 mV over the window, so a late switch gets a longer run
-        for stop in (70e-6, 100e-6, 130e-6):
-            time, (vref, ready, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
-                                              tokens={"TSTOP": f"{stop * 1e6:g}u"})
-            window = (stop - 5e-6, stop)
-            try:
-                t_ready = ready_time(time, ready, 1e-6)
-            except measure.MeasureError:
-                continue
-            level = float(env("SIGNOFF_DVDD")) / 2
-            switched = any(measure.toggles_after(time, unit, level, stop - TC_QUIET) for unit in units)
-            if t_ready < window[0] - 1e-6 and not switched and measure.span(time, vref, *window) <= TC_HOLD:
-                return measure.average(time, vref, *window)
-        raise RunError(f"READY did not rise, or VREF did not settle, by {stop * 1e6:.0f} us at {temp} C")
-
     # two temperatures at a time, each ngspice on one thread: signoff runs eight benches side by side
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:
-        values = list(pool.map(one, TC_TEMPS))
+        values = list(pool.map(lambda temp: tc_point(code, temp), TC_TEMPS))
     for temp, value in zip(TC_TEMPS, values):
         print(f"vref_at_{'m' if temp < 0 else ''}{abs(temp)}c_v = {value:.6f}")
     print(f"tc_ppm = {measure.box_tc_ppm(TC_TEMPS, values):.3f}")
@@ -578,9 +580,15 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m kapseg.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
+    return run_bench(BENCHES[argv[1]])
+
+
+def run_bench(body, errors=(RunError, measure.MeasureError)):
+    """Run BODY; print an error and return 1 if it raises one of ERRORS, else print the CPU seconds of
+    every simulation and return 0."""
     try:
-        BENCHES[argv[1]]()
-    except (RunError, measure.MeasureError) as error:
+        body()
+    except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

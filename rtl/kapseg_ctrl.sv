@@ -49,7 +49,10 @@ module kapseg_ctrl #(
   endfunction
 
   // reset synchroniser
-  assign reset_request_n = en & core_ok;
+  // A procedure, not a continuous assignment: always_comb runs once at time zero after every always
+  // procedure has started, so the flops see the fall of a reset that is low from the start. An assign
+  // can settle first, and Icarus then left every output X until the first clock edge.
+  always_comb reset_request_n = en & core_ok;
 
   always_ff @(posedge clk or negedge reset_request_n)
     if (!reset_request_n) reset_sync <= '0;

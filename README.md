@@ -55,14 +55,14 @@ The project needs `signoff`, the sign-off command installed on every machine, wh
 
 ## Setup and use
 
-On a fresh machine with the kit under `$PDK_ROOT`, and ngspice, Icarus Verilog, KLayout and `signoff` on the PATH:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog, OpenVAF, KLayout, Yosys, OpenROAD and `signoff` on the PATH, and OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default):
 
 ```
 make sim
 make test
 ```
 
-Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`.
+Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`. `make model` runs the model bench at the three corners, and `make model_sweeps` then takes the fitted models through 1 K sweeps and a thousand mismatch samples (doc/model.md). `make logic` runs the controller's SystemVerilog bench and reset test (doc/controller.md), and `make flow` takes the controller through the stock OpenROAD flow (doc/flow.md).
 
 These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/` (folders in lower case, as ngspice lowercases the controller's path), and write its figures to `figures.txt` there:
 
@@ -84,10 +84,13 @@ The trim run draws mismatch as the macro does: kapseg/bench.py puts grounded cop
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top level `kapseg.spice` |
 | `rtl/kapseg_ctrl.sv` | the controller, run in ngspice through d_cosim and Icarus |
+| `model/kapseg.va` | the behavioural model of the macro, compiled with OpenVAF, and `kapseg/fit.py`, `kapseg/model.py`, which fit it and hold it against the transistors |
+| `benches/logic/` | the controller's self-checking SystemVerilog bench and its Icarus reset test, run by `kapseg/logic.py` |
+| `flow/kapseg_ctrl/` | the controller's design files for the stock OpenROAD flow, run by `scripts/flow.py` |
 | `benches/runs/` | the decks of the whole-macro benches, run by `kapseg/bench.py` |
 | `benches/blocks/` | the block benches, run by `scripts/blockrun.py` |
 | `kapseg/` | the benches' driver and the measurements (box TC, line regulation, settling, average current, trim choice, loop margins, the ramp term of a low-frequency response) |
 | `scripts/gmid.py` | gm/ID and V_BE tables swept out of ngspice, for sizing |
 | `layout/` | the layout script of `bgr_core` and the KLayout script that makes its PCells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block descriptions and their results (`doc/blocks/`), every bench's figures (`doc/results.md`), the design review and the failure notes |
+| `doc/` | the datasheet (`doc/datasheet.md`), the model, the controller and its flow, block descriptions and their results (`doc/blocks/`), every bench's figures (`doc/results.md`), the design review and the failure notes |
