@@ -43,7 +43,8 @@ SETTLED = 0.1e-3
 # model_comparator.sp runs one group of comparators at a temperature inside its thresholds
 COMPARATOR_TEMPS = {COLD_UNITS: -14, HOT_UNITS: 102}
 
-JOBS = 2
+# four runs at a time: signoff starts this bench after the others, whose runs are ending by then
+JOBS = 4
 # READY's promise: VREF within 0.2 % of its final value
 READY_ERROR = 0.002
 
@@ -137,24 +138,21 @@ def devices_run():
     return temps, rc * 1e6
 
 
-LINE_LEVELS = ((60e-6, 1.8), (85e-6, 2.4), (110e-6, 3.0), (135e-6, 3.6))
+LINE_SUPPLIES = (1.8, 2.4, 3.0, 3.6)
 
 
-def line_run(code, temp):
-    """VREF against AVDD around the corner's supply, line (V/V) and line2 (V/V^2), from the end of each
-    AVDD level."""
-    time, (vref, avdd), _ = started_run("model_line", "model_line", code, temp, {})
-    supplies, values = [], []
-    for end, level in LINE_LEVELS:
-        supply = measure.value_at(time, avdd, end - SAMPLE)
-        if abs(supply - level) > 1e-3:
-            raise RunError(f"model_line: AVDD {supply:.3f} V before {end * 1e6:g} us, not {level} V")
-        if measure.span(time, vref, end - 2 * SAMPLE, end) > SETTLED:
-            raise RunError(f"model_line: VREF not settled at AVDD {level} V")
-        supplies.append(supply)
-        values.append(measure.average(time, vref, end - SAMPLE, end))
+def line_run(code, temp, supply):
+    """VREF of the analog part started at AVDD SUPPLY, taken at UNITS_ON."""
+    time, (vref,), _ = started_run("model_line", f"model_line_{supply:g}v", code, temp, {"SUPPLY": f"{supply:g}"})
+    if measure.span(time, vref, UNITS_ON - 2 * SAMPLE, UNITS_ON) > SETTLED:
+        raise RunError(f"model_line: VREF not settled at AVDD {supply:g} V")
+    return measure.average(time, vref, UNITS_ON - SAMPLE, UNITS_ON)
+
+
+def supply_terms(values):
+    """line (V/V) and line2 (V/V^2) of VREF at LINE_SUPPLIES, about the corner's supply."""
     vdd = float(env("SIGNOFF_VDD"))
-    line2, line, _ = np.polyfit(np.asarray(supplies) - vdd, values, 2)
+    line2, line, _ = np.polyfit(np.asarray(LINE_SUPPLIES) - vdd, values, 2)
     return {"line": float(line), "line2": float(line2)}
 
 
@@ -287,7 +285,7 @@ def model():
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         jobs = {t: pool.submit(core_run, code, t) for t in FIT_TEMPS}
         devices = pool.submit(devices_run)
-        line = pool.submit(line_run, code, corner_temp)
+        lines = [pool.submit(line_run, code, corner_temp, supply) for supply in LINE_SUPPLIES]
         cores = {t: job.result() for t, job in jobs.items()}
         temps_dev, rc_dev = devices.result()
 
@@ -300,7 +298,7 @@ def model():
         for group, job in comparator_jobs.items():
             for k, trip in zip(group, job.result()):
                 trips[k] = trip
-        supply = line.result()
+        supply = supply_terms([job.result() for job in lines])
 
     wake_temp = min(FIT_TEMPS, key=lambda t: abs(t - corner_temp))
     params, notes = fit_model(code, search_codes, search_values, cores, temps_dev, rc_dev, supply, trips,

@@ -47,4 +47,4 @@ The figures are from the schematic (the RTL in Icarus with kit standard cells at
 
 The CPU time is about 3 to 5 s per 100 us of simulated time, including about 0.5 s of loading. Most of it is the kit MOS models, not Icarus. CLK should reach `ctrl` with edges of about 10 ns: driving it from a kit buffer made the same run four to five times slower, because every clock edge then switches a cell.
 
-Not run in ngspice: the slow_cold_hv and fast_hot_lv crossings, a stuck comparator bit, and `core_ok` dropping while READY is high. Icarus alone was run with a throwaway testbench, which is not part of the project, for the four-sample rule, a hot word, a bubble while READY is high, EN and `core_ok` dropping, and X on the outputs with EN high at time zero. It found no fault. Stuck bits were not run anywhere.
+Not run in ngspice: the slow_cold_hv and fast_hot_lv crossings, a stuck comparator bit, and `core_ok` dropping while READY is high. The RTL alone has its own self-checking bench and reset test in Icarus (doc/controller.md), which cover stuck bits at the −40, 27 and 125 °C words, `core_ok` dropping while READY is high, and X or Z on the outputs after reset. The reset test found a time-zero race in the RTL (doc/failures/ctrl-reset-time-zero.md). `ctrl.sp` at tt, run again with the RTL before and after that fix, gave the same figures with both, but its `recover_us` measure failed with both, and its `ready_us` read 40.5 µs against the 38.50 µs above. The cause was not looked into; the 130 µs run may end before READY's second rise.
