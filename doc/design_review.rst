@@ -48,7 +48,7 @@ The plan was reviewed before design work by reading it against the specification
      - On a 100 µs ramp READY rose at 27 µs with AVDD at 0.97 V.
      - serious
      - `core_ok` holds the controller in reset until the detector, the output headroom and the loop regulation all pass.
-     - `wake`, case with a 100 µs AVDD ramp and EN high from t = 0, under wake_settled (CI run on commit 71aee55): 17.2 % (tt), 0.011 % (slow_cold) and 19.6 % (fast_hot). READY now follows the regulation, but VREF is 17 % high for as long as AVDD ramps, because the Miller capacitor carries Cc·dAVDD/dt into the first stage (doc/failures/ramp-miller-feedthrough.md). Row wake_settled is listed. The Icarus reset test (row logic_reset, `benches/logic/kapseg_ctrl_reset_tb.sv`) runs seven controllers from time zero, among them EN high from time zero with `core_ok` rising 4.3 µs later and EN toggled before the first clock edge. On the RTL as it was, six of the seven left the outputs X (2,156 unknown bits), because the reset request was a continuous assignment that Icarus settled before the flops waited for its fall; with the request in `always_comb` none did (0 of 2,239 checks, CI_RUN; doc/failures/ctrl-reset-time-zero.md).
+     - `wake`, case with a 100 µs AVDD ramp and EN high from t = 0, under wake_settled (CI run on commit 71aee55): 17.2 % (tt), 0.011 % (slow_cold) and 19.6 % (fast_hot). READY now follows the regulation, but VREF is 17 % high for as long as AVDD ramps, because the Miller capacitor carries Cc·dAVDD/dt into the first stage (doc/failures/ramp-miller-feedthrough.md). Row wake_settled is listed. The Icarus reset test (row logic_reset, `benches/logic/kapseg_ctrl_reset_tb.sv`) runs seven controllers from time zero, among them EN high from time zero with `core_ok` rising 4.3 µs later and EN toggled before the first clock edge. On the RTL as it was, six of the seven left the outputs X (2,156 unknown bits), because the reset request was a continuous assignment that Icarus settled before the flops waited for its fall; with the request in `always_comb` none did (0 of 2,239 checks, CI run on ec82b29; doc/failures/ctrl-reset-time-zero.md).
    * - 7
      - The OTA inputs sit on R2 taps of 0.3 to 0.55 MΩ loaded by the input pair and six comparator gates, a pole in the same decade as the mirror-gate pole.
      - Phase margin at 30° or below 0°.
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reading it against the specification
      - C1 stuck at 0 or C6 stuck at 1 lets READY rise with one unit missing.
      - moderate
      - The design states what the word check covers; each stuck case is to be benched.
-     - The controller's SystemVerilog bench (row logic_bench) holds each of the 36 cases, every bit stuck at 0 and at 1 at the −40, 27 and 125 °C words, to what the controller does: 18 leave the word unchanged, 14 keep READY low, and 4 raise READY with one unit wrong (C1 = 0 at −40 °C, C6 = 1 at 125 °C, C3 = 1 and C4 = 0 at 27 °C), as doc/controller.md states. The bench counted 0 failures in 206 cases (CI_RUN), and 36 with a planted bubble in the thermometer check.
+     - The controller's SystemVerilog bench (row logic_bench) holds each of the 36 cases, every bit stuck at 0 and at 1 at the −40, 27 and 125 °C words, to what the controller does: 18 leave the word unchanged, 14 keep READY low, and 4 raise READY with one unit wrong (C1 = 0 at −40 °C, C6 = 1 at 125 °C, C3 = 1 and C4 = 0 at 27 °C), as doc/controller.md states. The bench counted 0 failures in 206 cases (CI run on ec82b29), and 36 with a planted bubble in the thermometer check.
    * - 13
      - CI time had no margin.
      - About 82 ngspice runs and 23 ms of whole-circuit transient.
@@ -221,7 +221,7 @@ Review of the revised plan
      - A `tc` sweep in 5 K steps costs more than all of CI.
      - yes
      - Nine temperatures: both ends and the middle of each segment (−40, −34, −21, −5, 45, 94, 108, 120, 125 °C); the model's 1 K sweep carries what lies between.
-     - CPU seconds of `tc` in `doc/results.md` (CI run): 1,820 to 3,400 a run of nine points on the extracted core, a point at −40 °C about three times one at 125 °C.
+     - CPU seconds of `tc` in `doc/results.md` (CI run): 1,820 to 3,400 a run of nine points on the extracted core, a point at −40 °C about three times one at 125 °C. The model bench (row model, CI run on ec82b29) holds the fitted model within 0.43 mV of the whole macro at −40, −21, 27, 108 and 125 °C at every corner, and `make model_sweeps` takes it through 1 K steps (doc/model.md).
    * - 27
      - The wake-up counts cannot meet 30 µs, and the ramp case has no EN edge to time.
      - yes

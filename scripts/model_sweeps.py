@@ -96,16 +96,28 @@ def corner_sweeps(runs):
                   f"{measure.box_tc_ppm(temps, vref):.2f} |")
 
 
-def seed_run(seed, temp, code):
-    """core_tc.sp on the schematic at tt and TEMP, with the kit's mismatch drawn from SEED (None: none)."""
-    command = [sys.executable, str(ROOT / "scripts" / "blockrun.py"), str(ROOT / "benches/blocks/core_tc.sp"), "tt",
-               "--temp", str(temp), "--param", f"code={code}"]
-    command += ["--mismatch", "--seed", str(seed), "--tag", f"_model_seed{seed}"] if seed else ["--tag", "_model_nominal"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
+def seed_run(seed, temp, code, reuse=False):
+    """core_tc.sp on the schematic at tt and TEMP, with the kit's mismatch drawn from SEED (None: none).
+    REUSE reads the log of an earlier run of the same case instead, where one completed."""
+    tag = f"_model_seed{seed}" if seed else "_model_nominal"
     names = ["vref_v", "va_v", "vb_v", "ve2_v", "vbt_v"] + [f"t{k}_v" for k in range(1, 7)]
-    if result.returncode != 0 or any(name not in figures for name in names):
-        raise SweepError(f"core_tc seed {seed} at {temp} C failed: {result.stderr.strip()[:300]}")
+    log = ROOT / "build/blocks/core_tc" / f"tt_3.3V_{temp:g}C{tag}" / "run.log"
+    if reuse:
+        deck = log.parent / "run.sp"
+        if not log.is_file() or not deck.is_file() or f".param code={code}" not in deck.read_text():
+            raise SweepError(f"no earlier run of seed {seed} at {temp} C and code {code} in {log.parent}")
+        text = log.read_text()
+    else:
+        command = [sys.executable, str(ROOT / "scripts" / "blockrun.py"), str(ROOT / "benches/blocks/core_tc.sp"), "tt",
+                   "--temp", str(temp), "--param", f"code={code}", "--tag", tag]
+        command += ["--mismatch", "--seed", str(seed)] if seed else []
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SweepError(f"core_tc seed {seed} at {temp} C failed: {result.stderr.strip()[:300]}")
+        text = result.stdout
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M))
+    if any(name not in figures for name in names):
+        raise SweepError(f"core_tc seed {seed} at {temp} C gave no {[n for n in names if n not in figures][0]}")
     return {name[:-2]: float(figures[name]) for name in names}
 
 
@@ -151,11 +163,11 @@ def apply(base, delta):
     return params
 
 
-def mismatch(base, seeds, samples, jobs):
+def mismatch(base, seeds, samples, jobs, reuse=False):
     code = int(round(base["code_fit"]))
     runs = [(seed, temp) for seed in [None] + list(range(1, seeds + 1)) for temp in SEED_TEMPS]
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda job: seed_run(job[0], job[1], code), runs))
+        results = list(pool.map(lambda job: seed_run(job[0], job[1], code, reuse), runs))
     table = {}
     for (seed, temp), result in zip(runs, results):
         table.setdefault(seed, {})[temp] = result
@@ -170,17 +182,7 @@ def mismatch(base, seeds, samples, jobs):
     rng = np.random.default_rng(20261226)
     drawn = rng.multivariate_normal(np.zeros(len(keys)), np.cov(matrix, rowvar=False), size=samples,
                                     method="svd")
-    parts = [apply(base, dict(zip(keys, row))) for row in drawn]
-
-    # untrimmed VREF at code 8, and the three codes of the 27 C search, all at 27 C and 3.3 V
-    instances = [(f"p{j}c{c}", part, c, 3.3) for j, part in enumerate(parts) for c in TRIM_CODES]
-    _, values = simulate("mismatch_trim", instances, "dc temp 27 27 1")
-    at_codes = np.array([v[0] for v in values]).reshape(samples, len(TRIM_CODES))
-    untrimmed = at_codes[:, TRIM_CODES.index(8)]
-    codes = [measure.nearest_trim_code(TRIM_CODES, row)[0] for row in at_codes]
-    trimmed = [(f"p{j}", part, c, 3.3) for j, (part, c) in enumerate(zip(parts, codes))]
-    temps, curves = simulate("mismatch_tc", trimmed, "dc temp -40 125 1")
-    tcs = np.array([measure.box_tc_ppm(temps, curve) for curve in curves])
+    untrimmed, codes, tcs = trimmed_parts("mismatch", [apply(base, dict(zip(keys, row))) for row in drawn])
     np.savetxt(OUT / "mismatch.csv", np.column_stack([untrimmed, codes, tcs]), delimiter=",", fmt="%.7g",
                header="vref_code8_v,trim_code,tc_ppm")
     print(f"samples = {samples}")
@@ -191,21 +193,51 @@ def mismatch(base, seeds, samples, jobs):
     print(f"tc_over_20_pct = {np.mean(tcs > 20) * 100:.1f}")
     print(f"codes_at_limit = {sum(c in (0, 15) for c in codes)}")
 
+    # each group's shifts alone, the others held at zero
+    print("| shifts alone | spread (%) | TC median (ppm/C) | TC 95th percentile (ppm/C) |")
+    print("|---|---|---|---|")
+    for label, group in SHARE_GROUPS.items():
+        mask = np.array([any(key.startswith(prefix) for prefix in group) for key in keys])
+        untrimmed, _, tcs = trimmed_parts(f"share_{group[0].rstrip('_')}",
+                                          [apply(base, dict(zip(keys, row * mask))) for row in drawn])
+        print(f"| {label} | {untrimmed.std(ddof=1) / untrimmed.mean() * 100:.3f} | {np.median(tcs):.2f} | "
+              f"{np.percentile(tcs, 95):.2f} |")
+
+
+# ptat_offset holds the npn pair's ratio error as well as the OTA's offset, as both move V(R1)
+SHARE_GROUPS = {"Q1's V_BE (vbe0)": ("vbe0",), "offsets at B and across R1 (os0, ptat_offset)": ("os0", "ptat_offset"),
+                "core weights (gain_vbe, gain_ptat)": ("gain_",), "thresholds": ("threshold",)}
+
+
+def trimmed_parts(label, parts):
+    """Each part's VREF at code 8, its code from the 27 C search at 3.3 V, and its box TC at that code."""
+    instances = [(f"p{j}c{c}", part, c, 3.3) for j, part in enumerate(parts) for c in TRIM_CODES]
+    _, values = simulate(f"{label}_trim", instances, "dc temp 27 27 1")
+    at_codes = np.array([v[0] for v in values]).reshape(len(parts), len(TRIM_CODES))
+    untrimmed = at_codes[:, TRIM_CODES.index(8)]
+    codes = [measure.nearest_trim_code(TRIM_CODES, row)[0] for row in at_codes]
+    trimmed = [(f"p{j}", part, c, 3.3) for j, (part, c) in enumerate(zip(parts, codes))]
+    temps, curves = simulate(f"{label}_tc", trimmed, "dc temp -40 125 1")
+    return untrimmed, codes, np.array([measure.box_tc_ppm(temps, curve) for curve in curves])
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("params", nargs="+", type=pathlib.Path,
                         help="kapseg_model.params of the model bench, one per corner; the first is tt")
-    parser.add_argument("--seeds", type=int, default=10)
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds; 0 leaves the mismatch samples out")
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--reuse-seed-runs", action="store_true",
+                        help="read the seeds' core_tc runs of an earlier call at the same code instead of running them")
     args = parser.parse_args()
     try:
         runs = {path.parent.name: read_params(path) for path in args.params}
         if next(iter(runs)) != "tt":
             raise SweepError("the first params file must be the tt corner's")
         corner_sweeps(runs)
-        mismatch(runs["tt"], args.seeds, args.samples, args.jobs)
+        if args.seeds:
+            mismatch(runs["tt"], args.seeds, args.samples, args.jobs, args.reuse_seed_runs)
     except (SweepError, fit.FitError, measure.MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
