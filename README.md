@@ -19,7 +19,7 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitance only, with the coupling capacitors under 1 fF moved to ground by `scripts/reduce_extraction.py`) and every other cell from its schematic. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Every bench but the spread's trims its own part first, as a tester would: a separate ngspice run of the analog part alone (no controller, no level shifters) at 27 °C and 3.3 V starts the part with 2 pF on VREF and holds codes 0, 8 and 15 in turn, each sampled once VREF has moved less than 0.1 mV over 2 µs. R1's trim segments are binary, so VREF(code) = a + b / (c0 − code), and the three values fix a, b and c0. The bench takes the code whose predicted VREF is nearest 1.000 V, prints it as `trim_code` and keeps it at every supply and temperature of its own run, as a part is trimmed once. No bench reads what another wrote. The spread is taken at code 8. `doc/results.md` has every figure of every run, with the CPU seconds.
 
-Figures from `signoff run` in `.ci/run` on commit ec82b29, on a clean clone (extracted core; 40,503 CPU seconds of bench commands on 8 cores). Its row check ended OPEN after 91 min (19 of 21 rows met, and the two that failed, tc and spread, are on the pending list); its planted-fault checks were still running when these tables were written, so the run's last line is not recorded here. The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the pins, the trim procedure, the wake-up timing and application notes. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from `signoff run` in `.ci/run` on commit ec82b29, on a clean clone (extracted core; 40,503 CPU seconds of bench commands on 8 cores). It ended in SIGNOFF OPEN, with exit 0, after about 98 minutes: 19 of 21 rows met, the two that failed (tc and spread) on the pending list, and all three planted faults of the macro caught. The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the pins, the trim procedure, the wake-up timing and application notes. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ make sim
 make test
 ```
 
-Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e, and the run on ec82b29, with the model bench, the controller's bench and the flow, spent 91 min on its rows alone. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`. `make model` runs the model bench at the three corners, and `make model_sweeps` then takes the fitted models through 1 K sweeps and a thousand mismatch samples (doc/model.md). `make logic` runs the controller's SystemVerilog bench and reset test (doc/controller.md), and `make flow` takes the controller through the stock OpenROAD flow (doc/flow.md).
+Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e, and the run on ec82b29, with the model bench, the controller's bench and the flow, about 98 min. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`. `make model` runs the model bench at the three corners, and `make model_sweeps` then takes the fitted models through 1 K sweeps and a thousand mismatch samples (doc/model.md). `make logic` runs the controller's SystemVerilog bench and reset test (doc/controller.md), and `make flow` takes the controller through the stock OpenROAD flow (doc/flow.md).
 
 These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/` (folders in lower case, as ngspice lowercases the controller's path), and write its figures to `figures.txt` there:
 
