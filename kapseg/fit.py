@@ -23,6 +23,12 @@ def _arrays(*columns):
     return arrays
 
 
+def _least_squares(basis, values):
+    """Coefficients of BASIS's columns that fit VALUES, and the largest residual."""
+    params, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return params, float(np.max(np.abs(values - basis @ params)))
+
+
 def kelvin(temps_c):
     return np.asarray(temps_c, dtype=float) + KELVIN
 
@@ -46,9 +52,8 @@ def fit_vbe(temps_c, values):
     temps_c, values = _arrays(temps_c, values)
     if temps_c.size < 4:
         raise FitError("V_BE needs four temperatures or more")
-    params, *_ = np.linalg.lstsq(vbe_basis(temps_c), values, rcond=None)
-    residual = values - vbe_basis(temps_c) @ params
-    return dict(zip(("vg0", "vbe0", "xti"), params)), float(np.max(np.abs(residual)))
+    params, residual = _least_squares(vbe_basis(temps_c), values)
+    return dict(zip(("vg0", "vbe0", "xti"), params)), residual
 
 
 def quadratic_basis(temps_c):
@@ -62,9 +67,8 @@ def fit_ota_offset(temps_c, values):
     temps_c, values = _arrays(temps_c, values)
     if temps_c.size < 3:
         raise FitError("the offset needs three temperatures or more")
-    params, *_ = np.linalg.lstsq(quadratic_basis(temps_c), values, rcond=None)
-    residual = values - quadratic_basis(temps_c) @ params
-    return {"os0": params[0], "os2": params[1]}, float(np.max(np.abs(residual)))
+    params, residual = _least_squares(quadratic_basis(temps_c), values)
+    return {"os0": params[0], "os2": params[1]}, residual
 
 
 def ota_offset(temps_c, os0, os2):
@@ -82,9 +86,8 @@ def fit_ptat(temps_c, values):
     temps_c, values = _arrays(temps_c, values)
     if temps_c.size < 4:
         raise FitError("the PTAT voltage needs four temperatures or more")
-    params, *_ = np.linalg.lstsq(ptat_basis(temps_c), values, rcond=None)
-    residual = values - ptat_basis(temps_c) @ params
-    return dict(zip(("ptat_n", "ptat_offset", "ptat_bow"), params)), float(np.max(np.abs(residual)))
+    params, residual = _least_squares(ptat_basis(temps_c), values)
+    return dict(zip(("ptat_n", "ptat_offset", "ptat_bow"), params)), residual
 
 
 def ptat(temps_c, ptat_n, ptat_offset, ptat_bow):
@@ -98,9 +101,8 @@ def fit_core(ctat, ptat_values, vref):
     if vref.size < 4:
         raise FitError("the core needs four temperatures or more")
     basis = np.column_stack([ctat, ptat_values, np.ones_like(vref)])
-    params, *_ = np.linalg.lstsq(basis, vref, rcond=None)
-    residual = vref - basis @ params
-    return dict(zip(("gain_vbe", "gain_ptat", "offset"), params)), float(np.max(np.abs(residual)))
+    params, residual = _least_squares(basis, vref)
+    return dict(zip(("gain_vbe", "gain_ptat", "offset"), params)), residual
 
 
 def fit_resistor(temps_c, values):
