@@ -9,7 +9,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: python_packages sim test pytest signoff tc spread wake_corners core_tc startup_seeds results blocks slow_ramp \
-	model model_sweeps datasheet_plots logic flow trim_scan tc_mismatch tc_r2_plus3 wake_slow_ramp_macro ramp_ac layout extraction layout_signoff spread_shares clean
+	model model_sweeps datasheet_plots logic flow trim_scan tc_compare tc_mismatch tc_r2_plus3 wake_slow_ramp_macro ramp_ac layout extraction layout_signoff spread_shares clean
 
 python_packages:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet gdstk numpy matplotlib pytest
@@ -114,6 +114,15 @@ trim_scan:
 	for corner in tt slow_cold fast_hot; do \
 	  $(PYTHON) scripts/macro_run.py trim_scan $$corner || exit 1; \
 	done
+
+# the tc bench's short runs against the whole-macro points that the bench took before, on the circuit of
+# f0f536e (the core as drawn up to 175cb0c), at tt and at slow_cold, 1.8 V
+TC_WHOLE_MACRO := tests/cases/tc/whole_macro_f0f536e.md
+tc_compare:
+	$(PYTHON) scripts/macro_run.py tc tt
+	$(PYTHON) scripts/macro_run.py tc slow_cold --vdd 1.8
+	$(PYTHON) scripts/tc_compare.py build/macro/tc/tt_3.3v_27c/figures.txt $(TC_WHOLE_MACRO) tt
+	$(PYTHON) scripts/tc_compare.py build/macro/tc/slow_cold_1.8v_-40c/figures.txt $(TC_WHOLE_MACRO) slow_cold_vdd_1.8
 
 # tc at tt and 3.3 V on the first five mismatch seeds of the spread row, each part trimmed on its own
 # one target per seed, so that make -j runs them side by side

@@ -88,8 +88,9 @@ def read_wrdata(path):
     return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
 
 
-def run(deck, name, params=None, temp=None, tokens=None, controller=True):
-    """Simulate benches/runs/DECK with the given .param values; return its wrdata file's columns."""
+def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=True):
+    """Simulate benches/runs/DECK with the given .param values; return its wrdata file's columns. KLU
+    solves every transient; a deck whose operating point is solved first takes Sparse (KLU=False)."""
     where = folder()
     spiceinit(where)
     template = (RUNS / f"{deck}.sp").read_text().splitlines()
@@ -99,7 +100,10 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True):
             f".include {ROOT / 'ip' / 'kapseg.spice'}"]
     if controller:
         head.append(f'.model kapseg_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["{build_controller(where)}"])')
-    head.append(".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16")
+    # KLU for transients: Sparse 1.3 ordered the matrix with four times the fill-in at -40 C as at 125 C,
+    # where its factorisation took half of a run's time (a tc point at -40 C, tt: 386 s against 143 s
+    # with KLU, VREF alike to 0.1 uV). The loop's operating points from node voltages failed with KLU.
+    head.append(".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" + (" klu" if klu else ""))
     if temp is not None:
         head.append(f".temp {temp:g}")
     for key, value in (params or {}).items():
@@ -145,6 +149,40 @@ def shorter_step(text, factor):
 DEAD_CONTROLLER = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file")
 
 
+# ngspice's own counts from a deck's rusage command, kept for every run of the bench
+SOLVER_COUNTS = {"analysis_s": "Total analysis time (seconds)", "timepoints": "Transient timepoints",
+                 "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+STATISTICS = []
+STATISTICS_LOCK = threading.Lock()
+
+
+def solver_statistics(log):
+    """The solver's counts that rusage printed last in LOG, or None where it printed none."""
+    found = {}
+    for key, label in SOLVER_COUNTS.items():
+        values = re.findall(rf"^{re.escape(label)} = (\S+)\s*$", log, re.M)
+        if values:
+            try:
+                found[key] = float(values[-1])
+            except ValueError:
+                raise RunError(f"unread solver count: {label} = {values[-1]}")
+    if not found:
+        return None
+    if len(found) != len(SOLVER_COUNTS):
+        missing = ", ".join(label for key, label in SOLVER_COUNTS.items() if key not in found)
+        raise RunError(f"rusage printed no {missing}")
+    return found
+
+
+def longest_run_note(runs):
+    """A note on the run with the longest analysis among RUNS, (name, counts) pairs."""
+    if not runs:
+        return "note: no run printed the solver's counts"
+    name, counts = max(runs, key=lambda item: item[1]["analysis_s"])
+    return (f"note: longest run {name}: {counts['analysis_s']:.1f} s of analysis, {counts['timepoints']:.0f} "
+            f"time points, {counts['rejected']:.0f} rejected, {counts['iterations']:.0f} iterations")
+
+
 def simulate(where, name, text):
     """Write and run one deck; return the error lines of its log, or the exit code as one."""
     (where / f"{name}.sp").write_text(text)
@@ -154,6 +192,10 @@ def simulate(where, name, text):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (where / f"{name}.log").write_text(log)
+    statistics = solver_statistics(log)
+    if statistics is not None:
+        with STATISTICS_LOCK:
+            STATISTICS.append((name, statistics))
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()
            or "can not be reused" in line or DEAD_CONTROLLER.search(line)]
@@ -325,9 +367,11 @@ def wake():
     print(f"ready_us = {(ready_second - WAKE_SECOND) * 1e6:.3f}")
     for error in (error_first, error_second, error_ramp):
         print(f"error_at_ready_pct = {error:.4f}")
-    print(f"vref_peak_first_v = {measure.peak(time, vref, WAKE_FIRST, WAKE_OFF):.6f}")
-    print(f"vref_peak_second_v = {measure.peak(time, vref, WAKE_SECOND, time[-1]):.6f}")
-    print(f"vref_peak_ramp_v = {measure.peak(ramp_time, ramp_vref, ramp_time[0], ramp_time[-1]):.6f}")
+    # the first wake-up, the second, the ramp case
+    peaks = (measure.peak(time, vref, WAKE_FIRST, WAKE_OFF), measure.peak(time, vref, WAKE_SECOND, time[-1]),
+             measure.peak(ramp_time, ramp_vref, ramp_time[0], ramp_time[-1]))
+    for peak in peaks:
+        print(f"vref_peak_v = {peak:.6f}")
     print(f"vref_jump_at_pd_mv = {jump * 1e3:.3f}")
     print(f"core_ok_first_us = {(core_ok_first - WAKE_FIRST) * 1e6:.3f}")
     print(f"ready_first_us = {(ready_first - WAKE_FIRST) * 1e6:.3f}")
@@ -372,45 +416,154 @@ def line():
     for v, x in zip(supplies, values):
         print(f"vref_at_{int(round(v * 10))}dv_v = {x:.6f}")
     print(f"reg_pct_per_v = {measure.line_regulation_pct_per_v(supplies, values):.4f}")
+    print(f"max_slope_pct_per_v = {measure.largest_slope_pct_per_v(supplies, values):.4f}")
 
 
 # both ends and the middle of each segment, where the corrected bow peaks; the comparator thresholds
 # are at about -28, -14, 4, 87, 102 and 115 C (ip/ladder.spice), and each middle is rounded down
 TC_TEMPS = [-40, -34, -21, -5, 45, 94, 108, 120, 125]
-# two temperatures at a time; a run outside signoff may set another count in KAPSEG_TC_JOBS
+# the whole macro with its controller at the hot end, where three units are on
+TC_MACRO_TEMP = 125
+# two runs at a time; a run outside signoff may set another count in KAPSEG_TC_JOBS
 TC_JOBS = int(os.environ.get("KAPSEG_TC_JOBS", "2"))
-TC_QUIET = 15e-6
-TC_HOLD = 0.2e-3
+TC_QUIET = 10e-6
+TC_HOLD = 0.02e-3
+TC_WINDOW = 5e-6
+# the units' release in the short runs, about where the controller's hold-off ends after core_ok
+TC_RELEASE = 30e-6
+TC_FIRST = 40e-6
+TC_LAST = 150e-6
+# the whole macro's READY comes by about 56 us at every corner
+TC_MACRO_FIRST = 65e-6
+TC_AGREE = 0.1e-3
+
+
+def settled_top():
+    """The top level as kapseg_settled, whose controller is ctrl_settled of the tc deck: the comparators'
+    word goes straight to the unit enables through kit cells, as the controller sets them once settled."""
+    text = (ROOT / "ip" / "kapseg.spice").read_text()
+    body = re.search(r"^\.subckt kapseg\b.*?^\.ends kapseg\b[^\n]*$", text, re.S | re.M)
+    if body is None:
+        raise RunError("ip/kapseg.spice holds no subcircuit kapseg")
+    top, count = re.subn(r"^(XCTRL\b.*\s)ctrl\s*$", r"\1ctrl_settled", body.group(0), flags=re.M)
+    if count != 1:
+        raise RunError("the top level holds no single controller instance XCTRL of ctrl")
+    top = re.sub(r"^\.subckt kapseg\b", ".subckt kapseg_settled", top, flags=re.M)
+    return re.sub(r"^\.ends kapseg\b", ".ends kapseg_settled", top, flags=re.M)
+
+
+def enables(time, units, at):
+    """The unit enables U1..U6 at AT as a string of six bits, U1 first."""
+    level = float(env("SIGNOFF_DVDD")) / 2
+    return "".join("1" if measure.value_at(time, unit, at) >= level else "0" for unit in units)
+
+
+def settled_value(time, vref, units, stop, after=0.0):
+    """VREF averaged over the run's last window, or None while a unit switched within TC_QUIET of the
+    end or VREF moved by more than TC_HOLD in the window."""
+    level = float(env("SIGNOFF_DVDD")) / 2
+    window = (stop - TC_WINDOW, stop)
+    if any(measure.toggles_after(time, unit, level, max(stop - TC_QUIET, after)) for unit in units):
+        return None
+    if measure.span(time, vref, *window) > TC_HOLD:
+        return None
+    return measure.average(time, vref, *window)
+
+
+def settle_tran(vector, first, last, window, hold, quiet=(), quiet_time=0.0, level=0.0, step="0.2u",
+                largest="0.5u"):
+    """Control lines of a transient that pauses every WINDOW from FIRST on and ends once VECTOR has moved
+    by less than HOLD over the last WINDOW and each of QUIET has swung by less than LEVEL over the last
+    QUIET_TIME, or at LAST. ngspice's stop and resume keep it one run."""
+    lines = [f"let settle_check = {first:.6g}",
+             f"let settle_last = {last:.6g}",
+             "stop when time > $&settle_check",
+             f"tran {step} {last:.6g} 0 {largest}",
+             "while settle_check < settle_last",
+             f"  let settle_from = settle_check - {window:.6g}",
+             f"  meas tran settle_span pp {vector} from=$&settle_from to=$&settle_check"]
+    if quiet:
+        lines.append(f"  let settle_quiet = settle_check - {quiet_time:.6g}")
+        lines += [f"  meas tran settle_q{k} pp {name} from=$&settle_quiet to=$&settle_check"
+                  for k, name in enumerate(quiet)]
+        lines.append("  let settle_swing = " + " + ".join(f"settle_q{k}" for k in range(len(quiet))))
+    else:
+        lines.append("  let settle_swing = 0")
+    lines += [f"  if settle_span < {hold:.6g}",
+              f"    if settle_swing < {level:.6g}" if quiet else "    if settle_swing < 1",
+              "      break",
+              "    end",
+              "  end",
+              f"  let settle_check = settle_check + {window:.6g}",
+              "  delete all",
+              "  stop when time > $&settle_check",
+              "  resume",
+              "end"]
+    return "\n".join(lines)
+
+
+UNITS = [f"v(xdut.u{k})" for k in range(1, 7)]
 
 
 def tc_point(code, temp):
-    """VREF of the whole macro at TEMP after a wake-up at CODE."""
-    # READY comes by about 56 us at every corner; a point is taken only once no unit has switched
-    # for 15 us and VREF holds within 0.2 mV over the window, so a late switch gets a longer run
-    for stop in (70e-6, 100e-6, 130e-6):
-        time, (vref, ready, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp,
-                                          tokens={"TSTOP": f"{stop * 1e6:g}u"})
-        window = (stop - 5e-6, stop)
-        try:
-            t_ready = ready_time(time, ready, 1e-6)
-        except measure.MeasureError:
-            continue
-        level = float(env("SIGNOFF_DVDD")) / 2
-        switched = any(measure.toggles_after(time, unit, level, stop - TC_QUIET) for unit in units)
-        if t_ready < window[0] - 1e-6 and not switched and measure.span(time, vref, *window) <= TC_HOLD:
-            return measure.average(time, vref, *window)
-    raise RunError(f"READY did not rise, or VREF did not settle, by {stop * 1e6:.0f} us at {temp} C")
+    """VREF and the unit enables of the macro at TEMP with the word mapped straight to the units, from one
+    run that ends once VREF holds within TC_HOLD over its last window; no unit may have switched within
+    TC_QUIET of the end."""
+    level = float(env("SIGNOFF_DVDD")) / 2
+    tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", TC_FIRST, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
+                                         TC_QUIET, level),
+              "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{TC_RELEASE + TRIM_EDGE:.9g}",
+              "TC_RELEASE": f"{TC_RELEASE:.9g}"}
+    time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False, tokens=tokens)
+    stop = time[-1]
+    value = settled_value(time, vref, units, stop, after=TC_RELEASE)
+    if value is None:
+        raise RunError(f"VREF did not settle by {stop * 1e6:.1f} us at {temp} C")
+    return value, enables(time, units, stop)
+
+
+def tc_macro_point(code, temp):
+    """VREF and the unit enables of the whole macro with its controller at TEMP after a wake-up at CODE, from
+    one run that ends once VREF holds within TC_HOLD over its last window after TC_MACRO_FIRST; READY must
+    have risen before that window and no unit may have switched within TC_QUIET of the end."""
+    level = float(env("SIGNOFF_DVDD")) / 2
+    tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", TC_MACRO_FIRST, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
+                                         TC_QUIET, level)}
+    time, (vref, ready, *units) = run("tc_macro", f"tc_macro_{temp}", code_params(code), temp=temp, tokens=tokens)
+    stop = time[-1]
+    t_ready = ready_time(time, ready, 1e-6)
+    if t_ready > stop - TC_WINDOW:
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, inside the window that ends at {stop * 1e6:.1f} us")
+    value = settled_value(time, vref, units, stop, after=t_ready)
+    if value is None:
+        raise RunError(f"VREF of the whole macro did not settle by {stop * 1e6:.1f} us at {temp} C")
+    return value, enables(time, units, stop)
+
+
+def temp_label(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp)}c"
 
 
 def tc():
     code = trim_search()
 
-    # two temperatures at a time, each ngspice on one thread: signoff runs eight benches side by side
+    # two ngspice at a time, each on one thread: signoff runs eight benches side by side; the whole macro
+    # goes first, as the longest run
     with concurrent.futures.ThreadPoolExecutor(TC_JOBS) as pool:
-        values = list(pool.map(lambda temp: tc_point(code, temp), TC_TEMPS))
-    for temp, value in zip(TC_TEMPS, values):
-        print(f"vref_at_{'m' if temp < 0 else ''}{abs(temp)}c_v = {value:.6f}")
+        macro = pool.submit(tc_macro_point, code, TC_MACRO_TEMP)
+        points = list(pool.map(lambda temp: tc_point(code, temp), TC_TEMPS))
+        macro_value, macro_word = macro.result()
+    values = [value for value, _ in points]
+    for temp, (value, word) in zip(TC_TEMPS, points):
+        print(f"note: enables U1..U6 at {temp} C: {word}")
+        print(f"vref_at_{temp_label(temp)}_v = {value:.6f}")
     print(f"tc_ppm = {measure.box_tc_ppm(TC_TEMPS, values):.3f}")
+
+    # the whole macro at the hot end must give the same word and VREF
+    value, word = points[TC_TEMPS.index(TC_MACRO_TEMP)]
+    print(f"note: whole macro at {TC_MACRO_TEMP} C: {macro_value:.6f} V, enables {macro_word}")
+    print(f"macro_word_mismatches = {sum(a != b for a, b in zip(word, macro_word))}")
+    print(f"macro_vref_diff_mv = {abs(macro_value - value) * 1e3:.4f}")
 
 
 def startup():
@@ -420,18 +573,34 @@ def startup():
         stop = tramp + 81e-6
         time, (vref, ready) = run("startup", f"startup_{label}", dict(code_params(code), tramp=f"{tramp:g}"),
                                   tokens={"TSTOP": f"{stop:g}"})
-        return measure.average(time, vref, stop - 5e-6, stop)
+        return measure.average(time, vref, stop - 5e-6, stop), measure.peak(time, vref, time[0], stop)
 
     # fast and slow AVDD ramps, one ngspice each, side by side
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        values = list(pool.map(one, ("1us", "100us"), (1e-6, 100e-6)))
-    for value in values:
+        results = list(pool.map(one, ("1us", "100us"), (1e-6, 100e-6)))
+    for value, _ in results:
         print(f"vref_v = {value:.6f}")
+    for _, peak in results:
+        print(f"vref_peak_v = {peak:.6f}")
+
+
+# the spread's sample: VREF averaged over a window in which it moves by at most SPREAD_HOLD
+SPREAD_WINDOW = 5e-6
+SPREAD_HOLD = 0.1e-3
+SPREAD_FIRST = 20e-6
+SPREAD_LAST = 150e-6
 
 
 def spread():
-    time, (vref,) = run("spread", "spread", code_params(8))
-    print(f"vref_v = {measure.average(time, vref, 25e-6, 30e-6):.6f}")
+    tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", SPREAD_FIRST, SPREAD_LAST, SPREAD_WINDOW, 0.8 * SPREAD_HOLD)}
+    time, (vref,) = run("spread", "spread", code_params(8), tokens=tokens)
+    window = (time[-1] - SPREAD_WINDOW, time[-1])
+    moved = measure.span(time, vref, *window)
+    print(f"vref_span_mv = {moved * 1e3:.4f}")
+    if moved > SPREAD_HOLD:
+        raise RunError(f"VREF moved {moved * 1e3:.3f} mV over {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us, "
+                       f"more than {SPREAD_HOLD * 1e3:g} mV")
+    print(f"vref_v = {measure.average(time, vref, *window):.6f}")
 
 
 # the opened loop's slow fall of VG (its start and end), the pin-current floor below which the loop
@@ -487,7 +656,7 @@ def sweep_volts(time, vdd):
 def pinned_ac(deck, code, vg):
     """DECK's AC run with VG pinned through a 1 TH inductor to the transient's VG; the pin must carry
     under LOOP_PIN_NA, which keeps the second stage's current within its linear range."""
-    result = run(deck, deck, dict(code_params(code), vgstart=f"{vg:.9f}"))
+    result = run(deck, deck, dict(code_params(code), vgstart=f"{vg:.9f}"), klu=False)
     log = (folder() / f"{deck}.log").read_text()
     pin = printed(log, "pin_na")
     if abs(pin) > LOOP_PIN_NA:
@@ -496,35 +665,36 @@ def pinned_ac(deck, code, vg):
     return result[0], result[1], log
 
 
+def node_ac(node_deck, code, nodes, vg_end):
+    """NODE_DECK's AC run from the transient's node voltages; its VG must lie within LOOP_MATCH_V of the
+    transient's end."""
+    freq, columns = run(node_deck, node_deck, code_params(code), tokens={"NODESETS": nodesets(nodes)}, klu=False)
+    log = (folder() / f"{node_deck}.log").read_text()
+    vg_offset = printed(log, "vg_op") - vg_end
+    if abs(vg_offset) > LOOP_MATCH_V:
+        raise RunError(f"the AC operating point is not the transient's: VG {vg_offset * 1e3:+.3f} mV from its end")
+    print(f"vg_op_offset_mv = {vg_offset * 1e3:.4f}")
+    return freq, columns, log
+
+
 def closed_loop_ac(pin_deck, node_deck, code):
-    """An AC run at the closed loop's operating point: PIN_DECK pinned to the start-up transient's VG
-    first, and NODE_DECK from the transient's node voltages where the pin fails. Either operating point
-    must hold VG and VREF within LOOP_MATCH_V of the transient's end. Returns the frequency and the
-    deck's columns."""
+    """An AC run at the closed loop's operating point: NODE_DECK from the start-up transient's node voltages
+    first, and PIN_DECK pinned to the transient's VG where that fails. Either operating point must hold VG
+    and VREF within LOOP_MATCH_V of the transient's end. Returns the frequency and the deck's columns."""
     # the closed loop's state at the end of a start-up transient, as the operating point's starting guess
     nodes = folder() / "loop_start_nodes.txt"
     nodes.unlink(missing_ok=True)
     _, (vg_start, vref_start) = run("loop_start", "loop_start", code_params(code))
     if not nodes.exists():
         raise RunError("loop_start wrote no node voltages")
-    pinned = False
+    # the node voltages first: where the pinned point failed, ngspice spent 860 s on it (tt)
     try:
-        freq, columns, log = pinned_ac(pin_deck, code, vg_start[-1])
-    except PinError as error:
-        print(f"note: the pinned operating point is not taken, {error}; it starts from the transient's node voltages")
-    except RunError:
+        freq, columns, log = node_ac(node_deck, code, nodes.read_text(), vg_start[-1])
+    except RunError as error:
         # ngspice's own lines stay in the deck's log: signoff reads an error line in the bench's output as its failure
-        print(f"note: ngspice found no pinned operating point ({pin_deck}.log); it starts from the transient's "
-              f"node voltages")
-    else:
-        pinned = True
-    if not pinned:
-        freq, columns = run(node_deck, node_deck, code_params(code), tokens={"NODESETS": nodesets(nodes.read_text())})
-        log = (folder() / f"{node_deck}.log").read_text()
-        vg_offset = printed(log, "vg_op") - vg_start[-1]
-        if abs(vg_offset) > LOOP_MATCH_V:
-            raise RunError(f"the AC operating point is not the transient's: VG {vg_offset * 1e3:+.3f} mV from its end")
-        print(f"vg_op_offset_mv = {vg_offset * 1e3:.4f}")
+        reason = "VG is not the transient's" if "not the transient's" in str(error) else f"see {node_deck}.log"
+        print(f"note: the operating point from the transient's node voltages is not taken ({reason}); VG is pinned")
+        freq, columns, log = pinned_ac(pin_deck, code, vg_start[-1])
     offset = printed(log, "vref_op") - vref_start[-1]
     if abs(offset) > LOOP_MATCH_V:
         raise RunError(f"the AC operating point is not the transient's: VREF {offset * 1e3:+.3f} mV from its end")
@@ -537,7 +707,10 @@ def loop():
     freq, (mag, phase) = closed_loop_ac("loop_pin", "loop", code)
     figures = measure.loop_margins(freq, mag, phase)
     for key in ("pm_deg", "gm_db", "ugf_hz", "f180_hz", "dc_gain_db", "p1_hz"):
-        print(f"{key} = {figures[key]:.6g}")
+        if np.isfinite(figures[key]):
+            print(f"{key} = {figures[key]:.6g}")
+        else:
+            print(f"note: {key} is not reached in the sweep")
     vdd = float(env("SIGNOFF_VDD"))
     time, (current,) = run("loop_sweep", "loop_sweep", code_params(code))
     volts = sweep_volts(time, vdd)
@@ -591,6 +764,7 @@ def run_bench(body, errors=(RunError, measure.MeasureError)):
     except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(longest_run_note(STATISTICS))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

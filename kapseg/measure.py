@@ -63,6 +63,22 @@ def line_regulation_pct_per_v(supplies, values):
     return (values.max() - values.min()) / mean / span * 100
 
 
+def largest_slope_pct_per_v(supplies, values):
+    """Largest slope of the output between neighbouring supplies, in percent of its mean per volt."""
+    supplies, values = _clean(supplies, values)
+    if len(supplies) < 2:
+        raise MeasureError("a slope needs at least two supplies")
+    order = np.argsort(supplies)
+    supplies, values = supplies[order], values[order]
+    steps = np.diff(supplies)
+    if np.any(steps <= 0):
+        raise MeasureError("two points share one supply")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("output is not positive")
+    return float(np.max(np.abs(np.diff(values)) / steps) / mean * 100)
+
+
 def crossing_time(time, signal, level, rising=True, after=0.0):
     """First time after `after` at which the signal crosses `level` in the given direction."""
     time, signal = _series(time, signal)
@@ -223,7 +239,12 @@ def loop_margins(freq, mag_db, phase_deg):
     pm = 180 + phase[i] + k * (phase[i + 1] - phase[i])
     turn = first_fall(phase, -180.0)
     if turn is None:
-        f180, gm = math.inf, math.inf
+        # the phase never reaches -180 deg in the sweep: the margin is taken as the distance from 0 dB of
+        # the highest peak of the loop gain after the unity crossing, or of its last point
+        f180 = math.inf
+        after = mag_db[i + 1:]
+        peaks = [after[k] for k in range(1, len(after) - 1) if after[k - 1] <= after[k] >= after[k + 1]]
+        gm = -float(max(peaks + [after[-1]]))
     else:
         j, q = turn
         f180 = freq[j] * (freq[j + 1] / freq[j]) ** q

@@ -312,7 +312,7 @@ def model():
     sweep_temps, sweep = model_sweep(osdi, params, code, vdd, dvdd)
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        transistors = list(pool.map(lambda t: bench.tc_point(code, t), COMPARE_TEMPS))
+        transistors = [value for value, _ in pool.map(lambda t: bench.tc_point(code, t), COMPARE_TEMPS)]
 
     errors = []
     for temp, value in zip(COMPARE_TEMPS, transistors):

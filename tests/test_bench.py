@@ -268,9 +268,8 @@ def test_printed_takes_the_last_value():
         bench.printed(log, "pin_na")
 
 
-def test_loop_falls_back_without_echoing_ngspice_errors(tmp_path, monkeypatch, capsys):
-    """A pinned operating point that ngspice cannot find leads to the node-voltage one, and the bench's
-    output, which signoff reads, carries no error line of ngspice."""
+def test_loop_takes_the_node_voltages_first(tmp_path, monkeypatch, capsys):
+    """An operating point from the node voltages that ngspice finds is taken, and the pin is never run."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(bench, "trim_search", lambda: 8)
@@ -283,7 +282,7 @@ def test_loop_falls_back_without_echoing_ngspice_errors(tmp_path, monkeypatch, c
             (tmp_path / "loop_start_nodes.txt").write_text(".ic v(vg) = 0.765\n")
             return np.array([0.0, 1.0]), [np.array([0.7, 0.765]), np.array([0.9, 1.0])]
         if deck == "loop_pin":
-            raise bench.RunError("loop_pin: Error: Transient op failed, timestep too small")
+            raise AssertionError("the pin was run")
         if deck == "loop":
             assert ".nodeset v(vg)=0.765" in tokens["NODESETS"]
             (tmp_path / "loop.log").write_text("vg_op = 0.76501\nvref_op = 1.0001\n")
@@ -310,6 +309,8 @@ def test_ramp_ac_prints_the_offset_on_the_wake_ramp(tmp_path, monkeypatch, capsy
         if deck == "loop_start":
             (tmp_path / "loop_start_nodes.txt").write_text(".ic v(vg) = 2.3\n")
             return np.array([0.0, 1.0]), [np.array([2.0, 2.3]), np.array([0.9, 1.0])]
+        if deck == "ramp_ac_nodes":
+            raise bench.RunError("ramp_ac_nodes: Error: Transient op failed, timestep too small")
         assert deck == "ramp_ac" and params["vgstart"] == "2.300000000"
         (tmp_path / "ramp_ac.log").write_text("pin_na = 12.0\nvref_op = 1.0002\n")
         return freq, [vref.real, vref.imag, off.real, off.imag]
@@ -318,3 +319,194 @@ def test_ramp_ac_prints_the_offset_on_the_wake_ramp(tmp_path, monkeypatch, capsy
     bench.ramp_ac()
     out = capsys.readouterr().out
     assert "ramp_vref_mv = 1.6500" in out and "ramp_ota_offset_uv = 66.00" in out and "pin_na = 12.0" in out
+    # the node voltages' failure is a note, with no error line of ngspice, which signoff would read
+    assert "error" not in out.lower() and "VG is pinned" in out
+
+
+def test_settled_top_swaps_only_the_controller():
+    top = bench.settled_top()
+    source = (bench.ROOT / "ip" / "kapseg.spice").read_text()
+    assert top.startswith(".subckt kapseg_settled ") and top.rstrip().endswith(".ends kapseg_settled")
+    lines = [line for line in top.splitlines() if line.startswith("XCTRL")]
+    assert len(lines) == 1 and lines[0].split()[-1] == "ctrl_settled"
+    # every other instance as in the top level
+    others = [line for line in top.splitlines()[1:-1] if not line.startswith("XCTRL")]
+    assert all(line in source for line in others)
+    assert "XAN " in top and "XLU6 " in top
+
+
+def test_settled_top_needs_one_controller(tmp_path, monkeypatch):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "kapseg.spice").write_text(".subckt kapseg A B\nXAN A B kapseg_analog\n.ends kapseg\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.RunError, match="controller"):
+        bench.settled_top()
+    (tmp_path / "ip" / "kapseg.spice").write_text("* no top\n")
+    with pytest.raises(bench.RunError, match="no subcircuit"):
+        bench.settled_top()
+
+
+RUSAGE_LOG = """Transient iterations = 10
+Transient timepoints = 5
+Rejected timepoints = 1
+Total analysis time (seconds) = 0.5
+Transient iterations = 10851
+Transient timepoints = 3135
+Accepted timepoints = 2185
+Rejected timepoints = 950
+Total analysis time (seconds) = 88.9005
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_statistics_take_the_last_rusage():
+    counts = bench.solver_statistics(RUSAGE_LOG)
+    assert counts == {"analysis_s": 88.9005, "timepoints": 3135, "rejected": 950, "iterations": 10851}
+
+
+def test_solver_statistics_absent_or_garbled():
+    assert bench.solver_statistics("no statistics here\n") is None
+    with pytest.raises(bench.RunError, match="unread"):
+        bench.solver_statistics(RUSAGE_LOG.replace("= 3135", "= many"))
+    with pytest.raises(bench.RunError, match="Rejected timepoints"):
+        bench.solver_statistics("".join(line + "\n" for line in RUSAGE_LOG.splitlines() if "Rejected" not in line))
+
+
+def test_longest_run_note_in_either_order():
+    short = ("short", {"analysis_s": 10.0, "timepoints": 100, "rejected": 1, "iterations": 400})
+    long = ("long", {"analysis_s": 90.0, "timepoints": 3000, "rejected": 900, "iterations": 11000})
+    for runs in ([short, long], [long, short]):
+        note = bench.longest_run_note(runs)
+        assert note.startswith("note: longest run long: 90.0 s") and "900 rejected" in note
+    assert "no run" in bench.longest_run_note([])
+
+
+def test_settle_tran_pauses_and_stops_on_its_window():
+    text = bench.settle_tran("v(VREF)", 20e-6, 150e-6, 5e-6, 1.6e-5)
+    assert "tran 0.2u 0.00015 0 0.5u" in text
+    assert "let settle_check = 2e-05" in text and "stop when time > $&settle_check" in text
+    assert "meas tran settle_span pp v(VREF) from=$&settle_from to=$&settle_check" in text
+    assert "if settle_span < 1.6e-05" in text and "resume" in text
+    assert "let settle_from = settle_check - 5e-06" in text
+
+
+def flat_with_units(toggle_at=None, drift=0.0):
+    time = np.linspace(0, 60e-6, 6001)
+    vref = 1.0 + drift * time / 60e-6
+    units = [np.zeros_like(time) for _ in range(6)]
+    units[3] = np.full_like(time, 1.2)
+    if toggle_at is not None:
+        units[0] = np.where(time > toggle_at, 1.2, 0.0)
+    return time, vref, units
+
+
+def test_settled_value_known_answer(dvdd):
+    time, vref, units = flat_with_units()
+    assert bench.settled_value(time, vref + 0.25, units, 60e-6) == pytest.approx(1.25, abs=1e-9)
+    assert bench.enables(time, units, 60e-6) == "000100"
+
+
+def test_settled_value_refuses_a_late_switch_or_a_drift(dvdd):
+    time, vref, units = flat_with_units(toggle_at=52e-6)
+    assert bench.settled_value(time, vref, units, 60e-6) is None
+    time, vref, units = flat_with_units(toggle_at=45e-6)
+    assert bench.settled_value(time, vref, units, 60e-6) == pytest.approx(1.0)
+    # 0.1 mV over 60 us is 8 uV over the window, 0.5 mV is 42 uV
+    time, vref, units = flat_with_units(drift=0.1e-3)
+    assert bench.settled_value(time, vref, units, 60e-6) is not None
+    time, vref, units = flat_with_units(drift=0.5e-3)
+    assert bench.settled_value(time, vref, units, 60e-6) is None
+
+
+def test_spread_fails_a_sample_still_moving(monkeypatch, capsys):
+    time = np.linspace(0, 40e-6, 4001)
+    moving = 1.0 + 20e-3 * np.exp(-time / 10e-6)
+    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: (time, [moving]))
+    with pytest.raises(bench.RunError, match="moved"):
+        bench.spread()
+    assert "vref_v" not in capsys.readouterr().out
+    still = 1.0 + 2e-3 * np.exp(-time / 2e-6)
+    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: (time, [still]))
+    bench.spread()
+    out = capsys.readouterr().out
+    assert "vref_v = 1.000000" in out and "vref_span_mv = 0.0" in out
+
+
+def test_tc_holds_the_whole_macro_against_the_short_run(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "trim_search", lambda: 8)
+    words = {t: ("111000" if t < -28 else "000111" if t > 115 else "000000") for t in bench.TC_TEMPS}
+    monkeypatch.setattr(bench, "tc_point", lambda code, temp: (1.0 + 1e-6 * temp, words[temp]))
+    monkeypatch.setattr(bench, "tc_macro_point", lambda code, temp: (1.0 + 1e-6 * temp + 0.03e-3, "000011"))
+    bench.tc()
+    out = capsys.readouterr().out
+    assert "macro_word_mismatches = 1" in out and "macro_vref_diff_mv = 0.0300" in out
+    assert "vref_at_m40c_v = 0.999960" in out and "vref_at_125c_v = 1.000125" in out
+    # a straight line of 1 ppm/C
+    assert "tc_ppm = 1.000" in out
+
+
+def test_startup_prints_each_ramps_value_and_peak(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "trim_search", lambda: 8)
+
+    def fake_run(deck, name, params, tokens):
+        stop = float(tokens["TSTOP"])
+        time = np.linspace(0, stop, 20001)
+        # a 1.30 V peak on the fast ramp, 1.02 V on the slow one, both settling to 1.000 V
+        height = 0.30 if name.endswith("1us") else 0.02
+        vref = np.where(time > 5e-6, 1.0 + height * np.exp(-(time - 5e-6) / 5e-6), time / 5e-6 * (1 + height))
+        return time, [vref, np.zeros_like(time)]
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    bench.startup()
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if line.startswith("vref_v")] == ["vref_v = 1.000000"] * 2
+    peaks = [float(line.split("=")[1]) for line in out if line.startswith("vref_peak_v")]
+    assert peaks == [pytest.approx(1.30, abs=1e-3), pytest.approx(1.02, abs=1e-4)]
+
+
+def test_transients_take_klu_and_operating_points_sparse(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, ["done\n", "done\n"])
+    bench.run("func", "run", controller=False)
+    bench.run("func", "run", controller=False, klu=False)
+    options = [[line for line in deck.splitlines() if line.startswith(".options method=gear")] for deck in decks]
+    assert options[0] == [".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 klu"]
+    assert options[1] == [".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"]
+
+
+def test_settle_tran_waits_for_quiet_units():
+    text = bench.settle_tran("v(VREF)", 40e-6, 150e-6, 5e-6, 1.6e-5, ["v(xdut.u1)", "v(xdut.u2)"], 10e-6, 0.6)
+    assert "let settle_quiet = settle_check - 1e-05" in text
+    assert "meas tran settle_q1 pp v(xdut.u2) from=$&settle_quiet to=$&settle_check" in text
+    assert "let settle_swing = settle_q0 + settle_q1" in text
+    assert "    if settle_swing < 0.6" in text
+
+
+def test_loop_pins_vg_where_the_node_voltages_land_elsewhere(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    monkeypatch.setattr(bench, "trim_search", lambda: 8)
+    freq = np.logspace(1, 8, 300)
+    gain = 1e4 / (1 + 1j * freq / 10) / (1 + 1j * freq / 3e5)
+    mag, phase = 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))
+    runs = []
+
+    def fake(deck, name, params=None, tokens=None, **_):
+        runs.append(deck)
+        if deck == "loop_start":
+            (tmp_path / "loop_start_nodes.txt").write_text(".ic v(vg) = 2.5\n")
+            return np.array([0.0, 1.0]), [np.array([2.6, 2.5]), np.array([0.9, 1.0])]
+        if deck == "loop":
+            # the zero-current state: VG near AVDD
+            (tmp_path / "loop.log").write_text("vg_op = 3.55\nvref_op = 0.0\n")
+            return freq, [mag, phase]
+        if deck == "loop_pin":
+            (tmp_path / "loop_pin.log").write_text("pin_na = 3.0\nvref_op = 1.0002\n")
+            return freq, [mag, phase]
+        sweep = np.linspace(20e-6, 420e-6, 50)
+        return sweep, [np.where(sweep < 220e-6, -1e-8, 1e-8)]
+
+    monkeypatch.setattr(bench, "run", fake)
+    bench.loop()
+    out = capsys.readouterr().out
+    assert runs[:4] == ["trim", "loop_start", "loop", "loop_pin"] or runs[:3] == ["loop_start", "loop", "loop_pin"]
+    assert "VG is not the transient's" in out and "pin_na = 3.0" in out and "vref_op_offset_mv = 0.2000" in out

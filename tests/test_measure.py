@@ -169,7 +169,9 @@ def test_loop_margins_two_poles():
     # unity gain near 100 kHz; phase margin 90 - atan(ugf / 1 MHz), about 84 degrees
     assert fig["ugf_hz"] == pytest.approx(99.5e3, rel=0.01)
     assert fig["pm_deg"] == pytest.approx(90 - np.degrees(np.arctan(fig["ugf_hz"] / 1e6)), abs=0.2)
-    assert fig["gm_db"] == np.inf
+    # no -180 deg crossing: the bound is the highest gain after the unity crossing, the sweep's last point
+    assert fig["f180_hz"] == np.inf
+    assert fig["gm_db"] == pytest.approx(-mag[-1], abs=0.01)
     assert fig["dc_gain_db"] == pytest.approx(60.0, abs=0.1)
     assert fig["p1_hz"] == pytest.approx(100.0, rel=0.02)
 
@@ -352,3 +354,38 @@ def test_ramp_term_refuses_a_sweep_that_starts_too_high():
 def test_ramp_term_refuses_garbled_data(freq, real, imag):
     with pytest.raises(measure.MeasureError):
         measure.ramp_term(freq, real, imag)
+
+
+def test_largest_slope_known_answer():
+    # flat to 3.0 V, then 3.5 mV down to 3.6 V: 0.35 % of 1 V over 0.6 V
+    supplies = [1.8, 2.4, 3.0, 3.6]
+    values = [1.0, 1.0, 1.0, 0.9965]
+    mean = np.mean(values)
+    expected = 3.5e-3 / 0.6 / mean * 100
+    assert measure.largest_slope_pct_per_v(supplies, values) == pytest.approx(expected)
+    # the same points in another order, and the steep step first
+    assert measure.largest_slope_pct_per_v(supplies[::-1], values[::-1]) == pytest.approx(expected)
+    assert measure.largest_slope_pct_per_v([1.8, 2.4, 3.0, 3.6], [0.9965, 1.0, 1.0, 1.0]) == pytest.approx(expected)
+    # the whole-range figure hides it: 0.35 % over 1.8 V
+    assert measure.line_regulation_pct_per_v(supplies, values) == pytest.approx(expected / 3)
+
+
+def test_largest_slope_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_slope_pct_per_v([3.3], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_slope_pct_per_v([1.8, 1.8], [1.0, 1.001])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_slope_pct_per_v([1.8, 3.6], [1.0, float("nan")])
+
+
+def test_loop_gain_margin_bound_takes_a_bump_after_unity():
+    freq = np.logspace(1, 8, 1401)
+    mag, phase = _loop(freq, 1000.0, [100.0, 1e6])
+    # a resonance 12 dB below 0 dB at 1 MHz, after the unity crossing, with the phase held above -180
+    bump = np.where((freq > 0.9e6) & (freq < 1.1e6), -12.0 - mag, 0.0)
+    fig = measure.loop_margins(freq, mag + bump, phase)
+    assert fig["gm_db"] == pytest.approx(12.0, abs=0.01)
+    # the same bump at 14 dB reads 14 dB: a factor the other way would read the gain, not its distance
+    bump = np.where((freq > 0.9e6) & (freq < 1.1e6), -14.0 - mag, 0.0)
+    assert measure.loop_margins(freq, mag + bump, phase)["gm_db"] == pytest.approx(14.0, abs=0.01)

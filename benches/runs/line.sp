@@ -23,5 +23,6 @@ CREADY READY 0 20f
 save v(VREF) v(READY) v(AVDD)
 tran 0.2u 200u 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(AVDD)
+rusage all
 .endc
 .end

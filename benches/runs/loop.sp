@@ -43,5 +43,6 @@ let tl = ({$acv}.tv*ti - 1)/({$acv}.tv + ti + 2)
 let mag = db(tl)
 let ph = 180*cph(tl)/pi
 wrdata WRDATA_FILE mag ph
+rusage all
 .endc
 .end

@@ -24,5 +24,6 @@ save v(vg) v(VREF)
 tran 0.2u 150u 0 0.5u
 wrdata WRDATA_FILE v(vg) v(VREF)
 wrnodev loop_start_nodes.txt
+rusage all
 .endc
 .end

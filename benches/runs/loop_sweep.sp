@@ -28,5 +28,6 @@ Vsw VG 0 PWL(0 0 5u {vdd} 20u {vdd} 420u 0)
 save i(vsw)
 tran 0.5u 420u 20u 1u
 wrdata WRDATA_FILE i(vsw)
+rusage all
 .endc
 .end

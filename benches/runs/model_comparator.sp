@@ -30,5 +30,6 @@ CL3 OUT3 0 2f
 save v(RAMP) v(OUT1) v(OUT2) v(OUT3)
 tran 0.1m 410m 0 100u
 wrdata WRDATA_FILE v(RAMP) v(OUT1) v(OUT2) v(OUT3)
+rusage all
 .endc
 .end

@@ -59,5 +59,6 @@ CLOK CORE_OK 0 2f
 save v(VREF) v(xan.vbt) v(xan.t1) v(xan.t2) v(xan.t3) v(xan.t4) v(xan.t5) v(xan.t6) v(CORE_OK) v(xan.xcore.a) v(xan.xcore.b) v(xan.xcore.e2)
 tran 0.2u TSTOP 0 MAXSTEP
 wrdata WRDATA_FILE v(VREF) v(xan.vbt) v(xan.t1) v(xan.t2) v(xan.t3) v(xan.t4) v(xan.t5) v(xan.t6) v(CORE_OK) v(xan.xcore.a) v(xan.xcore.b) v(xan.xcore.e2)
+rusage all
 .endc
 .end

@@ -6,5 +6,6 @@ XLAD TOP T1 T2 T3 T4 T5 T6 VRC 0 ladder
 .control
 dc temp -40 125 5
 wrdata WRDATA_FILE v(VRC)
+rusage all
 .endc
 .end

@@ -28,5 +28,6 @@ CWPDB PDB 0 40f
 save v(VREF)
 tran 0.2u 70.5u 0 MAXSTEP
 wrdata WRDATA_FILE v(VREF)
+rusage all
 .endc
 .end

@@ -28,5 +28,6 @@ CREADY READY 0 20f
 save v(READY) i(Vavdd)
 tran 0.2u 120u 0 0.5u
 wrdata WRDATA_FILE v(READY) i(Vavdd)
+rusage all
 .endc
 .end

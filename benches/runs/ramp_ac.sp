@@ -32,5 +32,6 @@ print pin_na vref_op
 ac dec 10 100 1meg
 let off = v(xan.xcore.tapb) - v(xan.vbt)
 wrdata WRDATA_FILE real(v(VREF)) imag(v(VREF)) real(off) imag(off)
+rusage all
 .endc
 .end

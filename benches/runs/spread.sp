@@ -1,5 +1,6 @@
 Kapseg spread: VREF at code 8, 27 C, AVDD 3.3 V, CLK held so that every unit is off as at 27 C
-* one mismatch sample per run; VREF averaged over 25 to 30 us
+* one mismatch sample per run; the run stops once VREF has held still over its last window (the
+* settling loop of kapseg/bench.py), and VREF is averaged over that window
 Vavdd AVDD 0 PWL(0 0 0.5u 3.3)
 Vdvdd DVDD 0 {dvdd}
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
@@ -20,7 +21,8 @@ CREADY READY 0 20f
 .control
 option temp=27
 save v(VREF)
-tran 0.2u 30u 0 0.5u
+SETTLE_TRAN
 wrdata WRDATA_FILE v(VREF)
+rusage all
 .endc
 .end

@@ -22,5 +22,6 @@ CREADY READY 0 20f
 save v(VREF) v(READY)
 tran 0.2u TSTOP 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY)
+rusage all
 .endc
 .end

@@ -1,14 +1,30 @@
-Kapseg VREF at one temperature: a wake-up, VREF averaged after READY
-* kapseg/bench.py sets .temp and the code from the 27 C search, and runs this once per temperature.
-* EN rises at 1 us; VREF is averaged over the last 5 us of the run (TSTOP, 70 to 130 us), once READY
-* is high, no unit enable has switched for 15 us and VREF is flat.
+Kapseg VREF at one temperature: the macro with its word mapped straight to the unit enables
+* kapseg/bench.py sets .temp and the code from the 27 C search, and writes the top level as
+* kapseg_settled: the controller's instance is replaced by ctrl_settled below, so the comparators'
+* word reaches the units through level_down, kit cells on DVDD and level_up, as the controller
+* sets them once it has settled. The clock pin carries no clock: it rises once, at the release time
+* that kapseg/bench.py gives, and
+* releases the units as the controller's hold-off does, so the units do not follow the word while
+* VREF comes down from its start-up peak. No clock edges leave the solver free to take long steps.
+* EN rises at 1 us. The run stops once VREF has held still over its last window (the settling loop of
+* kapseg/bench.py), and VREF is averaged over that window.
+.subckt ctrl_settled CLK EN CORE_OK C1 C2 C3 C4 C5 C6 U1 U2 U3 U4 U5 U6 READY DVDD VSS
+* cold units follow C1..C3, hot units follow not C4..C6, once CLK has risen
+XW1 U1 C1 CLK DVDD VSS sg13g2_and2_1
+XW2 U2 C2 CLK DVDD VSS sg13g2_and2_1
+XW3 U3 C3 CLK DVDD VSS sg13g2_and2_1
+XW4 U4 C4 CLK DVDD VSS sg13g2_nor2b_1
+XW5 U5 C5 CLK DVDD VSS sg13g2_nor2b_1
+XW6 U6 C6 CLK DVDD VSS sg13g2_nor2b_1
+XWR READY CORE_OK DVDD VSS sg13g2_buf_1
+.ends ctrl_settled
+KAPSEG_SETTLED
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-* DVDD rises with AVDD: with DVDD already up at 0 s, the operating point at 0 s went to NaN at
-* fast_hot, 1.8 V and -21 C (schematic and extracted core alike), and with every source at 0 V it is zero
+* DVDD rises with AVDD, as in the whole-macro deck
 Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
 Ren ENS EN 1k
-Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
+Vclk CLKS 0 PWL(0 0 TC_RELEASE 0 TC_RELEASE_END {dvdd})
 Rclk CLKS CLK 1k
 Vt0 TS0 0 {dvdd*(code-2*floor(code/2))}
 Vt1 TS1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
@@ -18,12 +34,13 @@ Rt0 TS0 TRIM0 1k
 Rt1 TS1 TRIM1 1k
 Rt2 TS2 TRIM2 1k
 Rt3 TS3 TRIM3 1k
-XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg
+XDUT AVDD DVDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF READY kapseg_settled
 CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
-save v(VREF) v(READY) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
-tran 0.2u TSTOP 0 0.5u
-wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
+save v(VREF) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
+SETTLE_TRAN
+wrdata WRDATA_FILE v(VREF) v(xdut.u1) v(xdut.u2) v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6)
+rusage all
 .endc
 .end

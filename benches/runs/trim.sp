@@ -33,5 +33,6 @@ option temp=27
 save v(VREF)
 tran 0.2u TSTOP 0 0.5u
 wrdata WRDATA_FILE v(VREF)
+rusage all
 .endc
 .end

@@ -24,5 +24,6 @@ CREADY READY 0 20f
 save v(VREF) v(READY) v(xdut.core_ok) v(AVDD) v(xdut.vg)
 tran 0.2u 360u 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok) v(AVDD)-v(xdut.vg)
+rusage all
 .endc
 .end

@@ -21,5 +21,6 @@ CREADY READY 0 20f
 save v(VREF) v(READY) v(xdut.core_ok)
 tran 0.2u 260u 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok)
+rusage all
 .endc
 .end

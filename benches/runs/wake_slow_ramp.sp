@@ -21,5 +21,6 @@ CREADY READY 0 20f
 save v(VREF) v(READY)
 tran 0.2u 10.2m 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY)
+rusage all
 .endc
 .end
