@@ -430,7 +430,7 @@ TC_QUIET = 10e-6
 TC_HOLD = 0.02e-3
 TC_WINDOW = 5e-6
 # the units' release in the short runs, about where the controller's hold-off ends after core_ok
-TC_RELEASE = 30e-6
+TC_RELEASES = (30e-6, 33e-6, 36e-6)
 TC_FIRST = 40e-6
 TC_LAST = 150e-6
 # the whole macro's READY comes by about 56 us at every corner
@@ -507,19 +507,31 @@ UNITS = [f"v(xdut.u{k})" for k in range(1, 7)]
 
 def tc_point(code, temp):
     """VREF and the unit enables of the macro at TEMP with the word mapped straight to the units, from one
-    run that ends once VREF holds within TC_HOLD over its last window; no unit may have switched within
-    TC_QUIET of the end."""
+    run that ends once VREF holds within TC_HOLD over its last window and no unit has switched within
+    TC_QUIET; the run is made again with a later release where the solver stopped."""
     level = float(env("SIGNOFF_DVDD")) / 2
-    tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", TC_FIRST, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
-                                         TC_QUIET, level),
-              "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{TC_RELEASE + TRIM_EDGE:.9g}",
-              "TC_RELEASE": f"{TC_RELEASE:.9g}"}
-    time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False, tokens=tokens)
-    stop = time[-1]
-    value = settled_value(time, vref, units, stop, after=TC_RELEASE)
-    if value is None:
-        raise RunError(f"VREF did not settle by {stop * 1e6:.1f} us at {temp} C")
-    return value, enables(time, units, stop)
+    # the kit's npn stops the solver now and then where the units switch on (Q1 at the release, 120 C, tt);
+    # a later release passed, as a later PD fall does in the model bench
+    for release in TC_RELEASES:
+        first = release + TC_FIRST - TC_RELEASES[0]
+        tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", first, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
+                                             TC_QUIET, level),
+                  "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TRIM_EDGE:.9g}",
+                  "TC_RELEASE": f"{release:.9g}"}
+        try:
+            time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False,
+                                       tokens=tokens)
+        except RunError as error:
+            if "timestep too small" not in str(error).lower() or release == TC_RELEASES[-1]:
+                raise
+            print(f"note: tc_{temp} stopped on a timestep too small with the units released at "
+                  f"{release * 1e6:g} us; run again")
+            continue
+        stop = time[-1]
+        value = settled_value(time, vref, units, stop, after=release)
+        if value is None:
+            raise RunError(f"VREF did not settle by {stop * 1e6:.1f} us at {temp} C")
+        return value, enables(time, units, stop)
 
 
 def tc_macro_point(code, temp):

@@ -510,3 +510,22 @@ def test_loop_pins_vg_where_the_node_voltages_land_elsewhere(tmp_path, monkeypat
     out = capsys.readouterr().out
     assert runs[:4] == ["trim", "loop_start", "loop", "loop_pin"] or runs[:3] == ["loop_start", "loop", "loop_pin"]
     assert "VG is not the transient's" in out and "pin_na = 3.0" in out and "vref_op_offset_mv = 0.2000" in out
+
+
+def test_tc_point_runs_again_after_a_timestep_stop(monkeypatch, capsys, dvdd):
+    calls = []
+    time = np.linspace(0, 60e-6, 6001)
+    units = [np.zeros_like(time)] * 3 + [np.full_like(time, 1.2)] * 3
+
+    def fake(deck, name, params=None, temp=None, controller=True, tokens=None):
+        calls.append(tokens["TC_RELEASE"])
+        if len(calls) == 1:
+            raise bench.RunError("tc_120: doAnalyses: TRAN:  Timestep too small; time = 3.0003e-05")
+        return time, [np.full_like(time, 0.9993)] + units
+
+    monkeypatch.setattr(bench, "run", fake)
+    assert bench.tc_point(9, 120) == (pytest.approx(0.9993), "000111")
+    assert calls == ["3e-05", "3.3e-05"] and "run again" in capsys.readouterr().out
+    monkeypatch.setattr(bench, "run", lambda *a, **k: (_ for _ in ()).throw(bench.RunError("Error: singular")))
+    with pytest.raises(bench.RunError, match="singular"):
+        bench.tc_point(9, 120)

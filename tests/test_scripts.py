@@ -42,3 +42,20 @@ def test_header_with_given_cells_and_mismatch():
     every = blockrun.header("tt", 3.3, 27, 1.2)
     assert "ip/bgr_core.spice" in every and "ip/kapseg.spice" not in every
     assert "mos_tt_mismatch" not in every
+
+
+def test_cpu_table_sums_each_corner_and_bench():
+    seconds = {("tc", "tt"): 100.0, ("tc", "tt_vdd_1.8"): 50.0, ("tc", "slow_cold_vdd_1.8"): 300.0,
+               ("spread", "tt_sample_1"): 10.0, ("spread", "tt_sample_2"): 12.0, ("logic", "none"): 5.0}
+    lines = results_table.cpu_table(seconds)
+    assert lines[0] == "| bench | tt | slow_cold | none | total |"
+    assert "| tc | 150 | 300 |  | 450 |" in lines
+    assert "| spread | 22 |  |  | 22 |" in lines
+    assert lines[-1].endswith("| 477 |")
+
+
+def test_cpu_table_marks_a_missing_figure():
+    lines = results_table.cpu_table({("wake", "tt"): 10.0, ("wake", "fast_hot"): None})
+    assert "| wake | 10 | missing | 10 |" in lines
+    assert results_table.corner_of("slow_cold_temp_125_vdd_3.6") == "slow_cold"
+    assert results_table.corner_of("tt_sample_12") == "tt" and results_table.corner_of("run") == "none"
