@@ -2,11 +2,12 @@
 .subckt bgr_core IOUT VG VGA VPT VPD VCAS VBT OTA VBN TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 PD PDB AVDD VSS
 
 * mirror: one unit per branch, two for the output
-* W/L 0.5 for about 0.6 uA per branch in moderate inversion; L 16u for output resistance and area
-XM1 A VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 B VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM3A IOUT VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM3B IOUT VG AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 4.0 at ss, -40 C (less elsewhere) at about 0.6 uA, 126 um2 each as before
+* saturation voltage about 0.5 V, so the output unit keeps 0.3 V in hand at AVDD 1.8 V
+XM1 A VG AVDD AVDD sg13_hv_pmos w=4.2u l=30u as=1.43p ad=1.43p ps=9.08u pd=9.08u
+XM2 B VG AVDD AVDD sg13_hv_pmos w=4.2u l=30u as=1.43p ad=1.43p ps=9.08u pd=9.08u
+XM3A IOUT VG AVDD AVDD sg13_hv_pmos w=4.2u l=30u as=1.43p ad=1.43p ps=9.08u pd=9.08u
+XM3B IOUT VG AVDD AVDD sg13_hv_pmos w=4.2u l=30u as=1.43p ad=1.43p ps=9.08u pd=9.08u
 
 * Q1: 8 unit npn, 36 nA each at 27 C
 * self-heating off on every npn: at 0.2 uW it is a few mK, and its thermal node stalls the solver at zero current
@@ -126,7 +127,8 @@ XQ3_7 QC A VSS VSS npn13G2 Nx=1 selft=0
 XQ3_8 QC A VSS VSS npn13G2 Nx=1 selft=0
 * cascode keeps Q3 within BVCEO; its gate is one long NMOS diode fed from VG, about 1.15 V
 * with the gate on VREF, Q3 saturated at low current and its base current made zero current stable
-XMVC VCAS VG AVDD AVDD sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* an eighth of a mirror unit
+XMVC VCAS VG AVDD AVDD sg13_hv_pmos w=0.52u l=30u as=0.18p ad=0.18p ps=1.72u pd=1.72u
 XMCD VCAS VCAS VSS VSS sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 VPT VCAS QC VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPT VPT VPT AVDD AVDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -146,8 +148,13 @@ XMC4 VPD VCAS QD VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OTA: PMOS pair folded into NMOS sinks, PMOS mirror loads, PMOS common-source second stage
-* The first-stage output sits at AVDD - VSG of the second stage, so the Miller capacitor joins two
-* AVDD-referred nodes and an AVDD ramp drives no current into the first stage.
+* The second stage's PMOS runs at the loads' current density, so its VSG equals theirs and the
+* first stage's two outputs D and OTA sit at the same voltage: the cascodes, sinks and loads of
+* both sides then see the same drain voltages, and the systematic offset stays near zero at any
+* supply and temperature. That PMOS has a fifth of its former gm, so the compensation returns from
+* the second stage's output to the output-side cascode's source (FB), which keeps the pole split
+* without a large gm. Matching the outputs on the load side instead would need loads at the second
+* stage's gm/ID of about 20, four times their share of the random offset at the same area.
 
 * tail from the sink bias through a PMOS mirror, 0.31 uA: a tail taken from VG would run ahead of
 * the sinks while their long gates charge, and the pair's drains would then sit at the tail voltage
@@ -167,7 +174,7 @@ XMSA FA VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.
 XMSB FB VBN VSS VSS sg13_hv_nmos w=3.6u l=90u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 * sink bias: half a mirror unit into a diode at 0.8 of a sink's W/L; it, the tail copy and the second
 * stage's sink are small to keep the gate node light, as their matching does not matter
-XMBP VBN VG AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBP VBN VG AVDD AVDD sg13_hv_pmos w=2.1u l=30u as=0.71p ad=0.71p ps=4.88u pd=4.88u
 XMBD VBN VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=1.92u
 
 * cascodes on the pair's common source: each side of the pair then has VGS of a cascode across it,
@@ -178,20 +185,24 @@ XMCB OTA TL FB VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * loads at gm/ID 4.7, 360 um2 each; VSG of 1.15 V at ss, -40 C leaves the cascodes 0.2 V at 1.8 V
 XMLA DL D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMLB OTA D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMLB OL D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * second stage, 0.39 uA from a sink copy, so that its current and with it VSG of its PMOS do not
 * follow AVDD: biased from the start-up's reference leg, it grew 3.5 times from 1.8 to 3.6 V, and
-* while AVDD ramped the Miller capacitor carried the change of VSG into the first stage (0.9 % of
+* while AVDD ramped the compensation carried the change of VSG into the first stage (0.9 % of
 * VREF at 36 mV/us)
-XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* PMOS at the loads' density (W/L 0.147 for 1.47 times their current, gm/ID about 5); at L 15u its
+* VSG is 6 to 8 mV from a load's, where L 10u gave 16 to 19 mV
+XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=2.2u l=15u as=0.75p ad=0.75p ps=5.08u pd=5.08u
 XM2N VGA VBN VSS VSS sg13_hv_nmos w=0.8u l=20u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* Miller capacitor with nulling resistor; the resistor sits on the second stage's side and the MIM's
-* top plate on OTA, so that their capacitance to the substrate loads a driven node. On OTA the
-* resistor's 0.1 pF drew 3 nA from the first stage while AVDD ramped, 0.6 mV of input offset.
-XCC OTA NZ cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
-XRZ VGA NZ VSS rppd w=0.5u l={(rz_um)*1e-6}
+* compensation into the output-side cascode's source; no right-half-plane zero, so no nulling
+* resistor. Bottom plate on the driven VGA, so its capacitance to the substrate loads no fold node.
+XCC FB VGA cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
+* ramp twin: XCC joins an AVDD-referred node to a VSS-referred one and carries Cc dAVDD/dt, 80 nA
+* at 33 mV/us, into FB. An equal MIM from AVDD into FA carries the same current into the other
+* side, where the load mirror returns it to OTA, so the ramp is common mode for the first stage.
+XCD FA AVDD cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
 
 * ramp compensation: while AVDD ramps, the capacitance from the first stage's AVDD-referred nodes and
 * from the core's devices to VSS-referred ones lifts VREF by about 3 mV at 33 mV/us (AC run of VREF
@@ -206,6 +217,9 @@ XCB B AVDD cap_cmim w=2.4u l=9.6u
 * gate low and the diode closed, XMLA drew 7.6 uA in power-down at 125 C, 3.6 V. At 1.8 V and ss it
 * has 1 V of gate drive and drops under 10 mV at the load's 0.5 uA, which moves only XMLA's drain.
 XMSWL D PD DL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* switch twin on the output side: at ss, -40 C and 1.8 V XMSWL has only 0.6 V of gate drive and
+* took tens of mV from XMLA's drain alone, 0.13 nA of load imbalance (+33 uV)
+XMSWO OTA PD OL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPDG VG PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDT VPT PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDD VPD PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -213,6 +227,12 @@ XMPDB TB PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XMPDO OTA PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDL D PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* leakage twins, always off: at ff, 125 C and 3.6 V XMPDO leaks 0.11 nA into OTA and XMPDL 0.14 nA
+* out of D, about 160 uV of offset; with D at OTA's voltage an equal device on the other node leaks
+* the same. XMKHT stands for the start-up's 2/0.45 um hold switch on OTA (0.12 nA there).
+XMPDOT D AVDD AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDLT OTA VSS VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKHT D AVDD AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 rz_um=1000 cc_um=40
+.param r1f_um=350 lsb_um=5.1 r2top_um=827 r2bot_um=2481 cc_um=40
 .ends bgr_core

@@ -148,12 +148,12 @@ MATCHED_STYLE = {
 }
 SINGLES = {
     "trim": (NMOS, ["XMT3", "XMT2", "XMT1", "XMT0"]),
-    "pmos": (PMOS, ["XMPT", "XMBP", "XMVC", "XMPD", "XM2P", "XMPDG", "XMPDT", "XMPDD", "XMPDB", "XMPDO", "XMSWL"]),
-    "nmos": (NMOS, ["XMCD", "XMC3", "XMC4", "XMTC", "XMBD", "XM2N", "XMPDN", "XMPDL"]),
+    "pmos": (PMOS, ["XMPT", "XMBP", "XMVC", "XMPD", "XM2P", "XMPDG", "XMPDT", "XMPDD", "XMPDB", "XMPDO", "XMSWL",
+                      "XMSWO", "XMPDOT", "XMKHT"]),
+    "nmos": (NMOS, ["XMCD", "XMC3", "XMC4", "XMTC", "XMBD", "XM2N", "XMPDN", "XMPDL", "XMPDLT"]),
 }
-RESISTORS = {"r1": ["XR1F", "XR1S3", "XR1S2", "XR1S1", "XR1S0"], "r2": ["XR2AT", "XR2AB", "XR2BT", "XR2BB"],
-             "nulling": ["XRZ"]}
-CAPACITORS = ["XCC", "XCB"]
+RESISTORS = {"r1": ["XR1F", "XR1S3", "XR1S2", "XR1S1", "XR1S0"], "r2": ["XR2AT", "XR2AB", "XR2BT", "XR2BB"]}
+CAPACITORS = ["XCC", "XCD", "XCB"]
 NPN_ARRAYS = {"core": r"XQ1_\d+|XQ2_\d+|XQD_\d+", "output": r"XQO_\d+|XQ3_\d+|XQ4(?:_\d+)?"}
 
 
@@ -776,12 +776,11 @@ def resistor_plan(devices, target):
         counts[device.name] = 2 * max(1, round(device.um("l") / (2 * unit_length)))
     pieces = {name: split_length(by_name[name].um("l"), count) for name, count in counts.items()}
     binary = [name for name in RESISTORS["r1"] if name != "XR1F"]
-    for name in binary + RESISTORS["nulling"]:
+    for name in binary:
         count = max(1, round(by_name[name].um("l") / unit_length))
         pieces[name] = split_length(by_name[name].um("l"), count)
     half = spread({name: count // 2 for name, count in counts.items()})
     order = ["dummy"] + half + binary + half[::-1] + ["dummy"]
-    order += RESISTORS["nulling"] * len(pieces["XRZ"]) + ["dummy"]
 
     used = {name: 0 for name in pieces}
     strips = []
@@ -937,7 +936,7 @@ def capacitor(kit, top, device, edge, direction, center, busy):
 # the first stage must make up from 0.2 uA a side: alphabetical order put PD beside OTA and B beside D,
 # and VREF read 0.53 % high at READY on a 100 us ramp at tt. Their trunks therefore lie among nets that
 # also follow AVDD, which carry no such current; VSS then starts the rest.
-SUPPLY_SIDE = ["AVDD", "VPT", "VPD", "TB", "D", "DL", "OTA", "NZ", "VGA", "VG", "PDB", "VSS"]
+SUPPLY_SIDE = ["AVDD", "VPT", "VPD", "TB", "D", "DL", "OTA", "OL", "VGA", "VG", "PDB", "VSS"]
 
 
 def trunk_order(net):
