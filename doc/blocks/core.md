@@ -104,3 +104,15 @@ The pole table at slow_cold (ss, 1.8 V, −40 °C, schematic) comes from `script
 The table's margin runs about 8° above the loop bench's for 175cb0c (62.3° at slow_cold on the extracted core), since it leaves out the wiring and the start-up's own poles.
 
 The supply droop at fast_hot came from the OTA's offset: `scripts/core_supply.py` (`core_supply.sp` at ff and 125 °C, schematic) read VREF falling 4.00 mV from 3.0 to 3.6 V on 175cb0c, with the offset moving from −187 to −466 µV, because the output-side cascode's avalanche current grew 0.91 nA against 0.15 nA on the diode side (doc/failures/line-fast-hot-droop.md). With D at OTA's voltage both grow by 0.13 to 0.15 nA, and VREF moves +0.12 mV over the same 0.6 V.
+
+The whole-macro `loop` bench on the extracted core of this revision (`signoff sim signoff/kapseg.toml loop`, one corner at a time):
+
+| Corner | Phase margin | Unity gain | DC gain | Operating points | Largest gain above unity gain |
+|---|---|---|---|---|---|
+| tt | 66.6° | 51.8 kHz | 75.1 dB | 1 | −13.7 dB at 447 kHz |
+| slow_cold | 60.9° | 56.5 kHz | 76.9 dB | 1 | −11.8 dB at 447 kHz |
+| fast_hot | 66.5° | 35.1 kHz | 72.5 dB | 1 | −16.2 dB at 316 kHz |
+
+The phase never reaches −180° below 100 MHz, where the loop gain has flattened at about −44 dB, so the bench prints an infinite gain margin and the row loop_gain_margin reads it as no value. The loop gain has a notch at 133 to 168 kHz and a bump after it, whose top, with the phase at −60 to −72°, is the largest gain after the unity crossing. The unity gain fell from about 100 kHz, mostly because the mirror's gm fell with its gm/ID (4.16 to 2.28 µS at slow_cold).
+
+The ramp term (`scripts/macro_run.py ramp_ac`, extracted core, 3.3 V) reads −0.39 mV at tt and +0.51 mV at fast_hot on VREF, and 104 and 134 µV at the OTA's input, against +0.13 and +0.89 mV before; slow_cold was not run.
