@@ -1,8 +1,8 @@
 * comparator: PMOS pair, Allstot hysteresis load, rail-to-rail output
 .subckt comparator INP INN OUT VG PD AVDD VSS
 
-* tail, 60 nA
-XMT TS VG AVDD AVDD sg13_hv_pmos w=0.5u l=14u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail, 60 nA: a fourteenth of a mirror unit
+XMT TS VG AVDD AVDD sg13_hv_pmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMTS TL PD TS AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, 40 um2 each for 1 mV of offset sigma, about 50 fF at INP

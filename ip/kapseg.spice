@@ -61,8 +61,8 @@ XC6 VBT T6 C6_H VG PD AVDD VSS comparator
 * units' own copy of the mirror gate: a unit that switches kicks its gate node, and on VG
 * itself that moved VREF by 9 mV for 15 us
 * a quarter of a mirror unit, about 0.15 uA, through an NMOS mirror into a diode at the
-* mirror unit's density, so VGU sits at VG
-XGU1 NGU VG AVDD AVDD sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* density of the former 8/16 um unit, against which the units' copies are sized
+XGU1 NGU VG AVDD AVDD sg13_hv_pmos w=1.05u l=30u as=0.36p ad=0.36p ps=2.78u pd=2.78u
 XGU2 NGU NGU VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGU3 VGU NGU VSS VSS sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGU4 VGU VGU AVDD AVDD sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
