@@ -116,3 +116,5 @@ The whole-macro `loop` bench on the extracted core of this revision (`signoff si
 The phase never reaches −180° below 100 MHz, where the loop gain has flattened at about −44 dB, so the bench prints an infinite gain margin and the row loop_gain_margin reads it as no value. The loop gain has a notch at 133 to 168 kHz and a bump after it, whose top, with the phase at −60 to −72°, is the largest gain after the unity crossing. The unity gain fell from about 100 kHz, mostly because the mirror's gm fell with its gm/ID (4.16 to 2.28 µS at slow_cold).
 
 The ramp term (`scripts/macro_run.py ramp_ac`, extracted core, 3.3 V) reads −0.39 mV at tt and +0.51 mV at fast_hot on VREF, and 104 and 134 µV at the OTA's input, against +0.13 and +0.89 mV before; slow_cold was not run.
+
+The mirror's new density moves every copy of VG elsewhere; the comparators' tails and the units' copy XGU1 were resized with it, and `iq` at tt then read 6.41 µA (extracted core). The start-up's copies of VG (XMKY1, XMSG, XRT), its regulation copy of the second stage's PMOS (XMNX, sized for the former 8/2 µm) and its hold of OTA during the kick still follow the former sizes (doc/failures/iq-mirror-copies.md).
