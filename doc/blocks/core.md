@@ -118,3 +118,5 @@ The phase never reaches −180° below 100 MHz, where the loop gain has flattene
 The ramp term (`scripts/macro_run.py ramp_ac`, extracted core, 3.3 V) reads −0.39 mV at tt and +0.51 mV at fast_hot on VREF, and 104 and 134 µV at the OTA's input, against +0.13 and +0.89 mV before; slow_cold was not run.
 
 The mirror's new density moves every copy of VG elsewhere; the comparators' tails and the units' copy XGU1 were resized with it, and `iq` at tt then read 6.41 µA (extracted core). The start-up's copies of VG (XMKY1, XMSG, XRT), its regulation copy of the second stage's PMOS (XMNX, sized for the former 8/2 µm) and its hold of OTA during the kick still follow the former sizes (doc/failures/iq-mirror-copies.md).
+
+The start-up block still holds OTA during the kick at the former second stage's threshold, which leaves the new second stage's PMOS off (design review, finding 38). `core_start.sp` at slow_cold (schematic) shows it: `core_ok` at 18.7 µs against 12.3 µs, VREF peaking at 1.113 V near 25 µs where it rose without overshoot before, and 1.0089 V at 35 to 40 µs against 0.9974 V. The `tc` bench at slow_cold was stopped for the same reason: its −40 °C point had not settled within the first 70 µs transient. Neither `tc` nor `wake` has a figure for this revision.
