@@ -28,6 +28,7 @@ meas tran ok_ms when v(CORE_OK)=v(DHALF) rise=last
 meas tran avdd_at_ok find v(AVDD) when v(CORE_OK)=v(DHALF) rise=last
 meas tran vref_at_ok find v(VREF) when v(CORE_OK)=v(DHALF) rise=last
 meas tran vref_final find v(VREF) at=10.2m
+meas tran vref_peak_v max v(VREF)
 * READY can rise 36 cycles of 1 MHz after core_ok's last rise at the earliest (synchroniser, hold-off,
 * samples, settling)
 let t_ready = ok_ms + 36u
