@@ -211,22 +211,37 @@ XCD FA AVDD cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
 * so that the plate's capacitance to the substrate does not load B.
 XCB B AVDD cap_cmim w=2.4u l=9.6u
 
+* power-on reset: a fast AVDD ramp holds the core in its power-down state for about a microsecond.
+* VG is tied to the VSS-referred FB by the compensation, so after a 1 us ramp it lagged AVDD by 1.5 V
+* with the first stage still dead, and VREF rose to 3.05 V. RN follows AVDD through a long PMOS, which
+* draws nothing once RN is up. It lags 3 V at the end of a 1 us ramp at 3.3 V, and on a 100 us ramp it
+* holds the reset until AVDD is about 1.2 to 1.3 V, where the core cannot run yet anyway.
+XMRR RN VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XCR RN VSS cap_cmim w=20u l=20u
+* PDR = NAND(PDB, RN), PDBR its inverse
+XMRA PDR PDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMRB PDR RN AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMRC PDR PDB RM VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMRD RM RN VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMRE PDBR PDR AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMRF PDBR PDR VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
 * power-down: mirror gates, tail bias and the first-stage output high, sink bias and load gate low
 * The load gate is taken low because its diode then pulls it up fast at wake-up; from AVDD only the
 * cascode's small current brought it down, over 10 us. XMSWL opens the diode meanwhile: with the
 * gate low and the diode closed, XMLA drew 7.6 uA in power-down at 125 C, 3.6 V. At 1.8 V and ss it
 * has 1 V of gate drive and drops under 10 mV at the load's 0.5 uA, which moves only XMLA's drain.
-XMSWL D PD DL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSWL D PDR DL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * switch twin on the output side: at ss, -40 C and 1.8 V XMSWL has only 0.6 V of gate drive and
 * took tens of mV from XMLA's drain alone, 0.13 nA of load imbalance (+33 uV)
-XMSWO OTA PD OL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPDG VG PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDT VPT PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDD VPD PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDB TB PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDO OTA PDB AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDL D PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSWO OTA PDR OL AVDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPDG VG PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDT VPT PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDD VPD PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDB TB PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDO OTA PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDN VBN PDR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDL D PDR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * leakage twins, always off: at ff, 125 C and 3.6 V XMPDO leaks 0.11 nA into OTA and XMPDL 0.14 nA
 * out of D, about 160 uV of offset; with D at OTA's voltage an equal device on the other node leaks
 * the same. XMKHT stands for the start-up's 2/0.45 um hold switch on OTA (0.12 nA there).

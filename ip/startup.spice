@@ -45,11 +45,12 @@ XMHNPD HN PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.2
 XMI4P HNB HN AVDD AVDD sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMI4N HNB HN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* floor under the OTA's bias until core_ok: a third of a reference leg, 30 to 105 nA, into its sink
+* floor under the OTA's bias until core_ok: a tenth of a reference leg, 10 to 35 nA, into its sink
 * bias, so that the OTA is never starved while the core current is still low. Its own bias is a
 * copy of VG, and after the kick the loop otherwise crawled up for 20 us at 125 C with VREF at 0.6 V.
-* core_ok removes it, so that the OTA's currents do not follow AVDD in use.
-XMFN FP NB VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* core_ok removes it, so that the OTA's currents do not follow AVDD in use. A third of a leg lifted
+* VBN 6 % above its value until core_ok at 3.6 V, and VREF rose to 1.086 V after a 1 us AVDD ramp.
+XMFN FP NB VSS VSS sg13_hv_nmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMFP FP FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFO FO FP AVDD AVDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFS VBN CORE_OK FO AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -96,10 +97,10 @@ XMKHD KHD KHD AVDD AVDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMKVN KV NB KHS VSS sg13_hv_nmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMKV KV KV AVDD AVDD sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMKH OTA KGB KV AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the OTA's sink bias also gets eight such currents: its long gates would otherwise charge for 3 us
-* behind the core current, and the pair, whose drains the rising taps lift through its gate
-* capacitance, would leave the first stage dead while the core overshoots
-XMKB VBN KHD AVDD AVDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* the OTA's sink bias also gets two such currents, so that its long gates do not charge far behind
+* the core current. Eight took VBN to 1.26 V against 1.09 V settled by the kick's end at 3.3 V, and the
+* second stage's sink then ran VG past its operating point (VREF 1.24 V)
+XMKB VBN KHD AVDD AVDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * when the kick ends, the copies' gate is taken to AVDD so that no current fades into VCAS or VBN
 XMKHR KHD KG AVDD AVDD sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 

@@ -149,11 +149,11 @@ MATCHED_STYLE = {
 SINGLES = {
     "trim": (NMOS, ["XMT3", "XMT2", "XMT1", "XMT0"]),
     "pmos": (PMOS, ["XMPT", "XMBP", "XMVC", "XMPD", "XM2P", "XMPDG", "XMPDT", "XMPDD", "XMPDB", "XMPDO", "XMSWL",
-                      "XMSWO", "XMPDOT", "XMKHT"]),
-    "nmos": (NMOS, ["XMCD", "XMC3", "XMC4", "XMTC", "XMBD", "XM2N", "XMPDN", "XMPDL", "XMPDLT"]),
+                      "XMSWO", "XMPDOT", "XMKHT", "XMRR", "XMRA", "XMRB", "XMRE"]),
+    "nmos": (NMOS, ["XMCD", "XMC3", "XMC4", "XMTC", "XMBD", "XM2N", "XMPDN", "XMPDL", "XMPDLT", "XMRC", "XMRD", "XMRF"]),
 }
 RESISTORS = {"r1": ["XR1F", "XR1S3", "XR1S2", "XR1S1", "XR1S0"], "r2": ["XR2AT", "XR2AB", "XR2BT", "XR2BB"]}
-CAPACITORS = ["XCC", "XCD", "XCB"]
+CAPACITORS = ["XCC", "XCD", "XCB", "XCR"]
 NPN_ARRAYS = {"core": r"XQ1_\d+|XQ2_\d+|XQD_\d+", "output": r"XQO_\d+|XQ3_\d+|XQ4(?:_\d+)?"}
 
 

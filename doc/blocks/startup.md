@@ -1,31 +1,33 @@
 # Start-up: bench figures
 
-The figures below are from the start-up as it stands (`ip/startup.spice` of commit 175cb0c), schematic core, `scripts/blockrun.py`. The attempts to rework it are in the failure note on the replica hold.
+The figures below are from the start-up and the core as they stand (two of the kick's currents into VBN, a floor of a tenth of a reference leg, and the core's power-on reset), schematic core, `scripts/blockrun.py`, on copies of the benches that also save the OTA's inner nodes. The attempts that led here are in the failure note on the replica hold, fourth round.
 
 `core_start.sp`: PD falls at 2 µs, rises at 60 µs and falls again at 80 µs. Times are from PD's fall. Final VREF is the mean over the last 5 µs before PD rises (first) or before the end (second).
 
 | Crossing | Start | Final VREF | Peak | `core_ok` | to 0.1 % | to 0.05 % |
 |---|---|---|---|---|---|---|
-| tt | first | 0.99838 V | 1.5065 V | 6.98 µs | 34.1 µs | 37.0 µs |
-| tt | second | 0.99838 V | 1.1840 V | 5.95 µs | 28.6 µs | 31.6 µs |
-| slow_cold | first | 1.00148 V | 1.0015 V | 10.19 µs | 39.9 µs | 42.2 µs |
-| slow_cold | second | 1.00149 V | 1.0015 V | 10.16 µs | 38.2 µs | 40.6 µs |
-| fast_hot | first | 0.98741 V | 1.2834 V | 6.67 µs | 36.9 µs | 40.4 µs |
-| fast_hot | second | 0.98740 V | 1.5026 V | 6.35 µs | 36.7 µs | 40.2 µs |
+| tt | first | 0.99959 V | 0.99960 V | 4.98 µs | 38.5 µs | 41.7 µs |
+| tt | second | 0.99961 V | 1.00013 V | 4.91 µs | 28.7 µs | 32.3 µs |
+| slow_cold | first | 1.00145 V | 1.00146 V | 16.44 µs | 36.7 µs | 39.8 µs |
+| slow_cold | second | 1.00146 V | 1.00656 V | 16.61 µs | 35.0 µs | 38.7 µs |
+| fast_hot | first | 0.99383 V | 0.99397 V | 5.64 µs | 47.5 µs | 50.2 µs |
+| fast_hot | second | 0.99422 V | 1.02489 V | 4.52 µs | 20.0 µs | 23.9 µs |
+
+At fast_hot the first start is still 0.04 % below the second start's final value at 55 to 60 µs, so its settling times are read against a value that has not settled.
 
 `core_ramp.sp`: AVDD from 0 V to the crossing's supply with PD low, `core_ok` read against half of DVDD, times from the ramp's start.
 
-| Crossing | Ramp | Peak | first `core_ok` | last `core_ok` (AVDD) | to 0.1 % | to 0.05 % |
+| Crossing | Ramp | Final VREF | Peak | last `core_ok` (AVDD) | to 0.1 % | to 0.05 % |
 |---|---|---|---|---|---|---|
-| tt | 1 µs | 0.99838 V | 0.21 µs | 15.5 µs (3.3 V) | 40.6 µs | 43.6 µs |
-| tt | 100 µs | 0.99838 V | 47.7 µs | 49.5 µs (1.63 V) | 101.9 µs | 104.7 µs |
-| slow_cold | 1 µs | 1.00150 V | 0.34 µs | 22.3 µs (1.8 V) | 44.6 µs | 47.0 µs |
-| slow_cold | 100 µs | 1.00185 V | 33.9 µs | 104.9 µs (1.8 V) | 115.3 µs | 115.9 µs |
-| fast_hot | 1 µs | 0.98740 V | 0.33 µs | 12.5 µs (3.6 V) | 51.2 µs | 55.4 µs |
-| fast_hot | 100 µs | 0.99017 V | 33.3 µs | 37.5 µs (1.35 V) | 100.0 µs | 103.0 µs |
+| tt | 1 µs | 0.99962 V | 0.99962 V | 11.3 µs (3.3 V) | 31.3 µs | 34.6 µs |
+| tt | 100 µs | 0.99962 V | 0.99962 V | 55.1 µs (1.82 V) | 126.8 µs | 130.2 µs |
+| slow_cold | 1 µs | 1.00146 V | 1.00146 V | 22.2 µs (1.8 V) | 35.8 µs | 39.2 µs |
+| slow_cold | 100 µs | 1.00146 V | 1.00146 V | 101.5 µs (1.8 V) | 115.7 µs | 116.7 µs |
+| fast_hot | 1 µs | 0.99425 V | 0.99425 V | 9.8 µs (3.6 V) | 35.3 µs | 40.3 µs |
+| fast_hot | 100 µs | 0.99422 V | 0.99423 V | 46.0 µs (1.65 V) | 135.8 µs | 140.0 µs |
 
-`core_ok` rises briefly while AVDD is still below 1.2 V on every ramp (first `core_ok` above), with VREF near 0 V, and on the 100 µs ramps it rises more than once. No ramp overshoots.
+No start and no ramp goes above 1.025 V. On the 1 µs ramps the core's power-on reset holds it in its power-down state until about 0.8 µs after the ramp's end at 3.3 and 3.6 V, and 3.2 µs at 1.8 V, −40 °C.
 
-`slow_ramp.sp` at fast_hot_lv (ff, 1.8 V, 125 °C): `core_ok` first at 9.588 ms and last at 9.624 ms (AVDD 1.732 V), VREF's peak 1.0163 V, 0.088 % from final 36 µs after the last rise.
+`slow_ramp.sp` at fast_hot_lv (ff, 1.8 V, 125 °C): `core_ok` never rises, so the bench has no READY figure. VREF regulates at 0.99177 V from AVDD 1.6 V on, and HN and the first-stage check HR are high, but the output-headroom check HD is high throughout: at 1.8 V VG sits 0.384 V below IOUT, and XMPX conducts in weak inversion against its 0.3/240 µm sink. The branch's start-up and core before this change do the same on the same bench (VREF 0.99188 V, `core_ok` never high), so this comes from the mirror's rework to gm/ID 4, not from the start-up. The same check drops `core_ok` again 14 to 22 µs after PD's fall on `core_start.sp` at fast_hot_lv, with the floor under VBN then left on: VREF settles at 0.99062 V with the floor of a tenth of a leg against 0.99175 V with a third, and to 0.05 % at 53.1 µs against 46.2 µs.
 
-The start-up draws 546 nA from AVDD after release at tt, 3.3 V (its own supply pin, 50 to 60 µs of a copy of `core_start.sp`).
+Supply current from AVDD of core, start-up and ladder together (copy of `core_start.sp`, mean over 50 to 60 µs and, in power-down, over 74 to 80 µs): 5.724 µA and 4.950 nA at tt against 5.779 µA and 4.976 nA before this change; 6.582 µA and 10.79 nA at fast_hot against 6.696 µA and 10.54 nA. The 0.25 nA more in power-down at fast_hot is the reset's logic leaking at 125 °C, 3.6 V. The start-up's own supply pin was not measured.

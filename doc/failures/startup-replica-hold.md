@@ -117,3 +117,43 @@ On `slow_ramp.sp` (10 ms AVDD ramp with PD low, schematic):
 
 So no overshoot in any start or ramp run, but every settling time is longer than the unchanged start-up's, `core_ok` at slow_cold is three times the budget, and the current after release is 1 to 4 times today's. The 1.24 µA at tt is the reference leg's copies that stay on after release (VQ, RD, the VBN floor's two legs) and the load-gate replica; each needs a switch at release, and the 20 nA budget needs the reference leg itself off after `core_ok`.
 
+
+## Fourth round: on the reworked OTA, a lighter kick into the sink bias, a power-on reset and a smaller floor
+
+The OTA rework (second stage at the loads' density, compensation into FB, no nulling resistor) left the kick-time hold and the handover clamp of the start-up unchanged. On the same copy of `core_start.sp` as before (same stimulus, also saving TB, TL, D, FA, FB, KG and NB), through `scripts/blockrun.py`, schematic core, the branch as found gives:
+
+| Crossing | Peak, first and second | 0.05 %, first and second | `core_ok`, first and second |
+|---|---|---|---|
+| tt | 1.1369, 1.2401 V | 38.1, 38.7 µs | 4.6, 4.6 µs |
+| slow_cold | 1.1134, 1.1554 V | 50.5, 51.4 µs | 16.6, 16.8 µs |
+| fast_hot | 1.2721, 1.4221 V | 44.1, 45.1 µs | 2.6, 2.7 µs |
+
+and a peak of 3.05 V at tt on `core_ramp.sp` with a 1 µs ramp.
+
+What the nodes show at tt: the first stage is no longer dead after PD's fall (TB is down by 4.5 µs), but the kick's eight currents into VBN (XMKB) take it to 1.26 V against 1.09 V settled by the kick's end. The second stage's sink and the first stage's sinks then run hard: OTA falls to 1.5 V at the hold's release, VG rises, the detector fires the kick again, and after that second kick XM2P is off while OTA comes down from the hold's 2.63 V to 2.19 V, so XM2N runs VG 70 mV past its operating point. At fast_hot the same happens after a single kick. On the 1 µs ramp (PD low throughout) the compensation ties VG to the VSS-referred FB, so VG lags AVDD by 1.5 V at the ramp's end with VBN still at zero, TL and FA lifted to 2.3 V by the ramp twin XCD, and the load gate D at AVDD. The core runs at several times its current until the first stage comes alive at about 4 µs.
+
+Each attempt builds on the one named. Times are from PD's fall; ramp figures are peaks on `core_ramp.sp` (schematic). "Ramp 1 µs" is tt, slow_cold, fast_hot.
+
+| Attempt | What it changed | tt | slow_cold | fast_hot | Ramp 1 µs |
+|---|---|---|---|---|---|
+| 24 | from the branch: XMKB two half-leg currents instead of eight (w 2 µm) | 0.9996, 1.0172 V; 39.3, 23.9 µs | 1.0015, 1.0129 V; 39.8, 33.6 µs; `core_ok` 14.0, 16.3 µs | 0.9942, 1.0327 V; 43.0, 31.8 µs | 3.05, 1.54, 3.22 V |
+| 25 | from the branch: hold diode XMKV at XM2P's W/L (2.2/15 µm), so that the hold sits where XM2P conducts | 1.2693, 1.3113 V | | 1.2293, 1.3119 V | |
+| 26 | as 24 with four currents (w 4 µm) | 1.0330, 1.0872 V; 33.5, 35.3 µs | | | |
+| 27 | as 24 with one current (w 1 µm) | 0.9996, 0.9996 V; 42.4, 37.2 µs | | | |
+| 28 | 24, with an NMOS diode (1/1 µm) from FA and from FB to VSS, so that the ramp twin cannot leave the fold nodes and TL high | 1.0185, 1.0191 V; 24.2, 23.5 µs | 1.0064, 1.0204 V; 38.8, 32.7 µs; `core_ok` 21.4 µs | 1.0394, 1.0234 V; 34.4, 20.8 µs | 2.15 V (tt) |
+| 29 | 24, with a power-on reset in `bgr_core`: RN follows AVDD through a 0.3/40 µm PMOS into a 0.6 pF MIM, and NAND(PDB, RN) drives every power-down switch of the core, so a fast ramp leaves the core in its power-down state | 0.9996, 1.0165 V; 39.5, 24.2 µs | 1.0036, 1.0131 V; 36.6, 33.5 µs; `core_ok` 16.2 µs | 0.9942, 1.0292 V; 43.0, 30.1 µs | 1.0266, 1.0019, 1.0859 V |
+| 30 | 29 with the diodes of 28 | | | 1.0388, 1.0200 V; 34.2, 24.6 µs | 1.0952 V (fast_hot) |
+| 31 | 29, with the floor under VBN a tenth of a reference leg instead of a third (XMFN 0.3/30 µm) | 0.9996, 0.9996 V; 41.7, 32.5 µs; `core_ok` 5.0 µs | 1.0015, 1.0065 V; 39.9, 38.7 µs; `core_ok` 16.4, 16.6 µs | 0.9940, 1.0249 V; 50.3, 24.0 µs; `core_ok` 5.6, 4.5 µs | 0.9996, 1.0015, 0.9943 V |
+| 32 | 31, hold diode XMKV 64/1 µm (OTA held higher during the kick) | | 1.0015, 1.0083 V; `core_ok` 16.4 µs | | |
+| 33 | 31, the fade's copy XMKY1 at one mirror unit (4.2/30 µm) instead of 1.8 units (4/16 µm) | | 1.0015, 1.0069 V; `core_ok` 16.0 µs | | |
+| 34 | 31 with the floor at a fifth of a leg (XMFN 0.3/15 µm) | 0.9996, 1.0078 V; 40.7, 29.7 µs | | 0.9941, 1.0298 V; 47.3, 20.5 µs | 1.0384 V (fast_hot) |
+
+Causes, read from the same nodes:
+- Eight currents into VBN (4 µA at 3.6 V) were sized for the old OTA, whose first stage was dead for 6 to 8 µs. With the tail now up by the kick's end, they only lift VBN past its settled value, and every sink on VBN then pulls too hard. Two keep VBN below its settled value at the kick's end; one makes the approach slower (27).
+- A floor of a fifth of a leg (34) gains 1 to 3 µs of settling and gives back most of the margin on the 1 µs ramp at fast_hot.
+- A hold at XM2P's density (25) leaves the second stage conducting during the kick, which then fights the kick and moves its end.
+- The fold-node diodes (28, 30) discharge TL after a fast ramp and shorten the approach at tt to 24 µs, but they are new devices on the OTA's signal nodes, with leakage at 125 °C that was not checked against the offset, and at fast_hot they raise the first peak to 1.04 V. Not kept.
+- The power-on reset (29) removes the ramp's runaway at tt and slow_cold. The remaining 1.086 V at fast_hot after a 1 µs ramp came from the floor under VBN: a third of a reference leg at 3.6 V lifts VBN 6 % until `core_ok`. A tenth (31) removes it, and slows the first start at fast_hot, where VREF is still 0.04 % low at 55 to 60 µs.
+- At slow_cold `core_ok` is set by the kick's constant part and the reference leg, not by the hold (32) or the fade (33): VG does not move for 1 µs after PD's fall while NB charges through 8 MΩ, and after the large part fades VG crawls at 0.035 V/µs with the core near zero current until 7 µs, because three reference legs at 1.8 V, −40 °C are 0.3 µA against about 3 pF on VG.
+
+Attempt 31 is kept; its figures, rerun from the committed netlist, are in the start-up's bench figures. Still open: `core_ok` at slow_cold (16.4 µs against 6 µs; the branch gave 16.6 µs), and the approach after the kick, 32 to 42 µs to 0.05 % at tt against the 20 µs aimed for.
