@@ -7,11 +7,11 @@ The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by
 - the tail is a copy of the sinks' own bias (VBN), through a small NMOS and a PMOS mirror, so the pair can never push more current into a fold node than its sink takes, not even while VBN charges at wake-up (doc/failures/ota-bias-lag.md);
 - the cascodes' gates sit on the pair's common source, so each side of the pair has VGS of a cascode across it and stays in saturation at any current (doc/failures/ota-fold-high-current.md);
 - the second stage's sink is another copy of VBN, so its current follows the core current and not AVDD (doc/failures/ramp-second-stage-bias.md).
-- in power-down the load gate D is taken to VSS, so that the load diode pulls it up fast at wake-up, and a PMOS switch (XMSWL) between the diode's drain and D opens the diode meanwhile, which would otherwise draw 7.6 µA (doc/failures/power-down-load-diode.md). An equal switch (XMSWO) sits in series with the output-side load, and always-off twins of the power-down switches and of the start-up's hold switch sit on the other output node, so that both sides lose and gain the same (doc/failures/ota-offset-leakage.md).
+- in power-down the load gate D is taken to VSS, so that the load diode pulls it up fast at wake-up, and a PMOS switch (XMSWL) between the diode's drain and D opens the diode meanwhile, which would otherwise draw 7.6 µA (doc/failures/power-down-load-diode.md). An equal switch (XMSWO) sits in series with the output-side load, and always-off twins of the power-down switches and of the start-up's hold switch sit on the other output node, so that both sides lose and gain the same (doc/failures/ota-offset-leakage.md). A power-on reset (RN, a 0.3/40 µm PMOS into a 0.6 pF MIM, and NAND(PDB, RN)) drives all these power-down switches, so that a fast AVDD ramp leaves the core in its power-down state for about a microsecond: the compensation ties VG to the VSS-referred FB, and after a 1 µs ramp VG lagged AVDD by 1.5 V with the first stage still dead (VREF up to 3.05 V at tt).
 
 VBN itself is half a mirror unit into a small NMOS diode. Its sinks' gates are the only large devices on it.
 
-`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode, 0.1 µA at 1.8 V to 0.35 µA at 3.6 V) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While the detector reads "off", the kick sinks from VG three reference legs plus twenty times the amount by which one reference leg exceeds a copy of half a mirror unit, so its large part fades out as the mirror approaches its operating point instead of waiting for the detector, which sees the core only through node A. Meanwhile OTA is held by a wide PMOS diode a little above the point where the second stage's PMOS conducts, the kick feeds the OTA's sink bias and the cascode bias of Q3 and Q4, and a floor of a third of a reference leg sits under VBN until `core_ok`. From the kick's end until `core_ok` a PMOS diode keeps OTA within a threshold of VG, so the first stage has little to slew (doc/failures/startup-overshoot.md). `core_ok` also waits for three checks: a copy of the second stage's PMOS must conduct (the loop holds VG), a PMOS from VG to IOUT must not (the output mirror has headroom), and a replica of half the OTA's first stage must show its load-side cascode room to work (AVDD less a load's VSG above the rebuilt fold node, which sits at about VBT). Without the third, `core_ok` rose at AVDD 0.78 V on a slow supply ramp at 125 °C while the first stage had no gain (doc/failures/slow-ramp-headroom.md). The replica runs all the time and draws 100 nA at 27 °C.
+`startup` holds `core_ok` low and fires the kick while the core is off. A reference leg (8 MΩ of rhigh into an NMOS diode, 0.1 µA at 1.8 V to 0.35 µA at 3.6 V) biases the detector, which compares the Q1 copy with 1/32 of a VG copy. While the detector reads "off", the kick sinks from VG three reference legs plus twenty times the amount by which one reference leg exceeds a copy of half a mirror unit, so its large part fades out as the mirror approaches its operating point instead of waiting for the detector, which sees the core only through node A. Meanwhile OTA is held by a wide PMOS diode a little above the point where the second stage's PMOS conducts, the kick feeds the OTA's sink bias and the cascode bias of Q3 and Q4, and a floor of a tenth of a reference leg sits under VBN until `core_ok`. From the kick's end until `core_ok` a PMOS diode keeps OTA within a threshold of VG, so the first stage has little to slew (doc/failures/startup-overshoot.md). `core_ok` also waits for three checks: a copy of the second stage's PMOS must conduct (the loop holds VG), a PMOS from VG to IOUT must not (the output mirror has headroom), and a replica of half the OTA's first stage must show its load-side cascode room to work (AVDD less a load's VSG above the rebuilt fold node, which sits at about VBT). Without the third, `core_ok` rose at AVDD 0.78 V on a slow supply ramp at 125 °C while the first stage had no gain (doc/failures/slow-ramp-headroom.md). The replica runs all the time and draws 100 nA at 27 °C.
 
 The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its bottom resistor RC (40 kΩ) takes the units' current. Each unit subtracts ratioed copies of I_PTAT (from VPT) and of the total (from VGU) and mirrors the positive remainder into RC, so its current is zero at its own threshold. VGU is the units' own copy of the mirror gate (a quarter-size mirror unit through an NMOS mirror into a diode), because a unit that switches kicks the gates it hangs on, and on VG that moved VREF by 9 mV for 15 µs (doc/failures/unit-switch-kick.md).
 
