@@ -28,6 +28,8 @@ At fast_hot the first start is still 0.04 % below the second start's final value
 
 No start and no ramp goes above 1.025 V. On the 1 µs ramps the core's power-on reset holds it in its power-down state until about 0.8 µs after the ramp's end at 3.3 and 3.6 V, and 3.2 µs at 1.8 V, −40 °C.
 
+Two more crossings on the same copies, against the start-up and core before this change: at slow_cold_hv (ss, 3.6 V, −40 °C) `core_start.sp` peaks at 1.0377 and 1.0458 V (before: 1.2381 and 1.2940 V), 0.05 % at 26.4 and 27.9 µs (33.4 and 33.6 µs), `core_ok` at 7.0 µs (6.3 µs), and the 1 µs ramp peaks at 1.0287 V. At fast_hot_lv (ff, 1.8 V, 125 °C) the 1 µs ramp does not overshoot (0.99177 V).
+
 `slow_ramp.sp` at fast_hot_lv (ff, 1.8 V, 125 °C): `core_ok` never rises, so the bench has no READY figure. VREF regulates at 0.99177 V from AVDD 1.6 V on, and HN and the first-stage check HR are high, but the output-headroom check HD is high throughout: at 1.8 V VG sits 0.384 V below IOUT, and XMPX conducts in weak inversion against its 0.3/240 µm sink. The branch's start-up and core before this change do the same on the same bench (VREF 0.99188 V, `core_ok` never high), so this comes from the mirror's rework to gm/ID 4, not from the start-up. The same check drops `core_ok` again 14 to 22 µs after PD's fall on `core_start.sp` at fast_hot_lv, with the floor under VBN then left on: VREF settles at 0.99062 V with the floor of a tenth of a leg against 0.99175 V with a third, and to 0.05 % at 53.1 µs against 46.2 µs.
 
 Supply current from AVDD of core, start-up and ladder together (copy of `core_start.sp`, mean over 50 to 60 µs and, in power-down, over 74 to 80 µs): 5.724 µA and 4.950 nA at tt against 5.779 µA and 4.976 nA before this change; 6.582 µA and 10.79 nA at fast_hot against 6.696 µA and 10.54 nA. The 0.25 nA more in power-down at fast_hot is the reset's logic leaking at 125 °C, 3.6 V. The start-up's own supply pin was not measured.
