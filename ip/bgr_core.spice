@@ -218,7 +218,8 @@ XCB B AVDD cap_cmim w=2.4u l=9.6u
 * holds the reset until AVDD is about 1.2 to 1.3 V, where the core cannot run yet anyway.
 XMRR RN VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XCR RN VSS cap_cmim w=20u l=20u
-* PDR = NAND(PDB, RN), PDBR its inverse
+* PDR = NAND(PDB, RN), PDBR its inverse. The sink bias stays on PD itself: through the reset VG is
+* held at AVDD, so nothing charges VBN.
 XMRA PDR PDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMRB PDR RN AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMRC PDR PDB RM VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -240,7 +241,7 @@ XMPDT VPT PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 XMPDD VPD PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDB TB PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDO OTA PDBR AVDD AVDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDN VBN PDR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDL D PDR VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * leakage twins, always off: at ff, 125 C and 3.6 V XMPDO leaks 0.11 nA into OTA and XMPDL 0.14 nA
 * out of D, about 160 uV of offset; with D at OTA's voltage an equal device on the other node leaks

@@ -27,8 +27,11 @@ XMVCPD VCAS PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1
 * headroom: conducts only when IOUT climbs to VG + |VT|, where the output mirror leaves saturation
 * it trips inside saturation because it turns on in weak inversion first; at 8/1 um against an
 * 80 um sink it released core_ok at AVDD 1.63 V at ff, 125 C with VREF still 0.3 % low, so the
-* device is wider and the sink three times weaker: core_ok at 1.53 V (ss, -40 C) to 1.75 V (ss, 125 C)
-XMPX HD VG IOUT IOUT sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* device was made wider and the sink three times weaker. With the mirror at gm/ID 4, VG sits about
+* 0.2 V lower, and at 16/1 um the check held core_ok low at ff, 125 C, 1.8 V with the mirror saturated
+* (VG 0.38 V below IOUT); at 0.5/8 um, 64 times weaker, it passes there and still trips first in
+* weak inversion
+XMPX HD VG IOUT IOUT sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSH HD NB VSS VSS sg13_hv_nmos w=0.3u l=240u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMHPD HD PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

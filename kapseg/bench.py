@@ -431,6 +431,9 @@ TC_HOLD = 0.02e-3
 TC_WINDOW = 5e-6
 # the units' release in the short runs, about where the controller's hold-off ends after core_ok
 TC_RELEASES = (30e-6, 33e-6, 36e-6)
+# with a 10 ns release the npn Q1 stopped the solver where the units switched on at 120 C (tt), at each
+# release time and with Sparse as with KLU; 100 ns passed
+TC_RELEASE_EDGE = 100e-9
 TC_FIRST = 40e-6
 TC_LAST = 150e-6
 # the whole macro's READY comes by about 56 us at every corner
@@ -516,7 +519,7 @@ def tc_point(code, temp):
         first = release + TC_FIRST - TC_RELEASES[0]
         tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", first, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
                                              TC_QUIET, level),
-                  "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TRIM_EDGE:.9g}",
+                  "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TC_RELEASE_EDGE:.9g}",
                   "TC_RELEASE": f"{release:.9g}"}
         try:
             time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False,

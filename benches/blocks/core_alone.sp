@@ -1,5 +1,5 @@
 bgr_core alone: AVDD ramp, PD released, a bench kick on the mirror gate, IOUT into 800 kohm
-.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 klu
 Vavdd AVDD 0 PWL(0 0 1u {vdd})
 Vpd PDS 0 PWL(0 {vdd} 2u {vdd} 2.2u 0)
 Rpd PDS PD 1k
@@ -25,5 +25,6 @@ meas tran vout_v avg v(IOUT) from=25u to=30u
 meas tran vout_drift_v pp v(IOUT) from=25u to=30u
 let iout = vout_v / 800k * 1e6
 echo "iout_ua = $&iout"
+rusage all
 .endc
 .end

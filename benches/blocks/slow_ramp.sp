@@ -1,7 +1,7 @@
 core with start-up and ladder, AVDD ramps from 0 to {vdd} in 10 ms, PD low throughout
 * core_ok must not rise while VREF is still held down by the supply. It is read as level_down reads
 * it, against half of DVDD, since below that an AVDD of a few tenths of a volt is no logic level.
-.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 klu
 Vavdd AVDD 0 PWL(0 0 10m {vdd})
 Vpd PD 0 0
 Bpdb PDB 0 V=v(AVDD)
@@ -36,5 +36,6 @@ meas tran vref_at_ready find v(VREF) at=t_ready
 let error_pct = 100 * abs(vref_at_ready - vref_final) / vref_final
 print error_pct
 wrdata slow_ramp.txt v(VREF) v(CORE_OK) v(AVDD) v(VG) v(OTA) v(xcore.A) v(xcore.B) v(xsu.HN)
+rusage all
 .endc
 .end
