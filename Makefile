@@ -72,12 +72,15 @@ core_tc:
 	$(PYTHON) scripts/core_tc.py slow_cold --vdd 1.8
 	$(PYTHON) scripts/core_tc.py fast_hot --vdd 3.6
 
-# core start-up on the 30 mismatch seeds of the spread row, at tt and slow_cold
-startup_seeds:
-	for crossing in tt slow_cold; do \
-	  for seed in $$(seq 1 30); do \
-	    $(PYTHON) scripts/blockrun.py benches/blocks/core_start.sp $$crossing --mismatch --seed $$seed --tag _seed$$seed || exit 1; \
-	  done; \
+# core start-up on the 30 mismatch seeds of the spread row, at tt and slow_cold, one target per crossing
+# so that make -j2 runs them side by side; each crossing's figures go to build/startup_seeds_CROSSING.txt
+startup_seeds: startup_seeds_tt startup_seeds_slow_cold
+
+startup_seeds_%:
+	rm -f build/startup_seeds_$*.txt
+	for seed in $$(seq 1 30); do \
+	  $(PYTHON) scripts/blockrun.py benches/blocks/core_start.sp $* --mismatch --seed $$seed --tag _seed$$seed \
+	    >> build/startup_seeds_$*.txt || exit 1; \
 	done
 
 # every figure of the signoff sim runs in build/, as Markdown

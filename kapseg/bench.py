@@ -103,7 +103,8 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=Tr
     # KLU for transients: Sparse 1.3 ordered the matrix with four times the fill-in at -40 C as at 125 C,
     # where its factorisation took half of a run's time (a tc point at -40 C, tt: 386 s against 143 s
     # with KLU, VREF alike to 0.1 uV). The loop's operating points from node voltages failed with KLU.
-    head.append(".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16" + (" klu" if klu else ""))
+    options = ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16"
+    head.append(options + (" klu" if klu else ""))
     if temp is not None:
         head.append(f".temp {temp:g}")
     for key, value in (params or {}).items():
@@ -113,6 +114,11 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=Tr
     for key, value in (tokens or {}).items():
         text = text.replace(key, value)
     bad = simulate(where, name, text)
+    if klu and bad and INITIAL_POINT.search((where / f"{name}.log").read_text()):
+        # KLU found no initial point of func at slow_cold with the controller, where Sparse does
+        print(f"note: {name}: KLU found no initial point; run again with Sparse")
+        text = text.replace(options + " klu\n", options + "\n")
+        bad = simulate(where, name, text)
     for factor in RETRY_STEPS:
         if not (bad and all(REVERSAL.search(line) for line in bad)):
             break
@@ -126,6 +132,8 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=Tr
     return read_wrdata(where / f"{name}.txt")
 
 
+# ngspice's word for an initial point that it could not solve
+INITIAL_POINT = re.compile(r"Transient solution failed|initial timepoint")
 # Icarus' shim in d_cosim prints this when ngspice steps back behind the time that Icarus has reached
 REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
 # one retry at 0.9 left a reversal at fast_hot (startup, 1.8 V) and at slow_cold (tc, 3.6 V, -21 C)
@@ -513,9 +521,10 @@ def tc_point(code, temp):
     run that ends once VREF holds within TC_HOLD over its last window and no unit has switched within
     TC_QUIET; the run is made again with a later release where the solver stopped."""
     level = float(env("SIGNOFF_DVDD")) / 2
-    # the kit's npn stops the solver now and then where the units switch on (Q1 at the release, 120 C, tt);
-    # a later release passed, as a later PD fall does in the model bench
-    for release in TC_RELEASES:
+    # the kit's npn stops the solver now and then where the units switch on (Q1 at the release, 120 C, tt),
+    # and KLU stopped once on a trim level shifter before the release (slow_cold, -21 C); the run is made
+    # again with a later release, the second time with Sparse
+    for release, klu in zip(TC_RELEASES, (True, False, True)):
         first = release + TC_FIRST - TC_RELEASES[0]
         tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", first, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
                                              TC_QUIET, level),
@@ -523,12 +532,12 @@ def tc_point(code, temp):
                   "TC_RELEASE": f"{release:.9g}"}
         try:
             time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False,
-                                       tokens=tokens)
+                                       tokens=tokens, klu=klu)
         except RunError as error:
             if "timestep too small" not in str(error).lower() or release == TC_RELEASES[-1]:
                 raise
             print(f"note: tc_{temp} stopped on a timestep too small with the units released at "
-                  f"{release * 1e6:g} us; run again")
+                  f"{release * 1e6:g} us{'' if klu else ' (Sparse)'}; run again")
             continue
         stop = time[-1]
         value = settled_value(time, vref, units, stop, after=release)

@@ -517,15 +517,38 @@ def test_tc_point_runs_again_after_a_timestep_stop(monkeypatch, capsys, dvdd):
     time = np.linspace(0, 60e-6, 6001)
     units = [np.zeros_like(time)] * 3 + [np.full_like(time, 1.2)] * 3
 
-    def fake(deck, name, params=None, temp=None, controller=True, tokens=None):
-        calls.append(tokens["TC_RELEASE"])
+    def fake(deck, name, params=None, temp=None, controller=True, tokens=None, klu=True):
+        calls.append((tokens["TC_RELEASE"], klu))
         if len(calls) == 1:
             raise bench.RunError("tc_120: doAnalyses: TRAN:  Timestep too small; time = 3.0003e-05")
         return time, [np.full_like(time, 0.9993)] + units
 
     monkeypatch.setattr(bench, "run", fake)
     assert bench.tc_point(9, 120) == (pytest.approx(0.9993), "000111")
-    assert calls == ["3e-05", "3.3e-05"] and "run again" in capsys.readouterr().out
+    assert calls == [("3e-05", True), ("3.3e-05", False)] and "run again" in capsys.readouterr().out
     monkeypatch.setattr(bench, "run", lambda *a, **k: (_ for _ in ()).throw(bench.RunError("Error: singular")))
     with pytest.raises(bench.RunError, match="singular"):
         bench.tc_point(9, 120)
+
+
+def test_a_failed_initial_point_is_run_again_with_sparse(tmp_path, monkeypatch, capsys):
+    logs = ["Transient solution failed -\nError: no such vector v(VREF)\n", "done\n"]
+    decks = []
+
+    def fake(command, cwd, **_):
+        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
+        (pathlib.Path(cwd) / "run.txt").write_text("0 1\n1e-6 1\n")
+        return subprocess.CompletedProcess(command, 0, logs[len(decks) - 1], "")
+
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "PDK_ROOT": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench.subprocess, "run", fake)
+    bench.run("func", "run", controller=False)
+    assert len(decks) == 2 and " klu\n" in decks[0] and " klu\n" not in decks[1]
+    assert "run again with Sparse" in capsys.readouterr().out
+    # a deck that fails the same way with Sparse fails
+    logs[:] = ["Transient solution failed -\nError: no such vector v(VREF)\n"] * 2
+    decks.clear()
+    with pytest.raises(bench.RunError, match="no such vector"):
+        bench.run("func", "run", controller=False)

@@ -27,7 +27,7 @@ def test_schematic_read_whole(schematic):
     assert ports[0] == "IOUT" and ports[-2:] == ["AVDD", "VSS"]
     models = [device.model for device in devices]
     assert models.count("npn13G2") == 8 + 64 + 58 + 128 + 8 + 8
-    assert models.count("rppd") == 10 and models.count("cap_cmim") == 2
+    assert models.count("rppd") == 9 and models.count("cap_cmim") == 4
     assert wire_loads == []
     r1f = next(device for device in devices if device.name == "XR1F")
     assert r1f.um("l") == pytest.approx(350.0) and r1f.nets == ["E2", "T3", "VSS"]

@@ -33,3 +33,9 @@ Two more crossings on the same copies, against the start-up and core before this
 `slow_ramp.sp` at fast_hot_lv (ff, 1.8 V, 125 °C): `core_ok` never rises, so the bench has no READY figure. VREF regulates at 0.99177 V from AVDD 1.6 V on, and HN and the first-stage check HR are high, but the output-headroom check HD is high throughout: at 1.8 V VG sits 0.384 V below IOUT, and XMPX conducts in weak inversion against its 0.3/240 µm sink. The branch's start-up and core before this change do the same on the same bench (VREF 0.99188 V, `core_ok` never high), so this comes from the mirror's rework to gm/ID 4, not from the start-up. The same check drops `core_ok` again 14 to 22 µs after PD's fall on `core_start.sp` at fast_hot_lv, with the floor under VBN then left on: VREF settles at 0.99062 V with the floor of a tenth of a leg against 0.99175 V with a third, and to 0.05 % at 53.1 µs against 46.2 µs.
 
 Supply current from AVDD of core, start-up and ladder together (copy of `core_start.sp`, mean over 50 to 60 µs and, in power-down, over 74 to 80 µs): 5.724 µA and 4.950 nA at tt against 5.779 µA and 4.976 nA before this change; 6.582 µA and 10.79 nA at fast_hot against 6.696 µA and 10.54 nA. The 0.25 nA more in power-down at fast_hot is the reset's logic leaking at 125 °C, 3.6 V. The start-up's own supply pin was not measured.
+
+## Output-headroom check at 0.5/8 µm
+
+XMPX was taken from 16/1 to 0.5/8 µm, 64 times weaker, so that it trips at the output mirror's saturation edge again with the mirror at gm/ID 4. On `core_start.sp` at fast_hot_lv (schematic, `scripts/blockrun.py`, the tree of 8696581 with the headroom change alone) `core_ok` rises at 9.9 µs after PD's fall and stays high to the end of the first start, where at 16/1 µm it fell again at 25.7 µs; VREF reads 0.99156 V at 58 µs against 0.99074 V, since XMPX no longer draws from the output node. On `slow_ramp.sp` (10 ms to 1.8 V, 125 °C) `core_ok` rises last at AVDD 1.756 V (ff), 1.762 V (ss) and 1.757 V (tt), and VREF's error at READY is 0.065, 0.029 and 0.045 %. `core_ok` still rises more than once on that ramp, 12 to 23 µs apart: it has no hysteresis yet.
+
+The sink bias XMPDN stays on PD itself and not on the reset's PDR, so that the core keeps a pin on PD. On the tree of 8ffe89c, `core_ramp.sp` with the 1 µs ramp peaks at 0.99962 V at tt and 1.03532 V at fast_hot (0.99425 V with XMPDN on PDR), and `core_start.sp` peaks at 0.99960 / 1.00248 V at tt and 0.99401 / 1.02921 V at fast_hot, first and second start.
