@@ -227,3 +227,85 @@ Review of the revised plan
      - yes
      - The ramp case is judged by wake_settled alone; `wake` prints `core_ok` and READY times of each case.
      - `core_ok_first_us`, `core_ok_second_us`, `core_ok_ramp_us` and the READY times (CI run): `core_ok` 5.1 to 11.3 µs after EN, READY 40.5 to 55.5 µs; the stretch row wake_stretch stays missed and listed.
+
+Review of the second landing and of the plan for the final core
+---------------------------------------------------------------
+
+The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan for the final core was checked against the built netlists by hand. Each finding below names its failing case, what was done, and the run that covers it. "Sign-off run" is `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in the working copy (not a clean clone), whose benches that started after 19:55 took the retries of 3b34ddb; `doc/results.md` holds every figure of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 22 6 22 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - 28
+     - VREF overshot far past 1.05 V in every wake-up.
+     - `wake` on ec82b29: 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up, then a decay of about 25 µs.
+     - serious
+     - The kick puts two currents into the OTA's sink bias instead of eight, the floor under that bias is a tenth of a reference leg, and a power-on reset in the core holds its power-down state through a fast AVDD ramp (doc/failures/startup-replica-hold.md, attempts 24 to 34, after 23 attempts at a replica hold that were not kept). Rows wake_peak and startup_peak (own rows, 1.05 V) hold every case.
+     - WAKE_PEAK_FIGURES
+   * - 29
+     - The OTA's systematic offset set the TC miss at slow_cold.
+     - The first stage's outputs sat 0.45 V apart: −173 to −475 µV of offset at slow_cold, 3.6 V, 45 to 125 °C; tc 20.56 and 26.49 ppm/°C.
+     - serious
+     - The second stage's PMOS runs at the loads' current density (2.2/15 µm), so D and OTA sit within 52 mV of each other; the compensation returns to the output-side cascode's source, with an equal MIM from AVDD into the other side for supply ramps, and always-off twins balance the switches' leakage (doc/blocks/core.md).
+     - `benches/blocks/ota_offset.sp` at tt, slow_cold and fast_hot, 1.8 and 3.6 V, −40, 45 and 125 °C (schematic, 18 runs): at most 26.8 µV, against 500 µV before. TC_FIGURES
+   * - 30
+     - VREF drooped at high supply when hot.
+     - `line` at fast_hot: 3.5 mV from 3.0 to 3.6 V, hidden by the row's whole-range figure.
+     - serious
+     - A supply sweep at ff, 125 °C with every branch current (`benches/blocks/core_supply.sp`) put it on the output-side cascode's avalanche current (0.91 nA against 0.15 nA on the diode side), which the first stage's matched outputs remove (doc/failures/line-fast-hot-droop.md). `line` prints `max_slope_pct_per_v`.
+     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). LINE_FIGURES
+   * - 31
+     - The spread's samples were not settled.
+     - Every sample's VREF still fell 4.3 to 5.8 mV over its 25 to 30 µs window (clean-clone CI run on 175cb0c).
+     - serious
+     - Each sample runs until VREF has moved less than 0.08 mV over 5 µs, prints that span as `vref_span_mv`, and fails where it moved more than 0.1 mV. The share table of the whole macro is not made yet (listed in `signoff/pending`).
+     - SPREAD_FIGURES
+   * - 33
+     - CI ran 98 minutes against a landing limit of 120.
+     - 40,503 CPU s on ec82b29, `tc` 46 % of it.
+     - serious
+     - See 41.
+     - See 41.
+   * - 34
+     - `core_ok` chattered on a slow ramp.
+     - Each fall resets the controller; `slow_ramp` judged VREF after the last rise.
+     - moderate
+     - Not repaired: attempt 23 of the start-up note rose once on the 10 ms ramp at every crossing but settled later and drew 0.5 to 2.2 µA after release, and was not kept. The check that held `core_ok` low at ff, 1.8 V, 125 °C with the mirror saturated was mended (XMPX at 0.5/8 µm, doc/blocks/startup.md).
+     - `benches/blocks/slow_ramp.sp` on the tree of 8696581 with XMPX at 0.5/8 µm (schematic): `core_ok` rises last at AVDD 1.756 V (ff), 1.762 V (ss) and 1.757 V (tt), 12 to 23 µs after its first rise; error at READY 0.065, 0.029 and 0.045 %. SLOW_RAMP_FIGURES
+   * - 35
+     - The hold-off counts were sized while VREF decayed from its overshoot.
+     - READY at 41 to 56 µs although `core_ok` rose at 5 to 11 µs.
+     - moderate
+     - Not resized: with the overshoot gone, VREF still takes 32 to 50 µs after PD's fall to reach 0.05 % of its final value (`core_start.sp`, doc/blocks/startup.md), so shorter counts would raise READY on an unsettled VREF. N_HOLD stays 20 and N_SETTLE 12.
+     - WAKE_FIGURES
+   * - 37
+     - The revised sizes together left no phase margin.
+     - A slow second stage, 512 µm² mirror units and a pair twice as large: about 0° at slow_cold.
+     - serious
+     - The second stage keeps its pole split through the cascode compensation, the mirror gains accuracy by a lower gm/ID (4.2/30 µm) at today's area, and the pair keeps its size. One pole table at slow_cold closed before the core was drawn again (`scripts/ota_poles.py`).
+     - Pole table at slow_cold (schematic): second stage 1,039 kHz, compensation zero 680 kHz, load mirror 94 kHz with its zero at 187 kHz, taps 408 and 328 kHz, unity gain 66 kHz, 61.1° (69.8° before). LOOP_FIGURES
+   * - 38
+     - The start-up's hold would leave the new second stage off.
+     - A hold at about VT leaves the second stage 0.45 V short for microseconds while its sink runs VG past the operating point.
+     - serious
+     - Attempts 1 to 23 held OTA on replicas of the second stage (1x, 4x and 16x, released at the kick's end, at `core_ok`, or on replicas of the OTA's tail and load gate); none was kept, because the first stage was dead for 6 to 8 µs after PD's fall whatever held its output. The overshoot went with the smaller kick into the sink bias and the power-on reset (28).
+     - `core_start.sp` at tt, slow_cold and fast_hot (schematic, doc/blocks/startup.md): peaks 0.99960 / 1.00013 V, 1.00146 / 1.00656 V and 0.99397 / 1.02489 V in the first and second start.
+   * - 39
+     - Shorter counts would raise READY during an AVDD ramp.
+     - `core_ok` rises at AVDD 1.53 to 1.75 V on the 100 µs ramp; a 25 µs count raises READY near 2.2 V.
+     - serious
+     - The counts are not shortened (35), so READY on the ramp comes no earlier than before.
+     - RAMP_FIGURES
+   * - 41
+     - The CI budget could not close.
+     - Everything but `tc` already took 22,003 CPU s.
+     - serious
+     - Every ngspice run prints its solver counts, and each bench names its longest run. KLU solves every transient (Sparse ordered four times the fill-in at −40 °C); `tc` takes each temperature from a short run of the macro whose comparator word reaches the units through kit cells after a 30 µs hold-off, with one whole-macro point at 125 °C that must agree (own rows tc_macro_word and tc_macro_vref); transients stop once what they measure has settled; the loop's operating point comes from node voltages first (doc/failures/bench-cost.md).
+     - CPU_FIGURES
