@@ -17,42 +17,39 @@ Kapseg is a duty-cycled 1.000 V voltage reference hard macro for IHP SG13G2, for
 
 ## Results
 
-Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitance only, with the coupling capacitors under 1 fF moved to ground by `scripts/reduce_extraction.py`) and every other cell from its schematic. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Every bench but the spread's trims its own part first, as a tester would: a separate ngspice run of the analog part alone (no controller, no level shifters) at 27 °C and 3.3 V starts the part with 2 pF on VREF and holds codes 0, 8 and 15 in turn, each sampled once VREF has moved less than 0.1 mV over 2 µs. R1's trim segments are binary, so VREF(code) = a + b / (c0 − code), and the three values fix a, b and c0. The bench takes the code whose predicted VREF is nearest 1.000 V, prints it as `trim_code` and keeps it at every supply and temperature of its own run, as a part is trimmed once. No bench reads what another wrote. The spread is taken at code 8. `doc/results.md` has every figure of every run, with the CPU seconds.
+Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitance only, with the coupling capacitors under 1 fF moved to ground by `scripts/reduce_extraction.py`) and every other cell from its schematic. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 125 °C, bcs passives); rows with their own supply or temperature say so. Every bench but the spread's trims its own part first, as a tester would: a separate ngspice run of the analog part alone (no controller, no level shifters) at 27 °C and 3.3 V starts the part with 2 pF on VREF and holds codes 0, 8 and 15 in turn, each sampled once VREF has moved less than 0.1 mV over 2 µs. R1's trim segments are binary, so VREF(code) = a + b / (c0 − code), and the three values fix a, b and c0. The bench takes the code whose predicted VREF is nearest 1.000 V, prints it as `trim_code` and keeps it at every supply and temperature of its own run, as a part is trimmed once. No bench reads what another wrote. The spread is taken at code 8.
 
-Figures from `signoff run` in `.ci/run` on commit ec82b29, on a clean clone (extracted core; 40,503 CPU seconds of bench commands on 8 cores). It ended in SIGNOFF OPEN, with exit 0, after about 98 minutes: 19 of 21 rows met, the two that failed (tc and spread) on the pending list, and all three planted faults of the macro caught. The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the pins, the trim procedure, the wake-up timing and application notes. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+`tc` takes each of its nine temperatures from a short run of the macro in which the controller's instance is replaced by kit cells on DVDD (AND and NOR gates), so that the comparators' word reaches the units through `level_down` and `level_up` as the controller sets it once settled; the units are released at 30 µs, where the controller's hold-off ends. Each run stops once VREF has moved less than 16 µV over 5 µs and no unit has switched for 10 µs (ngspice's stop and resume inside one run). One whole-macro wake-up with the controller at 125 °C, where three units are on, must give the same word and a VREF within 0.1 mV (own rows tc_macro_word and tc_macro_vref). Outside CI, `make tc_compare` held the short runs against the whole-macro points of the former bench on the core of 175cb0c: within 0.051 mV at all nine temperatures at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro's controller keeps unit 2 on and reads 0.152 mV lower (doc/results.md). Every transient is solved by KLU, every spread sample runs until VREF has settled, and every ngspice run prints its solver counts (doc/failures/bench-cost.md).
+
+Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in the working copy, not a clean clone (extracted core of the reworked OTA and start-up; benches started after 19:55 took the retries of 3b34ddb). Cells marked — had no figure when this page was written; `doc/results.md` has every figure of the run. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00057 V | | | met |
-| function | 0.99 to 1.01 V | 1.00057 V | 0.99821 V | 0.99374 V | met |
-| tc, box method, −40 to 125 °C | 20 ppm/°C | 12.36 / 17.25 | 20.56 / 26.49 | 8.56 / 14.20 | not met at slow_cold, listed |
-| tc_typical_stretch (3.3 V) | 8 ppm/°C | 10.00 | | | missed (stretch), listed |
-| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.666 % | | | not met, listed (1.490 % on an earlier sample) |
-| line, 1.8 to 3.6 V | 0.4 %/V | 0.070 | 0.033 | 0.196 | met |
-| iq, READY high | 7 µA | 6.25 µA | | | met |
-| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 14.8 / 6.6 nA | 12.1 / 3.6 nA | 26.0 / 17.9 nA | met |
-| wake, EN to READY, first / second wake-up | 60 µs | 41.5 / 40.5 µs | 55.5 / 50.5 µs | 42.5 / 43.5 µs | met |
-| wake_stretch | 25 µs | 41.5 µs | 55.5 µs | 43.5 µs | missed (stretch), listed |
-| wake_settled, first / second wake-up / 100 µs AVDD ramp | 0.2 % | 0.005 / 0.003 / 0.010 % | 0.022 / 0.022 / 0.022 % | 0.015 / 0.012 / 0.192 % | met |
-| loop_phase_margin | 45° | 54.5° | 61.0° | 53.7° | met |
-| loop_gain_margin | 10 dB | 14.2 dB | 12.7 dB | 20.7 dB | met |
-| loop_operating_points (own row) | exactly 1 | 1 | 1 | 1 | met |
-| startup, 1 µs and 100 µs AVDD ramps, EN high | 0.95 to 1.05 V | 0.9996 to 1.0005 V | 0.9980 to 0.9983 V | 0.9937 to 0.9959 V | met |
-| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.069 % | 0.048 % | 0.091 % | met |
-| model, largest \|VREF model − transistors\| at −40, −21, 27, 108, 125 °C | 1 mV | 0.173 mV | 0.379 mV | 0.427 mV | met |
-| logic_bench, failures of the controller's SystemVerilog bench (206 cases) | 0 | 0 | | | met |
-| logic_reset, X or Z outputs after reset in Icarus (2,239 checks) | 0 | 0 | | | met |
-| flow_drc / flow_antenna, routed controller | 0 | 0 / 0 | | | met |
-| flow_setup, slow / fast corner, 5 % derate | ≥ 0 ns | 992.52 / 992.81 ns | | | met |
-| flow_hold, slow / fast corner, 5 % derate | ≥ 0 ns | 0.298 / 0.064 ns | | | met |
+| function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00027 V | | | met |
+| function | 0.99 to 1.01 V | 1.00027 V | no figure (KLU found no initial point; Sparse is now taken there) | 1.00729 V | see text |
+| tc, box method, −40 to 125 °C | 20 ppm/°C | 14.90 / 18.51 | — / 4.49 | 30.19 / 38.41 | not met at fast_hot, listed |
+| tc_typical_stretch (3.3 V) | 8 ppm/°C | 19.02 | | | missed (stretch), listed |
+| tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 / 0.015, 0 / 0.004 mV | — / 0 and 0.019 mV | 0 and 0.013 mV / 0 and 0.001 mV | met where run |
+| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.041 mV over 5 µs) | | | met |
+| line, 1.8 to 3.6 V | 0.4 %/V | 0.060 | — | 0.214 | met where run |
+| iq, READY high | 7 µA | 6.36 µA | | | met |
+| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.3 nA | 29.2 / 21.3 nA | met |
+| wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | — | 42.5 / 42.5 µs | met where run |
+| wake_settled, first / second / 100 µs ramp | 0.2 % | 0.004 / 0.011 / 0.023 % | — | 0.009 / 0.015 / 0.065 % | met where run |
+| wake_peak (own row), first / second / ramp | 1.05 V | 1.125 / 1.159 / 1.036 V | — | 1.082 / 1.060 / 1.010 V | not met, listed |
+| startup_peak (own row), 1 µs / 100 µs ramp | 1.05 V | 1.058 / 1.053, 1.146 / 1.039 V | — | 1.042 / 1.005, 1.388 / 1.010 V | not met, listed |
+| loop_phase_margin | 45° | 64.5° | 61.3° | 68.5° | met |
+| loop_gain_margin | 10 dB | 28.2 dB | 24.2 dB | 32.8 dB | met |
+
+The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The loop, the controller's bench and flow, the model and the 10 ms ramp had not all finished when this page was written; the previous landing's figures of the controller and flow hold, since neither changed.
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
-The wake-up above is the `func` run at tt of the same CI run; VREF goes off the top of the plot. On the extracted core VREF peaks at 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up (`wake`), at the hand-over from the start-up's kick to the loop, and drops by 23 to 51 mV when EN falls; `wake` prints both, and a downstream LDO sees them before READY.
+The wake-up above is the `func` run at tt of the CI run on ec82b29, before the start-up's rework.
 
-Not met on the extracted core, and listed in `signoff/pending` with their attempts: `tc` at slow_cold, where the OTA's systematic offset grows at hot (doc/failures/tc-slow-cold-ota-offset.md), and `spread`, which sits at about its limit: the same 30 seeds read 1.490, 1.625 and 1.666 % as the start-up's instances changed the mismatch draws (doc/failures/spread-ota-load-offset.md). On five mismatch parts at tt, each trimmed at 27 °C on its own, the box TC was 5.9 to 39.4 ppm/°C, three of them above 20 (`make tc_mismatch` at tt and 3.3 V on the tree of 8ac6d0b, extracted core; doc/results.md, listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+The OTA was reworked so that the first stage's two outputs sit at the same voltage: its systematic offset is at most 26.8 µV at the three corners, 1.8 and 3.6 V, −40, 45 and 125 °C (was up to 500 µV), and `tc` at slow_cold, 3.6 V went from 26.49 to 4.49 ppm/°C (doc/blocks/core.md). With the offset's hot-end droop gone, the hot correction units over-correct: VREF rises toward 125 °C, most at fast_hot, and `tc` misses there; the units are to be sized again on this core (listed). The start-up's rework removed the overshoot on the schematic core with its start-up and ladder (doc/blocks/startup.md), but the whole macro on the extracted core still peaks at 1.04 to 1.39 V (listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
-The drawn core is 288.7 × 166.7 µm (48,124 µm², `signoff run signoff/bgr_core.toml` in the CI run on ec82b29); in that run it passed DRC, LVS and its own row of output current at the three corners, with SIGNOFF PASS.
+The drawn core is 290.3 × 222.5 µm (64,606 µm², `signoff run signoff/bgr_core.toml` on the tree of 6eceace); it passed DRC, LVS and its own row of output current at the three corners, with SIGNOFF PASS, and the planted layout fault was caught.
 
 ## Sign-off
 
@@ -74,6 +71,8 @@ These targets run a bench of `kapseg/bench.py` outside the sign-off configuratio
 | Target | What it runs |
 |---|---|
 | `make trim_scan` | at each process corner, all 16 codes of the analog part in turn at 27 °C and 3.3 V beside the code that the benches compute, and whether that code is the scan's nearest to 1.000 V |
+| `make tc_compare` | `tc` at tt and at slow_cold, 1.8 V, against the whole-macro points that the former bench recorded on the core of f0f536e (`tests/cases/tc/`), temperature by temperature (`scripts/tc_compare.py`) |
+| `make -j2 startup_seeds` | the core with its start-up and ladder (`benches/blocks/core_start.sp`) on the 30 mismatch seeds of the spread row at tt and slow_cold, into `build/startup_seeds_CROSSING.txt` |
 | `make -j5 tc_mismatch` | `tc` at tt and 3.3 V on mismatch seeds 1 to 5, each part trimmed on its own with the same mismatch sample |
 | `make tc_r2_plus3` | `tc` at tt and 3.3 V on a schematic copy of `bgr_core` with R2 3 % longer (`scripts/scale_param.py`), to show the slope that a 27 °C trim cannot hide |
 | `make ramp_ac` | at each process corner and its temperature, 3.3 V, an AC run of VREF against AVDD at the closed loop's operating point: the offset that VREF holds while AVDD ramps as in the wake bench's ramp case (0 to 3.3 V in 100 µs), and the OTA's input offset on the same ramp |
@@ -83,7 +82,7 @@ The trim run draws mismatch as the macro does: kapseg/bench.py puts grounded cop
 
 `make extraction` (which `make sim` and `make test` call) draws the core and writes the reduced extraction that the macro's benches simulate. `make layout` draws `bgr_core` into `build/gds/bgr_core.gds`: it lists the IHP PCell variants that `ip/bgr_core.spice` needs, has KLayout generate them one at a time into `build/layout/pcells.gds` (KLayout and the kit's `libs.tech/klayout` are needed), and runs `layout/bgr_core.py`. `make layout_signoff` then runs `signoff run signoff/bgr_core.toml`, which judges the drawn core alone (DRC, LVS, extraction and its output current at the three corners), and `make doc/bgr_core_layout.png` redraws the picture below.
 
-![bgr_core as drawn by layout/bgr_core.py: npn arrays and resistor strips on the right, MOS rows in tie rings on the left, the Miller capacitor and the ramp compensation capacitor over the PMOS rows, the Metal3 spine between](doc/bgr_core_layout.png)
+![bgr_core as drawn by layout/bgr_core.py: resistor strips and npn arrays on the left, MOS rows in tie rings on the right, the MIM capacitors of the compensation, its ramp twin and the power-on reset below the MOS rows, the Metal3 spine between](doc/bgr_core_layout.png)
 
 | Path | Contents |
 |---|---|
