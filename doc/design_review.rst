@@ -248,25 +248,25 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - `wake` on ec82b29: 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up, then a decay of about 25 µs.
      - serious
      - The kick puts two currents into the OTA's sink bias instead of eight, the floor under that bias is a tenth of a reference leg, and a power-on reset in the core holds its power-down state through a fast AVDD ramp (doc/failures/startup-replica-hold.md, attempts 24 to 34, after 23 attempts at a replica hold that were not kept). Rows wake_peak and startup_peak (own rows, 1.05 V) hold every case.
-     - WAKE_PEAK_FIGURES
+     - `wake` and `startup` print `vref_peak_v` for every case (sign-off run, extracted core): first / second wake-up / ramp 1.125 / 1.159 / 1.036 V at tt and 1.082 / 1.060 / 1.010 V at fast_hot; 1 µs / 100 µs ramps 1.058 / 1.053 V (tt, 1.8 V), 1.146 / 1.039 V (tt, 3.6 V), 1.042 / 1.005 V (fast_hot, 1.8 V) and 1.388 / 1.010 V (fast_hot, 3.6 V). The schematic core with its start-up and ladder does not overshoot (`core_start.sp`, `core_ramp.sp`), the whole macro on the extracted core does: rows wake_peak and startup_peak are not met and are listed with these figures.
    * - 29
      - The OTA's systematic offset set the TC miss at slow_cold.
      - The first stage's outputs sat 0.45 V apart: −173 to −475 µV of offset at slow_cold, 3.6 V, 45 to 125 °C; tc 20.56 and 26.49 ppm/°C.
      - serious
      - The second stage's PMOS runs at the loads' current density (2.2/15 µm), so D and OTA sit within 52 mV of each other; the compensation returns to the output-side cascode's source, with an equal MIM from AVDD into the other side for supply ramps, and always-off twins balance the switches' leakage (doc/blocks/core.md).
-     - `benches/blocks/ota_offset.sp` at tt, slow_cold and fast_hot, 1.8 and 3.6 V, −40, 45 and 125 °C (schematic, 18 runs): at most 26.8 µV, against 500 µV before. TC_FIGURES
+     - `benches/blocks/ota_offset.sp` at tt, slow_cold and fast_hot, 1.8 and 3.6 V, −40, 45 and 125 °C (schematic, 18 runs): at most 26.8 µV, against 500 µV before. Row tc (sign-off run): 4.49 ppm/°C at slow_cold, 3.6 V (26.49 before), 14.90 and 18.51 at tt, 30.19 and 38.41 at fast_hot; with the droop gone the hot units over-correct (VREF rises toward 125 °C), so tc stays listed with its fourth attempt.
    * - 30
      - VREF drooped at high supply when hot.
      - `line` at fast_hot: 3.5 mV from 3.0 to 3.6 V, hidden by the row's whole-range figure.
      - serious
      - A supply sweep at ff, 125 °C with every branch current (`benches/blocks/core_supply.sp`) put it on the output-side cascode's avalanche current (0.91 nA against 0.15 nA on the diode side), which the first stage's matched outputs remove (doc/failures/line-fast-hot-droop.md). `line` prints `max_slope_pct_per_v`.
-     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). LINE_FIGURES
+     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). `line` (sign-off run): 0.060 %/V at tt and 0.214 %/V at fast_hot, with VREF moving +0.41 mV from 3.0 to 3.6 V at fast_hot; its largest slope, 0.641 %/V, now lies between 1.8 and 2.4 V (VREF 3.9 mV higher at 1.8 V), whose cause is not found yet (listed as line_low_supply_hot).
    * - 31
      - The spread's samples were not settled.
      - Every sample's VREF still fell 4.3 to 5.8 mV over its 25 to 30 µs window (clean-clone CI run on 175cb0c).
      - serious
      - Each sample runs until VREF has moved less than 0.08 mV over 5 µs, prints that span as `vref_span_mv`, and fails where it moved more than 0.1 mV. The share table of the whole macro is not made yet (listed in `signoff/pending`).
-     - SPREAD_FIGURES
+     - Row spread (sign-off run, 30 seeds at tt): 1.28 % (sample sigma; 1.26 % over the population), met, with every sample settled to 0.019 to 0.041 mV over its last 5 µs. The 1.67 % of the CI run on ec82b29 was read on unsettled samples and on the core before the OTA's and mirror's rework, so the two do not separate the settling's share from the rework's.
    * - 33
      - CI ran 98 minutes against a landing limit of 120.
      - 40,503 CPU s on ec82b29, `tc` 46 % of it.
@@ -278,19 +278,19 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - Each fall resets the controller; `slow_ramp` judged VREF after the last rise.
      - moderate
      - Not repaired: attempt 23 of the start-up note rose once on the 10 ms ramp at every crossing but settled later and drew 0.5 to 2.2 µA after release, and was not kept. The check that held `core_ok` low at ff, 1.8 V, 125 °C with the mirror saturated was mended (XMPX at 0.5/8 µm, doc/blocks/startup.md).
-     - `benches/blocks/slow_ramp.sp` on the tree of 8696581 with XMPX at 0.5/8 µm (schematic): `core_ok` rises last at AVDD 1.756 V (ff), 1.762 V (ss) and 1.757 V (tt), 12 to 23 µs after its first rise; error at READY 0.065, 0.029 and 0.045 %. SLOW_RAMP_FIGURES
+     - `benches/blocks/slow_ramp.sp` on the tree of 8696581 with XMPX at 0.5/8 µm (schematic): `core_ok` rises last at AVDD 1.756 V (ff), 1.762 V (ss) and 1.757 V (tt), 12 to 23 µs after its first rise; error at READY 0.065, 0.029 and 0.045 %. Row slow_ramp_settled in the sign-off run is in doc/results.md; `core_ok`'s hysteresis is listed as core_ok_hysteresis.
    * - 35
      - The hold-off counts were sized while VREF decayed from its overshoot.
      - READY at 41 to 56 µs although `core_ok` rose at 5 to 11 µs.
      - moderate
      - Not resized: with the overshoot gone, VREF still takes 32 to 50 µs after PD's fall to reach 0.05 % of its final value (`core_start.sp`, doc/blocks/startup.md), so shorter counts would raise READY on an unsettled VREF. N_HOLD stays 20 and N_SETTLE 12.
-     - WAKE_FIGURES
+     - `wake` (sign-off run): READY at 45.5 / 40.5 µs (tt) and 42.5 / 42.5 µs (fast_hot), with VREF's error at READY 0.004 / 0.011 % and 0.009 / 0.015 %; wake_stretch stays missed and listed.
    * - 37
      - The revised sizes together left no phase margin.
      - A slow second stage, 512 µm² mirror units and a pair twice as large: about 0° at slow_cold.
      - serious
      - The second stage keeps its pole split through the cascode compensation, the mirror gains accuracy by a lower gm/ID (4.2/30 µm) at today's area, and the pair keeps its size. One pole table at slow_cold closed before the core was drawn again (`scripts/ota_poles.py`).
-     - Pole table at slow_cold (schematic): second stage 1,039 kHz, compensation zero 680 kHz, load mirror 94 kHz with its zero at 187 kHz, taps 408 and 328 kHz, unity gain 66 kHz, 61.1° (69.8° before). LOOP_FIGURES
+     - Pole table at slow_cold (schematic): second stage 1,039 kHz, compensation zero 680 kHz, load mirror 94 kHz with its zero at 187 kHz, taps 408 and 328 kHz, unity gain 66 kHz, 61.1° (69.8° before). Row loop (sign-off run, extracted core): phase margin 64.5° (tt), 61.3° (slow_cold), 68.5° (fast_hot); gain margin 28.2, 24.2 and 32.8 dB, taken as the distance of the loop gain's highest peak after the unity crossing from 0 dB, since the phase never reaches −180° below 100 MHz.
    * - 38
      - The start-up's hold would leave the new second stage off.
      - A hold at about VT leaves the second stage 0.45 V short for microseconds while its sink runs VG past the operating point.
@@ -302,10 +302,10 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - `core_ok` rises at AVDD 1.53 to 1.75 V on the 100 µs ramp; a 25 µs count raises READY near 2.2 V.
      - serious
      - The counts are not shortened (35), so READY on the ramp comes no earlier than before.
-     - RAMP_FIGURES
+     - `wake`'s ramp case (sign-off run): VREF's error at READY 0.023 % at tt and 0.065 % at fast_hot (0.192 % at fast_hot on ec82b29).
    * - 41
      - The CI budget could not close.
      - Everything but `tc` already took 22,003 CPU s.
      - serious
      - Every ngspice run prints its solver counts, and each bench names its longest run. KLU solves every transient (Sparse ordered four times the fill-in at −40 °C); `tc` takes each temperature from a short run of the macro whose comparator word reaches the units through kit cells after a 30 µs hold-off, with one whole-macro point at 125 °C that must agree (own rows tc_macro_word and tc_macro_vref); transients stop once what they measure has settled; the loop's operating point comes from node voltages first (doc/failures/bench-cost.md).
-     - CPU_FIGURES
+     - Table of CPU seconds per bench and corner in doc/results.md (sign-off run, with other simulations beside it): 30,006 s in the bench commands that printed them, `tc` down from 18,474 to about 12,000 s, `spread` up from 2,300 to 5,971 s with samples run to settling; the budget of 18,000 s is not met and `ci_time` stays listed. `make tc_compare` (doc/results.md): the short runs within 0.051 mV of the former whole-macro points at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro keeps unit 2 on and reads 0.152 mV lower.
