@@ -26,22 +26,25 @@ Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in th
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00027 V | | | met |
-| function | 0.99 to 1.01 V | 1.00027 V | no figure (KLU found no initial point; Sparse is now taken there) | 1.00729 V | see text |
-| tc, box method, −40 to 125 °C | 20 ppm/°C | 14.90 / 18.51 | — / 4.49 | 30.19 / 38.41 | not met at fast_hot, listed |
+| function | 0.99 to 1.01 V | 1.00027 V | 0.99707 V (run by hand with the retries; none in the sign-off run, where KLU found no initial point) | 1.00729 V | met |
+| tc, box method, −40 to 125 °C | 20 ppm/°C | 14.90 / 18.51 | 7.10 (by hand, with the retries) / 4.49 | 30.19 / 38.41 | not met at fast_hot, listed |
 | tc_typical_stretch (3.3 V) | 8 ppm/°C | 19.02 | | | missed (stretch), listed |
-| tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 / 0.015, 0 / 0.004 mV | — / 0 and 0.019 mV | 0 and 0.013 mV / 0 and 0.001 mV | met where run |
+| tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 and 0.015 mV / 0 and 0.004 mV | 0 and 0.004 mV (by hand) / 0 and 0.019 mV | 0 and 0.013 mV / 0 and 0.001 mV | met |
 | spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.041 mV over 5 µs) | | | met |
 | line, 1.8 to 3.6 V | 0.4 %/V | 0.060 | — | 0.214 | met where run |
 | iq, READY high | 7 µA | 6.36 µA | | | met |
 | power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.3 nA | 29.2 / 21.3 nA | met |
-| wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | — | 42.5 / 42.5 µs | met where run |
-| wake_settled, first / second / 100 µs ramp | 0.2 % | 0.004 / 0.011 / 0.023 % | — | 0.009 / 0.015 / 0.065 % | met where run |
-| wake_peak (own row), first / second / ramp | 1.05 V | 1.125 / 1.159 / 1.036 V | — | 1.082 / 1.060 / 1.010 V | not met, listed |
-| startup_peak (own row), 1 µs / 100 µs ramp | 1.05 V | 1.058 / 1.053, 1.146 / 1.039 V | — | 1.042 / 1.005, 1.388 / 1.010 V | not met, listed |
+| wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | 57.5 / 57.5 µs | 42.5 / 42.5 µs | met |
+| wake_settled, first / second / 100 µs ramp | 0.2 % | 0.004 / 0.011 / 0.023 % | 0.023 / 0.022 / 0.024 % | 0.009 / 0.015 / 0.065 % | met |
+| wake_peak (own row), first / second / ramp | 1.05 V | 1.125 / 1.159 / 1.036 V | 1.113 / 1.126 / 1.081 V | 1.082 / 1.060 / 1.010 V | not met, listed |
+| startup_peak (own row), 1 µs / 100 µs ramp | 1.05 V | 1.058 / 1.053, 1.146 / 1.039 V | 1.118 / 1.081, 1.168 / 1.084 V | 1.042 / 1.005, 1.388 / 1.010 V | not met, listed |
 | loop_phase_margin | 45° | 64.5° | 61.3° | 68.5° | met |
 | loop_gain_margin | 10 dB | 28.2 dB | 24.2 dB | 32.8 dB | met |
+| loop_operating_points (own row) | exactly 1 | 3 | 5 | 1 | not met, listed |
+| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.058 % | 0.041 % | 0.078 % | met |
+| model | 1 mV | no figure | no figure | no figure | the bench stops on its settling check, listed |
 
-The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The loop, the controller's bench and flow, the model and the 10 ms ramp had not all finished when this page was written; the previous landing's figures of the controller and flow hold, since neither changed.
+The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.8 ns, hold 0.298 / 0.064 ns, no violations) read as before, since neither changed. `line` at slow_cold gave no figure in the sign-off run: KLU found no initial point and the Sparse run that followed passed the bench's 30 minutes on the loaded machine (the bench now has 60).
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 

@@ -40,7 +40,7 @@ EN, CLK and TRIM must come from DVDD logic. The controller's hold-off and settli
 
 ## Electrical characteristics
 
-AVDD at each corner's own supply unless stated (tt 3.3 V and 27 °C, slow_cold 1.8 V and −40 °C, fast_hot 3.6 V and 125 °C), DVDD 1.2, 1.08 and 1.32 V, 2 pF on VREF, trimmed at 27 °C and 3.3 V. Minimum and maximum are over the three corners, and typical is tt. Every figure is from the CI run on ec82b29 (`signoff run signoff/kapseg.toml`), extracted core, except where the source says otherwise.
+AVDD at each corner's own supply unless stated (tt 3.3 V and 27 °C, slow_cold 1.8 V and −40 °C, fast_hot 3.6 V and 125 °C), DVDD 1.2, 1.08 and 1.32 V, 2 pF on VREF, trimmed at 27 °C and 3.3 V. Minimum and maximum are over the three corners, and typical is tt. Every figure is from the CI run on ec82b29 (`signoff run signoff/kapseg.toml`), extracted core, except where the source says otherwise. Those figures describe the core before its OTA, mirror and start-up were reworked; the reworked core's figures are in the README and in doc/results.md, and this sheet is not yet brought to them.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source (bench) |
 |---|---|---|---|---|---|---|
