@@ -532,23 +532,15 @@ def test_tc_point_runs_again_after_a_timestep_stop(monkeypatch, capsys, dvdd):
 
 
 def test_a_failed_initial_point_is_run_again_with_sparse(tmp_path, monkeypatch, capsys):
-    logs = ["Transient solution failed -\nError: no such vector v(VREF)\n", "done\n"]
-    decks = []
-
-    def fake(command, cwd, **_):
-        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
-        (pathlib.Path(cwd) / "run.txt").write_text("0 1\n1e-6 1\n")
-        return subprocess.CompletedProcess(command, 0, logs[len(decks) - 1], "")
-
-    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                        "PDK_ROOT": str(tmp_path)}.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    failed = "Transient solution failed -\nError: no such vector v(VREF)\n"
+    decks = fake_ngspice(tmp_path, monkeypatch, [failed, "done\n"])
     bench.run("func", "run", controller=False)
     assert len(decks) == 2 and " klu\n" in decks[0] and " klu\n" not in decks[1]
     assert "run again with Sparse" in capsys.readouterr().out
-    # a deck that fails the same way with Sparse fails
-    logs[:] = ["Transient solution failed -\nError: no such vector v(VREF)\n"] * 2
-    decks.clear()
+
+
+def test_an_initial_point_that_sparse_cannot_solve_fails(tmp_path, monkeypatch):
+    failed = "Transient solution failed -\nError: no such vector v(VREF)\n"
+    fake_ngspice(tmp_path, monkeypatch, [failed, failed])
     with pytest.raises(bench.RunError, match="no such vector"):
         bench.run("func", "run", controller=False)
