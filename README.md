@@ -21,7 +21,7 @@ Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitanc
 
 `tc` takes each of its nine temperatures from a short run of the macro in which the controller's instance is replaced by kit cells on DVDD (AND and NOR gates), so that the comparators' word reaches the units through `level_down` and `level_up` as the controller sets it once settled; the units are released at 30 µs, where the controller's hold-off ends. Each run stops once VREF has moved less than 16 µV over 5 µs and no unit has switched for 10 µs (ngspice's stop and resume inside one run). One whole-macro wake-up with the controller at 125 °C, where three units are on, must give the same word and a VREF within 0.1 mV (own rows tc_macro_word and tc_macro_vref). Outside CI, `make tc_compare` held the short runs against the whole-macro points of the former bench on the core of 175cb0c: within 0.051 mV at all nine temperatures at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro's controller keeps unit 2 on and reads 0.152 mV lower (doc/results.md). Every transient is solved by KLU, every spread sample runs until VREF has settled, and every ngspice run prints its solver counts (doc/failures/bench-cost.md).
 
-Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in the working copy, not a clean clone (extracted core of the reworked OTA and start-up; benches started after 19:55 took the retries of 3b34ddb). Cells marked — had no figure when this page was written; `doc/results.md` has every figure of the run. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in the working copy, not a clean clone (extracted core of the reworked OTA and start-up; benches started after 19:55 took the retries of 3b34ddb). The run ended in SIGNOFF FAIL: func and tc at slow_cold stopped there before their retries existed (both passed by hand with them, figures below), `line` at slow_cold ran out of its 30 minutes, and loop_operating_points was not yet listed; the pending list now holds every row that failed. The three planted faults of the macro were caught. Cells marked — had no figure; `doc/results.md` has every figure of the run. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
