@@ -414,7 +414,8 @@ def pd():
 
 def line():
     code = trim_search()
-    time, (vref, ready, avdd) = run("line", "line", code_params(code))
+    # Sparse: at slow_cold KLU ran for about 25 minutes on the supply steps before it stopped
+    time, (vref, ready, avdd) = run("line", "line", code_params(code), klu=False)
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > 75e-6:
         raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us")
