@@ -44,7 +44,7 @@ Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in th
 | slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.058 % | 0.041 % | 0.078 % | met |
 | model | 1 mV | no figure | no figure | no figure | the bench stops on its settling check, listed |
 
-The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.8 ns, hold 0.298 / 0.064 ns, no violations) read as before, since neither changed. `line` at slow_cold gave no figure in the sign-off run: KLU found no initial point and the Sparse run that followed passed the bench's 30 minutes on the loaded machine (the bench now has 60).
+The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.8 ns, hold 0.298 / 0.064 ns, no violations) read as before, since neither changed. `line` at slow_cold gave no figure in the sign-off run: KLU found no initial point and the Sparse run that followed passed the bench's 30 minutes on the loaded machine; the bench now runs on Sparse from the start, with 60 minutes, and its slow_cold figure has not been taken since.
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
