@@ -318,7 +318,7 @@ def model():
     for temp, value in zip(COMPARE_TEMPS, transistors):
         model_value = float(np.interp(temp, sweep_temps, sweep))
         errors.append(model_value - value)
-        label = f"{'m' if temp < 0 else ''}{abs(temp)}c"
+        label = bench.temp_label(temp)
         print(f"vref_transistors_at_{label}_v = {value:.6f}")
         print(f"vref_model_at_{label}_v = {model_value:.6f}")
     for k in range(1, 7):
