@@ -28,13 +28,18 @@ HOT_ABOVE = 90
 COMPARE_TEMPS = [-40, -21, 27, 108, 125]
 
 # model_core.sp: PD's fall, every unit off until UNITS_ON, then one group's units on together until
-# UNITS_OFF, and off again one by one each UNIT_STEP. A unit near its zero takes tens of microseconds to
-# turn on, because its remainder node charges on the small remainder, but it turns off within a few.
+# UNITS_OFF, and off again one by one each UNIT_STEP, the last sample FINAL_HOLD after the last turn-off.
+# A unit near its zero takes tens of microseconds to turn on, because its remainder node charges on the
+# small remainder, but it turns off within a few. With the start-up of 6eceace, VREF at slow_cold still
+# moved 1.2 mV from 60 to 70 us after PD's fall at 98 to 125 C, and at tt, -40 C it rang 0.33 mV below its
+# first value 6 us after the last unit's turn-off and was 0.25 mV off at the 8 us sample (model_core,
+# sign-off run on that tree), so every sample comes later than there.
 # PD's fall and the largest step of each start, the later ones where the one before stopped
 START_ATTEMPTS = ((2e-6, "0.5u"), (2.7e-6, "0.5u"), (3.4e-6, "0.2u"))
-UNITS_ON = 70e-6
-UNITS_OFF = 100e-6
-UNIT_STEP = 8e-6
+UNITS_ON = 90e-6
+UNITS_OFF = 120e-6
+UNIT_STEP = 12e-6
+FINAL_HOLD = 30e-6
 EDGE = 10e-9
 SAMPLE = 1e-6
 # VREF may move this much over the 2 us before a sample, as in the trim search
@@ -86,7 +91,8 @@ def unit_tokens(group):
             tokens[f"U{k}_PWL"] = "0 0"
     samples = [UNITS_ON]
     if group:
-        samples += [UNITS_OFF + j * UNIT_STEP for j in range(len(group) + 1)]
+        samples += [UNITS_OFF + j * UNIT_STEP for j in range(len(group))]
+        samples.append(UNITS_OFF + (len(group) - 1) * UNIT_STEP + FINAL_HOLD)
     # half a microsecond past the last sample, which the window's rounding needs
     tokens["TSTOP"] = f"{samples[-1] + 0.5e-6:.9g}"
     return tokens, samples
@@ -143,7 +149,8 @@ LINE_SUPPLIES = (1.8, 2.4, 3.0, 3.6)
 
 def line_run(code, temp, supply):
     """VREF of the analog part started at AVDD SUPPLY, taken at UNITS_ON."""
-    time, (vref,), _ = started_run("model_line", f"model_line_{supply:g}v", code, temp, {"SUPPLY": f"{supply:g}"})
+    time, (vref,), _ = started_run("model_line", f"model_line_{supply:g}v", code, temp,
+                                   {"SUPPLY": f"{supply:g}", "TSTOP": f"{UNITS_ON + 0.5e-6:.9g}"})
     if measure.span(time, vref, UNITS_ON - 2 * SAMPLE, UNITS_ON) > SETTLED:
         raise RunError(f"model_line: VREF not settled at AVDD {supply:g} V")
     return measure.average(time, vref, UNITS_ON - SAMPLE, UNITS_ON)

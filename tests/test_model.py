@@ -33,8 +33,11 @@ def test_hot_group_on_together_then_off_in_order(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     tokens, samples = model.unit_tokens(model.HOT_UNITS)
     on, off, step = model.UNITS_ON, model.UNITS_OFF, model.UNIT_STEP
-    assert samples == pytest.approx([on, off, off + step, off + 2 * step, off + 3 * step], abs=1e-12)
-    assert float(tokens["TSTOP"]) == pytest.approx(off + 3 * step + 0.5e-6, abs=1e-12)
+    last = off + 2 * step + model.FINAL_HOLD
+    assert samples == pytest.approx([on, off, off + step, off + 2 * step, last], abs=1e-12)
+    assert float(tokens["TSTOP"]) == pytest.approx(last + 0.5e-6, abs=1e-12)
+    # the last unit is off for the whole hold before the last sample
+    assert units_on(tokens, last - model.FINAL_HOLD + 0.5e-6, 3.3) == set()
 
     # middle of each sample's window: off in the reverse of the order that warming adds them
     expected = [set(), {4, 5, 6}, {4, 5}, {4}, set()]

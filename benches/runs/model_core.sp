@@ -2,7 +2,7 @@ Kapseg model fit: the analog part at one temperature, units off, then one group 
 * kapseg/model.py writes the units' PWL, PD's fall, TSTOP and the largest step, and sets .temp and the code.
 * PD falls at about 2 us, so the start-up runs as in a part and core_ok's rise gives the wake-up. VREF, the
 * V_BE tap, the ladder taps and the core's own nodes (Q1's V_BE on A, the B branch, dV_BE across R1 on E2)
-* are taken with every unit off at 70 us; then one group's units turn on together, and off again one by
+* are taken with every unit off at 90 us; then one group's units turn on together, and off again one by
 * one, each taking its step.
 * AVDD-level pins through 1 kohm with 10 ns edges.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})

@@ -1,7 +1,7 @@
 Kapseg model fit: the analog part at the corner's temperature and one AVDD, units off
 * kapseg/model.py runs it at AVDD 1.8, 2.4, 3.0 and 3.6 V and writes the supply, PD's fall (about 2 us) and
 * the largest step. Each supply gets its own start-up: a 0.6 V step of AVDD in 5 us left VREF ringing by
-* 5 mV for more than 20 us at fast_hot. VREF is taken at 70 us.
+* 5 mV for more than 20 us at fast_hot. VREF is taken at TSTOP less 0.5 us (90 us).
 Vavdd AVDD 0 PWL(0 0 0.5u SUPPLY)
 Vpd PDS 0 PWL(0 0 0.5u SUPPLY PD_FALL SUPPLY PD_DONE 0)
 Vpdb PDBS 0 PWL(0 0 PD_FALL 0 PD_DONE SUPPLY)
@@ -26,7 +26,7 @@ CWPD PD 0 40f
 CWPDB PDB 0 40f
 .control
 save v(VREF)
-tran 0.2u 70.5u 0 MAXSTEP
+tran 0.2u TSTOP 0 MAXSTEP
 wrdata WRDATA_FILE v(VREF)
 rusage all
 .endc
