@@ -414,8 +414,10 @@ def pd():
 
 def line():
     code = trim_search()
-    # Sparse: at slow_cold KLU ran for about 25 minutes on the supply steps before it stopped
-    time, (vref, ready, avdd) = run("line", "line", code_params(code), klu=False)
+    release = TC_RELEASES[0]
+    tokens = {"KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TC_RELEASE_EDGE:.9g}",
+              "TC_RELEASE": f"{release:.9g}"}
+    time, (vref, ready, avdd) = run("line", "line", code_params(code), tokens=tokens, controller=False)
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > 75e-6:
         raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us")
@@ -451,7 +453,7 @@ TC_AGREE = 0.1e-3
 
 
 def settled_top():
-    """The top level as kapseg_settled, whose controller is ctrl_settled of the tc deck: the comparators'
+    """The top level as kapseg_settled, whose controller is ctrl_settled (benches/runs/ctrl_settled.spice): the comparators'
     word goes straight to the unit enables through kit cells, as the controller sets them once settled."""
     text = (ROOT / "ip" / "kapseg.spice").read_text()
     body = re.search(r"^\.subckt kapseg\b.*?^\.ends kapseg\b[^\n]*$", text, re.S | re.M)
@@ -618,7 +620,8 @@ SPREAD_LAST = 150e-6
 
 def spread():
     tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", SPREAD_FIRST, SPREAD_LAST, SPREAD_WINDOW, 0.8 * SPREAD_HOLD)}
-    time, (vref,) = run("spread", "spread", code_params(8), tokens=tokens)
+    tokens["KAPSEG_SETTLED"] = settled_top()
+    time, (vref,) = run("spread", "spread", code_params(8), tokens=tokens, controller=False)
     window = (time[-1] - SPREAD_WINDOW, time[-1])
     moved = measure.span(time, vref, *window)
     print(f"vref_span_mv = {moved * 1e3:.4f}")

@@ -544,3 +544,66 @@ def test_an_initial_point_that_sparse_cannot_solve_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, [failed, failed])
     with pytest.raises(bench.RunError, match="no such vector"):
         bench.run("func", "run", controller=False)
+
+def staircase(time, edges, levels):
+    """LEVELS[k] from EDGES[k - 1] on, LEVELS[0] before the first edge."""
+    out = np.full_like(time, levels[0])
+    for edge, level in zip(edges, levels[1:]):
+        out[time >= edge] = level
+    return out
+
+
+def fake_line_run(calls, ready_at):
+    def fake(deck, name, params=None, tokens=None, controller=True, **_):
+        calls.append({"deck": deck, "tokens": tokens, "controller": controller})
+        time = np.linspace(0, 200e-6, 40001)
+        avdd = staircase(time, (85e-6, 125e-6, 165e-6), (1.8, 2.4, 3.0, 3.6))
+        vref = staircase(time, (85e-6, 125e-6, 165e-6), (1.000, 0.999, 0.9995, 0.9992))
+        ready = np.where(time > ready_at, 1.2, 0.0)
+        return time, [vref, ready, avdd]
+    return fake
+
+
+def test_line_reads_each_supply_step_of_the_settled_top(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    monkeypatch.setattr(bench, "trim_search", lambda: 9)
+    monkeypatch.setattr(bench, "settled_top", lambda: ".subckt kapseg_settled\n.ends kapseg_settled")
+    calls = []
+    monkeypatch.setattr(bench, "run", fake_line_run(calls, 40e-6))
+    bench.line()
+    out = capsys.readouterr().out
+    # the analog part with ctrl_settled, released at the first tc release
+    assert calls[0]["controller"] is False and "kapseg_settled" in calls[0]["tokens"]["KAPSEG_SETTLED"]
+    assert float(calls[0]["tokens"]["TC_RELEASE"]) == pytest.approx(bench.TC_RELEASES[0])
+    for name, value in (("18", "1.000000"), ("24", "0.999000"), ("30", "0.999500"), ("36", "0.999200")):
+        assert f"vref_at_{name}dv_v = {value}" in out
+    # 1 mV over 1.8 V about a mean of 0.999425 V; the largest step is 1 mV over 0.6 V
+    assert "reg_pct_per_v = 0.0556" in out
+    assert "max_slope_pct_per_v = 0.1668" in out
+
+
+def test_line_fails_where_ready_comes_late(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    monkeypatch.setattr(bench, "trim_search", lambda: 9)
+    monkeypatch.setattr(bench, "settled_top", lambda: "")
+    monkeypatch.setattr(bench, "run", fake_line_run([], 78e-6))
+    with pytest.raises(bench.RunError, match="READY rose only at 78"):
+        bench.line()
+    assert "reg_pct_per_v" not in capsys.readouterr().out
+
+
+def test_spread_runs_the_settled_top_with_every_unit_off(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "settled_top", lambda: ".subckt kapseg_settled\n.ends kapseg_settled")
+    calls = []
+
+    def fake(deck, name, params=None, tokens=None, controller=True, **_):
+        calls.append((deck, params, tokens, controller))
+        time = np.linspace(0, 40e-6, 4001)
+        return time, [0.97 + 1e-3 * np.exp(-time / 2e-6)]
+
+    monkeypatch.setattr(bench, "run", fake)
+    bench.spread()
+    deck, params, tokens, controller = calls[0]
+    assert deck == "spread" and params == {"code": 8} and controller is False
+    assert "kapseg_settled" in tokens["KAPSEG_SETTLED"]
+    assert "vref_v = 0.970000" in capsys.readouterr().out

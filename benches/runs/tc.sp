@@ -1,23 +1,12 @@
 Kapseg VREF at one temperature: the macro with its word mapped straight to the unit enables
 * kapseg/bench.py sets .temp and the code from the 27 C search, and writes the top level as
-* kapseg_settled: the controller's instance is replaced by ctrl_settled below, so the comparators'
-* word reaches the units through level_down, kit cells on DVDD and level_up, as the controller
-* sets them once it has settled. The clock pin carries no clock: it rises once, at the release time
-* that kapseg/bench.py gives, and
-* releases the units as the controller's hold-off does, so the units do not follow the word while
-* VREF comes down from its start-up peak. No clock edges leave the solver free to take long steps.
+* kapseg_settled, whose controller is ctrl_settled (benches/runs/ctrl_settled.spice). The clock pin
+* carries no clock: it rises once, at the release time that kapseg/bench.py gives, and releases the
+* units as the controller's hold-off does, so the units do not follow the word while VREF comes down
+* from its start-up peak. No clock edges leave the solver free to take long steps.
 * EN rises at 1 us. The run stops once VREF has held still over its last window (the settling loop of
 * kapseg/bench.py), and VREF is averaged over that window.
-.subckt ctrl_settled CLK EN CORE_OK C1 C2 C3 C4 C5 C6 U1 U2 U3 U4 U5 U6 READY DVDD VSS
-* cold units follow C1..C3, hot units follow not C4..C6, once CLK has risen
-XW1 U1 C1 CLK DVDD VSS sg13g2_and2_1
-XW2 U2 C2 CLK DVDD VSS sg13g2_and2_1
-XW3 U3 C3 CLK DVDD VSS sg13g2_and2_1
-XW4 U4 C4 CLK DVDD VSS sg13g2_nor2b_1
-XW5 U5 C5 CLK DVDD VSS sg13g2_nor2b_1
-XW6 U6 C6 CLK DVDD VSS sg13g2_nor2b_1
-XWR READY CORE_OK DVDD VSS sg13g2_buf_1
-.ends ctrl_settled
+.include benches/runs/ctrl_settled.spice
 KAPSEG_SETTLED
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
 * DVDD rises with AVDD, as in the whole-macro deck
