@@ -2,7 +2,8 @@ Kapseg function: EN high, low for 20 us, high again, with 2 pF on VREF; VREF aft
 * kapseg/bench.py sets .param code (from the 27 C search) and runs this at the corner.
 * EN rises at 1 us, falls at 100 us and rises at 120 us; CLK 1 MHz; pins through 1 kohm, 10 ns edges.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises with AVDD: held at its level from time zero, KLU found no initial point with the controller at -40 C
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 100u {dvdd} 100.01u 0 120u 0 120.01u {dvdd})
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)

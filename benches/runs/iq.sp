@@ -1,7 +1,8 @@
 Kapseg active AVDD current: EN high, current averaged while READY is high
 * EN rises at 1 us; kapseg/bench.py averages the AVDD current from 60 to 80 us and checks READY.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises with AVDD: held at its level from time zero, KLU found no initial point with the controller at -40 C
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)

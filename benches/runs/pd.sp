@@ -2,7 +2,8 @@ Kapseg power-down AVDD current: a wake-up, then EN low
 * EN rises at 1 us and falls at 70 us; CLK stops with EN. The AVDD current is averaged from 100 to
 * 120 us, after the core's nodes have discharged.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises with AVDD: held at its level from time zero, KLU found no initial point with the controller at -40 C
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 70u {dvdd} 70.01u 0)
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u 69)

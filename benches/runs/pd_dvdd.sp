@@ -2,7 +2,7 @@ Kapseg AVDD current without DVDD: a wake-up, then DVDD falls with EN still asser
 * DVDD (and with it EN, TRIM and CLK, which come from its domain) falls to 0 V over 1 us at 70 us.
 * The AVDD current is averaged from 100 to 120 us, after the core's nodes have discharged.
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 PWL(0 {dvdd} 70u {dvdd} 71u 0)
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd} 70u {dvdd} 71u 0)
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 70u {dvdd} 71u 0)
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u 69)

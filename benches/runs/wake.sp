@@ -4,7 +4,8 @@ Kapseg wake-ups from EN with AVDD and DVDD up, 2 pF on VREF: a first one, and a 
 * later (second). The branch mirror's gate drive, AVDD - VG, gives the time to 90 % of its final value
 * (a node voltage, which the extracted core keeps under its schematic name, where device names change).
 Vavdd AVDD 0 PWL(0 0 0.5u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises with AVDD: held at its level from time zero, KLU found no initial point with the controller at -40 C
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd} 130u {dvdd} 130.01u 0 150u 0 150.01u {dvdd})
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
