@@ -2,7 +2,9 @@ Kapseg start-up: AVDD ramps from 0 with EN high, DVDD up and CLK running
 * .param tramp is the ramp time and TSTOP, set by kapseg/bench.py, is 81 us after it;
 * VREF is averaged over the last 5 us.
 Vavdd AVDD 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises over 0.5 us from time zero, before AVDD: held at its level from time zero, KLU found no initial
+* point with the controller at -40 C, and the run took Sparse (4,794 CPU s for startup at slow_cold)
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 {dvdd}
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)

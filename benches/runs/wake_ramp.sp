@@ -1,7 +1,9 @@
 Kapseg wake-up on a 100 us AVDD ramp with EN already high and DVDD up, 2 pF on VREF
 * AVDD ramps from 0 at 1 us to the corner's supply at 101 us; EN and CLK run from the start.
 Vavdd AVDD 0 PWL(0 0 1u 0 101u {vdd})
-Vdvdd DVDD 0 {dvdd}
+* DVDD rises over 0.5 us from time zero, before AVDD: held at its level from time zero, KLU found no initial
+* point with the controller at -40 C, and the run took Sparse (4,794 CPU s for startup at slow_cold)
+Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 {dvdd}
 Ren ENS EN 1k
 Vclk CLKS 0 PULSE(0 {dvdd} 0.5u 10n 10n 490n 1u)
