@@ -248,25 +248,25 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - `wake` on ec82b29: 1.81 V (tt) and 1.52 V (fast_hot) in the first wake-up, then a decay of about 25 µs.
      - serious
      - The kick puts two currents into the OTA's sink bias instead of eight, the floor under that bias is a tenth of a reference leg, and a power-on reset in the core holds its power-down state through a fast AVDD ramp (doc/failures/startup-replica-hold.md, attempts 24 to 34, after 23 attempts at a replica hold that were not kept). Rows wake_peak and startup_peak (own rows, 1.05 V) hold every case.
-     - `wake` and `startup` print `vref_peak_v` for every case (sign-off run, extracted core): first / second wake-up / ramp 1.125 / 1.159 / 1.036 V at tt and 1.082 / 1.060 / 1.010 V at fast_hot; 1 µs / 100 µs ramps 1.058 / 1.053 V (tt, 1.8 V), 1.146 / 1.039 V (tt, 3.6 V), 1.042 / 1.005 V (fast_hot, 1.8 V) and 1.388 / 1.010 V (fast_hot, 3.6 V). The schematic core with its start-up and ladder does not overshoot (`core_start.sp`, `core_ramp.sp`), the whole macro on the extracted core does: rows wake_peak and startup_peak are not met and are listed with these figures.
+     - `wake` and `startup` print `vref_peak_v` for every case (sign-off run, extracted core): first / second wake-up / ramp 1.125 / 1.159 / 1.036 V at tt and 1.082 / 1.060 / 1.010 V at fast_hot; 1 µs / 100 µs ramps 1.058 / 1.053 V (tt, 1.8 V), 1.146 / 1.039 V (tt, 3.6 V), 1.042 / 1.005 V (fast_hot, 1.8 V) and 1.388 / 1.010 V (fast_hot, 3.6 V). The schematic core with its start-up and ladder does not overshoot (`core_start.sp`, `core_ramp.sp`), the whole macro on the extracted core does: rows wake_peak and startup_peak are not met and are listed with these figures. In the clean-clone CI run on 43f9352: 1.126 / 1.159 / 1.037 V at tt, 1.118 / 1.131 / 1.085 V at slow_cold and 1.081 / 1.058 / 1.008 V at fast_hot. `core_start.sp` at tt with the extracted core in place of the schematic one (run by hand) peaks at 1.033 / 1.147 V, and at 0.994 / 1.004 V with the extracted core less its parasitic capacitors: the layout's coupling capacitors make the peak, most of it the 37 among the OTA's nets (doc/failures/wake-peak-extracted-coupling.md). Rows wake_peak and startup_peak stay listed.
    * - 29
      - The OTA's systematic offset set the TC miss at slow_cold.
      - The first stage's outputs sat 0.45 V apart: −173 to −475 µV of offset at slow_cold, 3.6 V, 45 to 125 °C; tc 20.56 and 26.49 ppm/°C.
      - serious
      - The second stage's PMOS runs at the loads' current density (2.2/15 µm), so D and OTA sit within 52 mV of each other; the compensation returns to the output-side cascode's source, with an equal MIM from AVDD into the other side for supply ramps, and always-off twins balance the switches' leakage (doc/blocks/core.md).
-     - `benches/blocks/ota_offset.sp` at tt, slow_cold and fast_hot, 1.8 and 3.6 V, −40, 45 and 125 °C (schematic, 18 runs): at most 26.8 µV, against 500 µV before. Row tc (sign-off run): 4.49 ppm/°C at slow_cold, 3.6 V (26.49 before), 14.90 and 18.51 at tt, 30.19 and 38.41 at fast_hot; with the droop gone the hot units over-correct (VREF rises toward 125 °C), so tc stays listed with its fourth attempt.
+     - `benches/blocks/ota_offset.sp` at tt, slow_cold and fast_hot, 1.8 and 3.6 V, −40, 45 and 125 °C (schematic, 18 runs): at most 26.8 µV, against 500 µV before. Row tc (sign-off run): 4.49 ppm/°C at slow_cold, 3.6 V (26.49 before), 14.90 and 18.51 at tt, 30.19 and 38.41 at fast_hot; with the droop gone the hot units over-correct (VREF rises toward 125 °C), so tc stays listed with its fourth attempt. The tilt was then traced to the PTAT trim landing away from the extracted core's zero-TC point (the drawn core reads about 6 mV lower at a code than the schematic); with the ladder's top resistor at 797.6 µm (doc/failures/tc-fast-hot-tilt.md) row tc in the clean-clone CI run on 43f9352 reads 9.22 / 4.44 ppm/°C at tt, 5.33 / 5.07 at slow_cold and 8.94 / 14.56 at fast_hot, met, and tc_typical_stretch 4.61 ppm/°C at tt, 3.3 V, met.
    * - 30
      - VREF drooped at high supply when hot.
      - `line` at fast_hot: 3.5 mV from 3.0 to 3.6 V, hidden by the row's whole-range figure.
      - serious
      - A supply sweep at ff, 125 °C with every branch current (`benches/blocks/core_supply.sp`) put it on the output-side cascode's avalanche current (0.91 nA against 0.15 nA on the diode side), which the first stage's matched outputs remove (doc/failures/line-fast-hot-droop.md). `line` prints `max_slope_pct_per_v`.
-     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). `line` (sign-off run): 0.060 %/V at tt and 0.214 %/V at fast_hot, with VREF moving +0.41 mV from 3.0 to 3.6 V at fast_hot; its largest slope, 0.641 %/V, now lies between 1.8 and 2.4 V (VREF 3.9 mV higher at 1.8 V), whose cause is not found yet (listed as line_low_supply_hot).
+     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). `line` (sign-off run): 0.060 %/V at tt and 0.214 %/V at fast_hot, with VREF moving +0.41 mV from 3.0 to 3.6 V at fast_hot; its largest slope, 0.641 %/V, now lies between 1.8 and 2.4 V (VREF 3.9 mV higher at 1.8 V), whose cause is not found yet (listed as line_low_supply_hot). `line` now runs the top level with ctrl_settled (README); in the clean-clone CI run on 43f9352: 0.111 / 0.007 / 0.238 %/V at tt / slow_cold / fast_hot, with VREF 4.3 mV higher at 1.8 V than at 2.4 V at fast_hot and 1.8 mV up from 3.0 to 3.6 V at tt, neither explained yet (line_low_supply_hot).
    * - 31
      - The spread's samples were not settled.
      - Every sample's VREF still fell 4.3 to 5.8 mV over its 25 to 30 µs window (clean-clone CI run on 175cb0c).
      - serious
      - Each sample runs until VREF has moved less than 0.08 mV over 5 µs, prints that span as `vref_span_mv`, and fails where it moved more than 0.1 mV. The share table of the whole macro is not made yet (listed in `signoff/pending`).
-     - Row spread (sign-off run, 30 seeds at tt): 1.28 % (sample sigma; 1.26 % over the population), met, with every sample settled to 0.019 to 0.041 mV over its last 5 µs. The 1.67 % of the CI run on ec82b29 was read on unsettled samples and on the core before the OTA's and mirror's rework, so the two do not separate the settling's share from the rework's.
+     - Row spread (sign-off run, 30 seeds at tt): 1.28 % (sample sigma; 1.26 % over the population), met, with every sample settled to 0.019 to 0.041 mV over its last 5 µs. The 1.67 % of the CI run on ec82b29 was read on unsettled samples and on the core before the OTA's and mirror's rework, so the two do not separate the settling's share from the rework's. Clean-clone CI run on 43f9352, samples from the top level with ctrl_settled (the same analog draws as the whole macro; samples 1 and 2 agreed with the whole macro to 1 µV on the tree before the ladder's change): 1.28 %, every sample settled to 0.019 to 0.042 mV over its last 5 µs.
    * - 33
      - CI ran 98 minutes against a landing limit of 120.
      - 40,503 CPU s on ec82b29, `tc` 46 % of it.
@@ -284,7 +284,7 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - READY at 41 to 56 µs although `core_ok` rose at 5 to 11 µs.
      - moderate
      - Not resized: with the overshoot gone, VREF still takes 32 to 50 µs after PD's fall to reach 0.05 % of its final value (`core_start.sp`, doc/blocks/startup.md), so shorter counts would raise READY on an unsettled VREF. N_HOLD stays 20 and N_SETTLE 12.
-     - `wake` (sign-off run): READY at 45.5 / 40.5 µs (tt) and 42.5 / 42.5 µs (fast_hot), with VREF's error at READY 0.004 / 0.011 % and 0.009 / 0.015 %; wake_stretch stays missed and listed.
+     - `wake` (sign-off run): READY at 45.5 / 40.5 µs (tt) and 42.5 / 42.5 µs (fast_hot), with VREF's error at READY 0.004 / 0.011 % and 0.009 / 0.015 %; wake_stretch stays missed and listed. Clean-clone CI run on 43f9352: READY at 45.5 / 40.5 µs (tt), 57.5 / 57.5 µs (slow_cold) and 42.5 / 42.5 µs (fast_hot), VREF's error at READY at most 0.023 %.
    * - 37
      - The revised sizes together left no phase margin.
      - A slow second stage, 512 µm² mirror units and a pair twice as large: about 0° at slow_cold.
@@ -302,10 +302,10 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - `core_ok` rises at AVDD 1.53 to 1.75 V on the 100 µs ramp; a 25 µs count raises READY near 2.2 V.
      - serious
      - The counts are not shortened (35), so READY on the ramp comes no earlier than before.
-     - `wake`'s ramp case (sign-off run): VREF's error at READY 0.023 % at tt and 0.065 % at fast_hot (0.192 % at fast_hot on ec82b29).
+     - `wake`'s ramp case (sign-off run): VREF's error at READY 0.023 % at tt and 0.065 % at fast_hot (0.192 % at fast_hot on ec82b29). Clean-clone CI run on 43f9352: 0.030 % at tt, 0.024 % at slow_cold and 0.076 % at fast_hot.
    * - 41
      - The CI budget could not close.
      - Everything but `tc` already took 22,003 CPU s.
      - serious
      - Every ngspice run prints its solver counts, and each bench names its longest run. KLU solves every transient (Sparse ordered four times the fill-in at −40 °C); `tc` takes each temperature from a short run of the macro whose comparator word reaches the units through kit cells after a 30 µs hold-off, with one whole-macro point at 125 °C that must agree (own rows tc_macro_word and tc_macro_vref); transients stop once what they measure has settled; the loop's operating point comes from node voltages first (doc/failures/bench-cost.md).
-     - Table of CPU seconds per bench and corner in doc/results.md (sign-off run, with other simulations beside it): 30,006 s in the bench commands that printed them, `tc` down from 18,474 to about 12,000 s, `spread` up from 2,300 to 5,971 s with samples run to settling; the budget of 18,000 s is not met and `ci_time` stays listed. `make tc_compare` (doc/results.md): the short runs within 0.051 mV of the former whole-macro points at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro keeps unit 2 on and reads 0.152 mV lower.
+     - Table of CPU seconds per bench and corner in doc/results.md (sign-off run, with other simulations beside it): 30,006 s in the bench commands that printed them, `tc` down from 18,474 to about 12,000 s, `spread` up from 2,300 to 5,971 s with samples run to settling; the budget of 18,000 s is not met and `ci_time` stays listed. `make tc_compare` (doc/results.md): the short runs within 0.051 mV of the former whole-macro points at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro keeps unit 2 on and reads 0.152 mV lower. Clean-clone CI run on 43f9352 (doc/results.md): 46,038 CPU s in the benches, the spec check 6,247 s of wall time; `tc` 13,443 s, `startup` 7,589 s (4,794 at slow_cold, on Sparse, since its decks held DVDD up from time zero; they now ramp it from 0 V before AVDD and run on KLU, 1,386 s there by hand, not yet in a CI run), `model` 7,352 s, `spread` 5,266 s. `spread` and `line` now run without the controller's XSPICE devices, under which ngspice lowers `trtol` from 7 to 1, and the decks whose supplies rise together ramp DVDD with AVDD, so that KLU solves them at slow_cold (`line` there 575 s, against about 35 minutes before). A looser charge tolerance and `xtrtol` were tried and not taken (doc/failures/bench-cost.md). ci_time stays listed.

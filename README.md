@@ -21,36 +21,36 @@ Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitanc
 
 `tc` takes each of its nine temperatures from a short run of the macro in which the controller's instance is replaced by kit cells on DVDD (AND and NOR gates), so that the comparators' word reaches the units through `level_down` and `level_up` as the controller sets it once settled; the units are released at 30 µs, where the controller's hold-off ends. Each run stops once VREF has moved less than 16 µV over 5 µs and no unit has switched for 10 µs (ngspice's stop and resume inside one run). One whole-macro wake-up with the controller at 125 °C, where three units are on, must give the same word and a VREF within 0.1 mV (own rows tc_macro_word and tc_macro_vref). Outside CI, `make tc_compare` held the short runs against the whole-macro points of the former bench on the core of 175cb0c: within 0.051 mV at all nine temperatures at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro's controller keeps unit 2 on and reads 0.152 mV lower (doc/results.md). `spread` and `line` run the same top level (ctrl_settled in `benches/runs/ctrl_settled.spice`): a spread sample holds CLK low, so every unit stays off as the controller keeps them without a clock, and `line` releases the units at 30 µs and then steps AVDD. Any deck that holds the controller's XSPICE devices makes ngspice lower its truncation tolerance (`trtol`) from 7 to 1, so these decks take fewer time points: run by hand on the tree of e66034a with these decks, spread samples 1 and 2 at tt read 0.970552 and 0.979280 V (0.970551 and 0.979280 V on the whole macro in the sign-off run on 6eceace) at 146 and 157 CPU s, and `line` read 0.999650, 0.998569, 0.998741 and 0.998686 V at tt (0.999650, 0.998569, 0.998746 and 0.998693 V) and took 517 CPU s at slow_cold, where the whole-macro deck had run 35 minutes on Sparse before a time reversal in `d_cosim` started it again. Every transient is solved by KLU, every spread sample runs until VREF has settled, and every ngspice run prints its solver counts (doc/failures/bench-cost.md).
 
-Figures from `signoff run signoff/kapseg.toml -j 8` on the tree of 6eceace in the working copy, not a clean clone (extracted core of the reworked OTA and start-up; benches started after 19:55 took the retries of 3b34ddb). The run ended in SIGNOFF FAIL: func and tc at slow_cold stopped there before their retries existed (both passed by hand with them, figures below), `line` at slow_cold ran out of its 30 minutes, and loop_operating_points was not yet listed; the pending list now holds every row that failed. The three planted faults of the macro were caught. Cells marked — had no figure; `doc/results.md` has every figure of the run. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f9352: `signoff run signoff/kapseg.toml` ended in SIGNOFF OPEN, with every row met but the three on the pending list (wake_peak, startup_peak, loop_operating_points), and the planted faults were caught. `doc/results.md` has every figure of the run and its CPU table. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, VREF after the second READY | 0.995 to 1.005 V | 1.00027 V | | | met |
-| function | 0.99 to 1.01 V | 1.00027 V | 0.99707 V (run by hand with the retries; none in the sign-off run, where KLU found no initial point) | 1.00729 V | met |
-| tc, box method, −40 to 125 °C | 20 ppm/°C | 14.90 / 18.51 | 7.10 (by hand, with the retries) / 4.49 | 30.19 / 38.41 | not met at fast_hot, listed |
-| tc_typical_stretch (3.3 V) | 8 ppm/°C | 19.02 | | | missed (stretch), listed |
-| tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 and 0.015 mV / 0 and 0.004 mV | 0 and 0.004 mV (by hand) / 0 and 0.019 mV | 0 and 0.013 mV / 0 and 0.001 mV | met |
-| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.041 mV over 5 µs) | | | met |
-| line, 1.8 to 3.6 V | 0.4 %/V | 0.060 | — | 0.214 | met where run |
-| iq, READY high | 7 µA | 6.36 µA | | | met |
-| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.3 nA | 29.2 / 21.3 nA | met |
+| function_typical, VREF after the second READY | 0.995 to 1.005 V | 0.99771 V | | | met |
+| function | 0.99 to 1.01 V | 0.99771 V | 1.00166 V | 1.00251 V | met |
+| tc, box method, −40 to 125 °C | 20 ppm/°C | 9.22 / 4.44 | 5.33 / 5.07 | 8.94 / 14.56 | met |
+| tc_typical_stretch (3.3 V) | 8 ppm/°C | 4.61 | | | met (stretch) |
+| tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 and 0.004 mV / 0 and 0.004 mV | 0 and 0.003 mV / 0 and 0.019 mV | 0 and 0.018 mV / 0 and 0.000 mV | met |
+| spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.042 mV over 5 µs) | | | met |
+| line, 1.8 to 3.6 V | 0.4 %/V | 0.111 | 0.007 | 0.238 | met |
+| iq, READY high | 7 µA | 6.31 µA | | | met |
+| power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.2 nA | 29.2 / 21.3 nA | met |
 | wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | 57.5 / 57.5 µs | 42.5 / 42.5 µs | met |
-| wake_settled, first / second / 100 µs ramp | 0.2 % | 0.004 / 0.011 / 0.023 % | 0.023 / 0.022 / 0.024 % | 0.009 / 0.015 / 0.065 % | met |
-| wake_peak (own row), first / second / ramp | 1.05 V | 1.125 / 1.159 / 1.036 V | 1.113 / 1.126 / 1.081 V | 1.082 / 1.060 / 1.010 V | not met, listed |
-| startup_peak (own row), 1 µs / 100 µs ramp | 1.05 V | 1.058 / 1.053, 1.146 / 1.039 V | 1.118 / 1.081, 1.168 / 1.084 V | 1.042 / 1.005, 1.388 / 1.010 V | not met, listed |
-| loop_phase_margin | 45° | 64.5° | 61.3° | 68.5° | met |
-| loop_gain_margin | 10 dB | 28.2 dB | 24.2 dB | 32.8 dB | met |
+| wake_settled, first / second / 100 µs ramp | 0.2 % | 0.004 / 0.012 / 0.030 % | 0.023 / 0.022 / 0.024 % | 0.012 / 0.020 / 0.076 % | met |
+| wake_peak (own row), first / second / ramp | 1.05 V | 1.126 / 1.159 / 1.037 V | 1.118 / 1.131 / 1.085 V | 1.081 / 1.058 / 1.008 V | not met, listed |
+| startup_peak (own row), 1 µs / 100 µs ramp | 1.05 V | 1.058 / 1.054, 1.146 / 1.039 V | 1.122 / 1.085, 1.172 / 1.088 V | 1.040 / 1.000, 1.388 / 1.008 V | not met, listed |
+| loop_phase_margin | 45° | 64.4° | 61.3° | 68.5° | met |
+| loop_gain_margin | 10 dB | 28.2 dB | 24.2 dB | 32.7 dB | met |
 | loop_operating_points (own row) | exactly 1 | 3 | 5 | 1 | not met, listed |
-| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.058 % | 0.041 % | 0.078 % | met |
-| model | 1 mV | no figure | no figure | no figure | the bench stops on its settling check, listed |
+| slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.054 % | 0.038 % | 0.073 % | met |
+| model, largest \|model − transistors\| | 1 mV | 0.125 mV | 0.283 mV | 0.135 mV | met |
 
-The gain margin is now taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.8 ns, hold 0.298 / 0.064 ns, no violations) read as before, since neither changed. `line` at slow_cold gave no figure in the sign-off run: KLU found no initial point and the Sparse run that followed passed the bench's 30 minutes on the loaded machine; the bench now runs on Sparse from the start, with 60 minutes, and its slow_cold figure has not been taken since.
+The gain margin is taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.5 ns, hold 0.298 / 0.064 ns, no violations) read as before. The benches took 46,038 CPU s in this run (the spec check 6,247 s of wall time), far above the budget of 18,000 (listed as ci_time), and the whole run about 118 minutes against the landing's limit of 120. Since that run `startup` and `wake`'s AVDD ramp also start DVDD at 0 V, so that KLU solves them at slow_cold, where Sparse took 4,794 CPU s for `startup` (by hand: 1,386 s, with VREF 0.63 mV higher, doc/failures/solver-dependent-vref-cold.md).
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
 The wake-up above is the `func` run at tt of the CI run on ec82b29, before the start-up's rework.
 
-The OTA was reworked so that the first stage's two outputs sit at the same voltage: its systematic offset is at most 26.8 µV at the three corners, 1.8 and 3.6 V, −40, 45 and 125 °C (was up to 500 µV), and `tc` at slow_cold, 3.6 V went from 26.49 to 4.49 ppm/°C (doc/blocks/core.md). With the offset's hot-end droop gone, the hot correction units over-correct: VREF rises toward 125 °C, most at fast_hot, and `tc` misses there; the units are to be sized again on this core (listed). The start-up's rework removed the overshoot on the schematic core with its start-up and ladder (doc/blocks/startup.md), but the whole macro on the extracted core still peaks at 1.04 to 1.39 V (listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+The OTA was reworked so that the first stage's two outputs sit at the same voltage: its systematic offset is at most 26.8 µV at the three corners, 1.8 and 3.6 V, −40, 45 and 125 °C (was up to 500 µV) (doc/blocks/core.md). With the offset's hot-end droop gone VREF tilted upward after the 27 °C trim, most at fast_hot (38.4 ppm/°C); the drawn core lands about 6 mV lower at a code than the schematic, so the PTAT trim left a slope. The ladder's top resistor went from 791.3 to 797.6 µm, so the trim takes out about 4 mV of PTAT, and `tc` is met at every corner and supply, at most 14.56 ppm/°C (doc/failures/tc-fast-hot-tilt.md); its margin rests on where each corner's trim code lands. The start-up's rework removed the overshoot on the schematic core with its start-up and ladder (doc/blocks/startup.md), but the whole macro on the extracted core still peaks at 1.04 to 1.39 V: the layout's coupling capacitors among the OTA's nets make the peak (doc/failures/wake-peak-extracted-coupling.md, listed). The design failures met so far, with their causes and fixes, are in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
 The drawn core is 290.3 × 222.5 µm (64,606 µm², `signoff run signoff/bgr_core.toml` on the tree of 6eceace); it passed DRC, LVS and its own row of output current at the three corners, with SIGNOFF PASS, and the planted layout fault was caught.
 
@@ -67,7 +67,7 @@ make sim
 make test
 ```
 
-Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e, and the run on ec82b29, with the model bench, the controller's bench and the flow, about 98 min. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`. `make model` runs the model bench at the three corners, and `make model_sweeps` then takes the fitted models through 1 K sweeps and a thousand mismatch samples (doc/model.md). `make logic` runs the controller's SystemVerilog bench and reset test (doc/controller.md), and `make flow` takes the controller through the stock OpenROAD flow (doc/flow.md).
+Both first install the Python packages they use (gdstk, numpy, matplotlib, pytest) with pip. `make sim` runs the whole circuit at tt, prints VREF, the READY time and the AVDD current, and writes `build/wakeup.png`. `make test` runs the pytest tests and then `signoff run signoff/bgr_core.toml` (the drawn core alone) and `signoff run signoff/kapseg.toml` (the whole macro), and is what `.ci/run` calls after printing `signoff/pending`; it took 76 min 36 s on 8 cores in the CI run on f0f536e, the run on ec82b29, with the model bench, the controller's bench and the flow, about 98 min, and the clean-clone run on 43f9352 about 118 min. Longer sweeps are their own targets: `make tc`, `make spread`, `make wake_corners`, `make core_tc` (the analog part over temperature with the units off), `make blocks` (every block bench at the nine crossings of process, supply and temperature) and `make slow_ramp`. `make model` runs the model bench at the three corners, and `make model_sweeps` then takes the fitted models through 1 K sweeps and a thousand mismatch samples (doc/model.md). `make logic` runs the controller's SystemVerilog bench and reset test (doc/controller.md), and `make flow` takes the controller through the stock OpenROAD flow (doc/flow.md).
 
 These targets run a bench of `kapseg/bench.py` outside the sign-off configuration through `scripts/macro_run.py`, with the kit header of `scripts/blockrun.py` and the core's extracted netlist, in `build/macro/` (folders in lower case, as ngspice lowercases the controller's path), and write its figures to `figures.txt` there:
 
