@@ -6,4 +6,4 @@ What the node voltages at 80 µs of that pair show (`wrnodev`, both runs): IOUT 
 
 Cause: not found. A node that only leakage holds at −40 °C keeps what the start-up's transient left on it, which each solver's steps leave differently; where such a node sits on a device that feeds the core, VREF depends on the run's history. Which of these nodes moves IOUT has not been read off yet.
 
-What was done meanwhile: every deck now starts with DVDD at 0 V and ramps it over 0.5 µs (with AVDD, or before AVDD's own ramp in `startup` and `wake`'s AVDD ramp, which keep DVDD up first, as a part may see), so that KLU finds the initial point with the controller at −40 °C and every bench at that corner is solved by KLU, as the trim search and `tc` are. `startup` at slow_cold on KLU (run by hand after the CI run on 43f9352) read VREF 1.001420 / 1.001619 V and 1.002508 / 1.002614 V at 1.8 / 3.6 V, 0.63 mV above the Sparse figures of that CI run, and peaks within 0.6 mV of them, in 653 and 733 CPU s against 2,265 and 2,529. The 0.63 mV is within row function's 1 % but is the size of the tc rows' margins at slow_cold.
+What was done meanwhile: every deck now starts with DVDD at 0 V and ramps it over 0.5 µs (with AVDD, or before AVDD's own ramp in `startup` and `wake`'s AVDD ramp, which keep DVDD up first, as a part may see), so that KLU finds the initial point with the controller at −40 °C and every bench at that corner is solved by KLU, as the trim search and `tc` are. `startup` at slow_cold on KLU (run by hand after the CI run on 43f9352) read VREF 1.001420 / 1.001619 V and 1.002508 / 1.002614 V at 1.8 / 3.6 V, 0.63 mV above the Sparse figures of that CI run, and peaks within 0.6 mV of them, in 653 and 733 CPU s against 2,265 and 2,529. `wake` at slow_cold on KLU gave the CI run's READY times, errors at READY and peaks (within 0.3 mV) in 1,055 CPU s against 1,887, but `core_ok` rose first 38.7 µs into the 100 µs ramp instead of 101.3 µs: it chatters on a ramp (listed as core_ok_hysteresis), and where its first rise falls depends on the solver. The 0.63 mV is within row function's 1 % but is the size of the tc rows' margins at slow_cold.
