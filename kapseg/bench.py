@@ -412,20 +412,45 @@ def pd():
     print(f"avdd_na = {supply_current('pd_dvdd', code, 70e-6, (100e-6, 120e-6)) * 1e9:.3f}")
 
 
+# line: AVDD at each supply in turn, the first held until LINE_FIRST, each later one reached over
+# LINE_RAMP and held LINE_HOLD; VREF is averaged over the last LINE_WINDOW of each step and may move by
+# at most LINE_SETTLED there. With 30 us holds VREF was still recovering from each ramp, by 2.3 mV (tt)
+# and 4.4 mV (fast_hot) over the window (clean-clone CI run on 43f9352).
+LINE_SUPPLIES = (1.8, 2.4, 3.0, 3.6)
+LINE_FIRST = 80e-6
+LINE_RAMP = 10e-6
+LINE_HOLD = 90e-6
+LINE_WINDOW = 5e-6
+LINE_SETTLED = 0.1e-3
+
+
+def line_stimulus():
+    """AVDD's PWL tokens for the line deck, and the end of each step."""
+    ends = [LINE_FIRST + k * (LINE_RAMP + LINE_HOLD) for k in range(len(LINE_SUPPLIES))]
+    points = [(0.0, 0.0), (0.5e-6, LINE_SUPPLIES[0])]
+    for end, supply in zip(ends, LINE_SUPPLIES[1:]):
+        points += [(end, points[-1][1]), (end + LINE_RAMP, supply)]
+    return " ".join(f"{t:.9g} {v:g}" for t, v in points), ends
+
+
 def line():
     code = trim_search()
-    release = TC_RELEASES[0]
-    tokens = {"KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TC_RELEASE_EDGE:.9g}",
-              "TC_RELEASE": f"{release:.9g}"}
+    pwl, ends = line_stimulus()
+    tokens = dict(settled_tokens(TC_RELEASES[0]), AVDD_PWL=pwl, TSTOP=f"{ends[-1]:.9g}")
     time, (vref, ready, avdd) = run("line", "line", code_params(code), tokens=tokens, controller=False)
     t_ready = ready_time(time, ready, 1e-6)
     if t_ready > 75e-6:
         raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us")
-    ends = [80e-6, 120e-6, 160e-6, 200e-6]
     supplies = [measure.value_at(time, avdd, t - 1e-6) for t in ends]
-    values = [measure.average(time, vref, t - 5e-6, t) for t in ends]
-    for v, x in zip(supplies, values):
+    values = [measure.average(time, vref, t - LINE_WINDOW, t) for t in ends]
+    spans = [measure.span(time, vref, t - LINE_WINDOW, t) for t in ends]
+    for v, x, moved in zip(supplies, values, spans):
         print(f"vref_at_{int(round(v * 10))}dv_v = {x:.6f}")
+        print(f"vref_span_at_{int(round(v * 10))}dv_mv = {moved * 1e3:.4f}")
+    unsettled = [v for v, moved in zip(supplies, spans) if moved > LINE_SETTLED]
+    if unsettled:
+        raise RunError(f"VREF moved more than {LINE_SETTLED * 1e3:g} mV over the last {LINE_WINDOW * 1e6:g} us "
+                       f"at AVDD {', '.join(f'{v:.1f}' for v in unsettled)} V")
     print(f"reg_pct_per_v = {measure.line_regulation_pct_per_v(supplies, values):.4f}")
     print(f"max_slope_pct_per_v = {measure.largest_slope_pct_per_v(supplies, values):.4f}")
 
@@ -465,6 +490,12 @@ def settled_top():
     top = re.sub(r"^\.subckt kapseg\b", ".subckt kapseg_settled", top, flags=re.M)
     return re.sub(r"^\.ends kapseg\b", ".ends kapseg_settled", top, flags=re.M)
 
+
+
+def settled_tokens(release):
+    """Tokens of a deck that runs kapseg_settled: the top level, and CLK's rise at RELEASE."""
+    return {"KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TC_RELEASE_EDGE:.9g}",
+            "TC_RELEASE": f"{release:.9g}"}
 
 def enables(time, units, at):
     """The unit enables U1..U6 at AT as a string of six bits, U1 first."""
@@ -529,10 +560,9 @@ def tc_point(code, temp):
     # again with a later release, the second time with Sparse
     for release, klu in zip(TC_RELEASES, (True, False, True)):
         first = release + TC_FIRST - TC_RELEASES[0]
-        tokens = {"SETTLE_TRAN": settle_tran("v(VREF)", first, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS,
-                                             TC_QUIET, level),
-                  "KAPSEG_SETTLED": settled_top(), "TC_RELEASE_END": f"{release + TC_RELEASE_EDGE:.9g}",
-                  "TC_RELEASE": f"{release:.9g}"}
+        tokens = dict(settled_tokens(release),
+                      SETTLE_TRAN=settle_tran("v(VREF)", first, TC_LAST, TC_WINDOW, 0.8 * TC_HOLD, UNITS, TC_QUIET,
+                                              level))
         try:
             time, (vref, *units) = run("tc", f"tc_{temp}", code_params(code), temp=temp, controller=False,
                                        tokens=tokens, klu=klu)

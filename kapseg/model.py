@@ -144,7 +144,8 @@ def devices_run():
     return temps, rc * 1e6
 
 
-LINE_SUPPLIES = (1.8, 2.4, 3.0, 3.6)
+# the line bench's supplies
+LINE_SUPPLIES = bench.LINE_SUPPLIES
 
 
 def line_run(code, temp, supply):

@@ -553,12 +553,18 @@ def staircase(time, edges, levels):
     return out
 
 
-def fake_line_run(calls, ready_at):
+def fake_line_run(calls, ready_at, tail=0.0):
+    """Steps of AVDD and VREF at the line bench's own times; TAIL (V) is a recovery that decays with a
+    20 us time constant after each ramp."""
     def fake(deck, name, params=None, tokens=None, controller=True, **_):
         calls.append({"deck": deck, "tokens": tokens, "controller": controller})
-        time = np.linspace(0, 200e-6, 40001)
-        avdd = staircase(time, (85e-6, 125e-6, 165e-6), (1.8, 2.4, 3.0, 3.6))
-        vref = staircase(time, (85e-6, 125e-6, 165e-6), (1.000, 0.999, 0.9995, 0.9992))
+        _, ends = bench.line_stimulus()
+        edges = [end + bench.LINE_RAMP / 2 for end in ends[:-1]]
+        time = np.linspace(0, ends[-1], 76001)
+        avdd = staircase(time, edges, (1.8, 2.4, 3.0, 3.6))
+        vref = staircase(time, edges, (1.000, 0.999, 0.9995, 0.9992))
+        for edge in edges:
+            vref = vref - np.where(time > edge, tail * np.exp(-(time - edge) / 20e-6), 0.0)
         ready = np.where(time > ready_at, 1.2, 0.0)
         return time, [vref, ready, avdd]
     return fake
@@ -580,6 +586,26 @@ def test_line_reads_each_supply_step_of_the_settled_top(monkeypatch, capsys):
     # 1 mV over 1.8 V about a mean of 0.999425 V; the largest step is 1 mV over 0.6 V
     assert "reg_pct_per_v = 0.0556" in out
     assert "max_slope_pct_per_v = 0.1668" in out
+    assert "vref_span_at_36dv_mv = 0.0000" in out
+    # the stimulus the deck gets holds each supply for LINE_HOLD after its ramp
+    pwl, ends = bench.line_stimulus()
+    assert calls[0]["tokens"]["AVDD_PWL"] == pwl and float(calls[0]["tokens"]["TSTOP"]) == pytest.approx(ends[-1])
+    assert pwl.split()[-2:] == [f"{ends[-2] + bench.LINE_RAMP:.9g}", "3.6"]
+
+
+def test_line_fails_where_vref_still_recovers_from_a_ramp(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    monkeypatch.setattr(bench, "trim_search", lambda: 9)
+    monkeypatch.setattr(bench, "settled_top", lambda: "")
+    # 20 mV that decays with 20 us: 0.22 mV left at the hold's end, 0.05 mV of it moving in the window
+    monkeypatch.setattr(bench, "run", fake_line_run([], 40e-6, tail=20e-3))
+    bench.line()
+    assert "reg_pct_per_v" in capsys.readouterr().out
+    # 200 mV: 2.2 mV left, 0.49 mV moving in the window
+    monkeypatch.setattr(bench, "run", fake_line_run([], 40e-6, tail=200e-3))
+    with pytest.raises(bench.RunError, match="moved more than 0.1 mV .* at AVDD 2.4, 3.0, 3.6 V"):
+        bench.line()
+    assert "reg_pct_per_v" not in capsys.readouterr().out
 
 
 def test_line_fails_where_ready_comes_late(monkeypatch, capsys):

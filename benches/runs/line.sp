@@ -1,14 +1,15 @@
 Kapseg line regulation: AVDD steps 1.8, 2.4, 3.0, 3.6 V once the units hold the word
-* EN rises at 1 us at 1.8 V; each higher supply follows over a 10 us ramp and is held 30 us.
+* EN rises at 1 us at 1.8 V; each higher supply follows over a ramp and is held until VREF has
+* recovered (AVDD_PWL and TSTOP from kapseg/bench.py).
 * Steps of 1 us drove 1.4 uA through the Miller capacitor and stalled the run at slow_cold.
-* kapseg/bench.py averages VREF over the last 5 us of each step.
+* kapseg/bench.py averages VREF over the last 5 us of each step and prints its span there.
 * The top level is kapseg_settled (kapseg/bench.py), whose controller is ctrl_settled: CLK rises once,
 * at the release that kapseg/bench.py gives, after which the units follow the comparators' word as the
 * controller's do once settled. With the controller's XSPICE devices ngspice set trtol to 1, and the
 * run at slow_cold took 35 minutes on Sparse before a time reversal in d_cosim made it start again.
 .include benches/runs/ctrl_settled.spice
 KAPSEG_SETTLED
-Vavdd AVDD 0 PWL(0 0 0.5u 1.8 80u 1.8 90u 2.4 120u 2.4 130u 3.0 160u 3.0 170u 3.6)
+Vavdd AVDD 0 PWL(AVDD_PWL)
 * DVDD rises with AVDD: held at its level from time zero, KLU found no initial point (NaN) at tt
 Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
 Ven ENS 0 PWL(0 0 1u 0 1.01u {dvdd})
@@ -28,7 +29,7 @@ CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
 save v(VREF) v(READY) v(AVDD)
-tran 0.2u 200u 0 0.5u
+tran 0.2u TSTOP 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(AVDD)
 rusage all
 .endc

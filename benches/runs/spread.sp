@@ -5,7 +5,7 @@ Kapseg spread: VREF at code 8, 27 C, AVDD 3.3 V, every unit off as at 27 C
 * units stay off while CLK is low, as the controller's do without a clock. Its kit cells come after the
 * analog part in the netlist, so the analog part draws the same mismatch as in the macro. Without the
 * controller's XSPICE devices ngspice keeps its truncation tolerance (trtol 7, which it lowers to 1
-* for any deck that holds them), and a sample costs about half the time.
+* for any deck that holds them): sample 1 at tt took 6,735 time points against 10,414.
 .include benches/runs/ctrl_settled.spice
 KAPSEG_SETTLED
 Vavdd AVDD 0 PWL(0 0 0.5u 3.3)
