@@ -260,7 +260,7 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - `line` at fast_hot: 3.5 mV from 3.0 to 3.6 V, hidden by the row's whole-range figure.
      - serious
      - A supply sweep at ff, 125 °C with every branch current (`benches/blocks/core_supply.sp`) put it on the output-side cascode's avalanche current (0.91 nA against 0.15 nA on the diode side), which the first stage's matched outputs remove (doc/failures/line-fast-hot-droop.md). `line` prints `max_slope_pct_per_v`.
-     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). `line` (sign-off run): 0.060 %/V at tt and 0.214 %/V at fast_hot, with VREF moving +0.41 mV from 3.0 to 3.6 V at fast_hot; its largest slope, 0.641 %/V, now lies between 1.8 and 2.4 V (VREF 3.9 mV higher at 1.8 V), whose cause is not found yet (listed as line_low_supply_hot). `line` now runs the top level with ctrl_settled (README); in the clean-clone CI run on 43f9352: 0.111 / 0.007 / 0.238 %/V at tt / slow_cold / fast_hot, with VREF 4.3 mV higher at 1.8 V than at 2.4 V at fast_hot and 1.8 mV up from 3.0 to 3.6 V at tt, neither explained yet (line_low_supply_hot).
+     - The same sweep: VREF moved +0.12 mV from 3.0 to 3.6 V, against −4.00 mV before (schematic). `line` (sign-off run): 0.060 %/V at tt and 0.214 %/V at fast_hot, with VREF moving +0.41 mV from 3.0 to 3.6 V at fast_hot; its largest slope, 0.641 %/V, now lies between 1.8 and 2.4 V (VREF 3.9 mV higher at 1.8 V), which was listed as line_low_supply_hot until the reading below showed it unsettled `line` now runs the top level with ctrl_settled (README); in the clean-clone CI run on 43f9352: 0.111 / 0.007 / 0.238 %/V at tt / slow_cold / fast_hot, read on VREF still recovering from each supply ramp (2.3 to 4.4 mV over the windows); with each supply held 90 µs and the span checked (run by hand, doc/failures/line-unsettled-steps.md): 0.030 %/V at tt and 0.117 %/V at fast_hot, VREF rising with AVDD, every span under 0.001 mV.
    * - 31
      - The spread's samples were not settled.
      - Every sample's VREF still fell 4.3 to 5.8 mV over its 25 to 30 µs window (clean-clone CI run on 175cb0c).

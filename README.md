@@ -31,7 +31,7 @@ Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f
 | tc_typical_stretch (3.3 V) | 8 ppm/°C | 4.61 | | | met (stretch) |
 | tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 and 0.004 mV / 0 and 0.004 mV | 0 and 0.003 mV / 0 and 0.019 mV | 0 and 0.018 mV / 0 and 0.000 mV | met |
 | spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.042 mV over 5 µs) | | | met |
-| line, 1.8 to 3.6 V | 0.4 %/V | 0.111 | 0.007 | 0.238 | met |
+| line, 1.8 to 3.6 V | 0.4 %/V | 0.111 (0.030 settled, by hand) | 0.007 | 0.238 (0.117 settled, by hand) | met |
 | iq, READY high | 7 µA | 6.31 µA | | | met |
 | power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.2 nA | 29.2 / 21.3 nA | met |
 | wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | 57.5 / 57.5 µs | 42.5 / 42.5 µs | met |
@@ -44,7 +44,7 @@ Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f
 | slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.054 % | 0.038 % | 0.073 % | met |
 | model, largest \|model − transistors\| | 1 mV | 0.125 mV | 0.283 mV | 0.135 mV | met |
 
-The gain margin is taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.5 ns, hold 0.298 / 0.064 ns, no violations) read as before. The benches took 46,038 CPU s in this run (the spec check 6,247 s of wall time), far above the budget of 18,000 (listed as ci_time), and the whole run about 118 minutes against the landing's limit of 120. Since that run `startup` and `wake`'s AVDD ramp also start DVDD at 0 V, so that KLU solves them at slow_cold, where Sparse took 4,794 CPU s for `startup` (by hand: 1,386 s, with VREF 0.63 mV higher, doc/failures/solver-dependent-vref-cold.md).
+The gain margin is taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.5 ns, hold 0.298 / 0.064 ns, no violations) read as before. The benches took 46,038 CPU s in this run (the spec check 6,247 s of wall time), far above the budget of 18,000 (listed as ci_time). That run's `line` read VREF while it still recovered from each supply ramp (2.3 mV at tt and 4.4 mV at fast_hot over its windows); the bench now holds each supply 90 µs, prints each window's span and fails above 0.1 mV, and by hand read 0.030 %/V at tt and 0.117 %/V at fast_hot with every span under 0.001 mV (doc/failures/line-unsettled-steps.md), and the whole run about 118 minutes against the landing's limit of 120. Since that run `startup` and `wake`'s AVDD ramp also start DVDD at 0 V, so that KLU solves them at slow_cold, where Sparse took 4,794 CPU s for `startup` (by hand: 1,386 s, with VREF 0.63 mV higher, doc/failures/solver-dependent-vref-cold.md).
 
 ![Wake-up at tt: VREF and READY, EN rising at 1 µs and again at 120 µs](doc/wakeup.png)
 
