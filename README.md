@@ -31,7 +31,7 @@ Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f
 | tc_typical_stretch (3.3 V) | 8 ppm/°C | 4.61 | | | met (stretch) |
 | tc_macro_word / tc_macro_vref at 125 °C (own rows) | 0 / 0.1 mV | 0 and 0.004 mV / 0 and 0.004 mV | 0 and 0.003 mV / 0 and 0.019 mV | 0 and 0.018 mV / 0 and 0.000 mV | met |
 | spread, sigma/mean at code 8, 30 seeds | 1.5 % | 1.28 % (samples settled to 0.019 to 0.042 mV over 5 µs) | | | met |
-| line, 1.8 to 3.6 V | 0.4 %/V | 0.111 (0.030 settled, by hand) | 0.007 | 0.238 (0.117 settled, by hand) | met |
+| line, 1.8 to 3.6 V | 0.4 %/V | 0.111 (0.030 settled, by hand) | 0.007 (0.055 settled, by hand) | 0.238 (0.117 settled, by hand) | met |
 | iq, READY high | 7 µA | 6.31 µA | | | met |
 | power_down, 3.6 V, 125 °C, EN low / DVDD lost | 100 nA | 18.0 / 10.0 nA | 15.6 / 7.2 nA | 29.2 / 21.3 nA | met |
 | wake, EN to READY, first / second wake-up | 60 µs | 45.5 / 40.5 µs | 57.5 / 57.5 µs | 42.5 / 42.5 µs | met |
