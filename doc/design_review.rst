@@ -309,3 +309,9 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - serious
      - Every ngspice run prints its solver counts, and each bench names its longest run. KLU solves every transient (Sparse ordered four times the fill-in at −40 °C); `tc` takes each temperature from a short run of the macro whose comparator word reaches the units through kit cells after a 30 µs hold-off, with one whole-macro point at 125 °C that must agree (own rows tc_macro_word and tc_macro_vref); transients stop once what they measure has settled; the loop's operating point comes from node voltages first (doc/failures/bench-cost.md).
      - Table of CPU seconds per bench and corner in doc/results.md (sign-off run, with other simulations beside it): 30,006 s in the bench commands that printed them, `tc` down from 18,474 to about 12,000 s, `spread` up from 2,300 to 5,971 s with samples run to settling; the budget of 18,000 s is not met and `ci_time` stays listed. `make tc_compare` (doc/results.md): the short runs within 0.051 mV of the former whole-macro points at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro keeps unit 2 on and reads 0.152 mV lower. Clean-clone CI run on 43f9352 (doc/results.md): 46,038 CPU s in the benches, the spec check 6,247 s of wall time; `tc` 13,443 s, `startup` 7,589 s (4,794 at slow_cold, on Sparse, since its decks held DVDD up from time zero; they now ramp it from 0 V before AVDD and run on KLU, 1,386 s there by hand, not yet in a CI run), `model` 7,352 s, `spread` 5,266 s. `spread` and `line` now run without the controller's XSPICE devices, under which ngspice lowers `trtol` from 7 to 1, and the decks whose supplies rise together ramp DVDD with AVDD, so that KLU solves them at slow_cold (`line` there 575 s, against about 35 minutes before). A looser charge tolerance and `xtrtol` were tried and not taken (doc/failures/bench-cost.md). ci_time stays listed.
+   * - 42
+     - The ramp twin reaches the output through the load mirror.
+     - VREF 12.6 % low after a 100 µs AVDD ramp, READY high.
+     - serious
+     - Not mended: three cascode attempts broke the start-up.
+     - Row wake_ramp_held (own row), listed; doc/failures/ramp-end-dip.md.

@@ -341,17 +341,37 @@ def error_at_ready(time, vref, ready, after=1e-6):
 WAKE_FIRST = 1e-6
 WAKE_OFF = 130e-6
 WAKE_SECOND = 150e-6
+# AVDD ramps from 0 V at WAKE_RAMP to the supply with EN high, in each of WAKE_RAMP_TIMES; each run
+# ends at its TSTOP. VREF is held to its value WAKE_RAMP_HOLD after the ramp's end from READY's rise on.
+# The 100 us run's 260 us leave room for READY's rise at slow_cold (136.5 us) and 100 us after it.
 WAKE_RAMP = 1e-6
+WAKE_RAMP_TIMES = (100e-6, 200e-6)
+WAKE_RAMP_STOPS = (260e-6, 302e-6)
+WAKE_RAMP_HOLD = 100e-6
+
+
+def ramp_hold_error(time, vref, ready, tramp):
+    """READY's first rise on the ramp of TRAMP, and VREF's largest error from then until WAKE_RAMP_HOLD after
+    the ramp's end, in per cent of its value there."""
+    end = WAKE_RAMP + tramp + WAKE_RAMP_HOLD
+    t_ready = ready_time(time, ready, WAKE_RAMP)
+    if t_ready >= end:
+        raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after the held window's end at {end * 1e6:.1f} us")
+    return t_ready, measure.largest_error_pct(time, vref, t_ready, end)
 
 
 def wake():
     code = trim_search()
-    # the EN case and a 100 us AVDD ramp with EN already high, one ngspice each, side by side
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # the EN case and the AVDD ramps with EN already high, one ngspice each, side by side
+    with concurrent.futures.ThreadPoolExecutor(1 + len(WAKE_RAMP_TIMES)) as pool:
         en_case = pool.submit(run, "wake", "wake", code_params(code))
-        ramp_case = pool.submit(run, "wake_ramp", "wake_ramp", code_params(code))
+        ramp_cases = [pool.submit(run, "wake_ramp", f"wake_ramp_{tramp * 1e6:g}us",
+                                  dict(code_params(code), tramp=f"{tramp:g}"), tokens={"TSTOP": f"{stop:g}"})
+                      for tramp, stop in zip(WAKE_RAMP_TIMES, WAKE_RAMP_STOPS)]
         time, (vref, ready, core_ok, drive) = en_case.result()
-        ramp_time, (ramp_vref, ramp_ready, ramp_core_ok) = ramp_case.result()
+        ramps = [case.result() for case in ramp_cases]
+    # the wake-up rows take the 100 us ramp
+    ramp_time, (ramp_vref, ramp_ready, ramp_core_ok) = ramps[0]
     level = float(env("SIGNOFF_DVDD")) / 2
 
     ready_first = ready_time(time, ready, WAKE_FIRST)
@@ -388,6 +408,10 @@ def wake():
     print(f"core_ok_ramp_us = {(core_ok_ramp - WAKE_RAMP) * 1e6:.3f}")
     print(f"ready_ramp_us = {(ramp_ready - WAKE_RAMP) * 1e6:.3f}")
     print(f"mirror_drive90_us = {(drive90 - WAKE_FIRST) * 1e6:.3f}")
+    for tramp, (held_time, (held_vref, held_ready, _)) in zip(WAKE_RAMP_TIMES, ramps):
+        held_ready, held_error = ramp_hold_error(held_time, held_vref, held_ready, tramp)
+        print(f"note: {tramp * 1e6:g} us ramp: READY at {(held_ready - WAKE_RAMP) * 1e6:.3f} us")
+        print(f"ramp_error_after_ready_pct = {held_error:.4f}")
 
 
 def supply_current(deck, code, ready_by, window):
@@ -775,8 +799,8 @@ def loop():
     print(f"operating_points = {measure.count_operating_points(volts[::-1], current[::-1], LOOP_FLOOR)}")
 
 
-# the wake bench's AVDD ramp case (benches/runs/wake_ramp.sp): 0 V to the supply in 100 us
-RAMP_TIME = 100e-6
+# the wake bench's first AVDD ramp case (benches/runs/wake_ramp.sp): 0 V to the supply in 100 us
+RAMP_TIME = WAKE_RAMP_TIMES[0]
 
 
 def ramp_ac():

@@ -127,6 +127,16 @@ def peak(time, signal, start, stop):
     return float(_inside(time, signal, start, stop).max())
 
 
+def largest_error_pct(time, signal, start, stop):
+    """Largest distance of a waveform from its value at STOP between two instants, either side of it,
+    in per cent of that value; the window's ends interpolated."""
+    values = _inside(time, signal, start, stop)
+    final = value_at(time, signal, stop)
+    if final == 0:
+        raise MeasureError("final value is zero")
+    return float(np.max(np.abs(values - final)) / abs(final) * 100)
+
+
 def toggles_after(time, signal, level, after):
     """Whether a logic waveform crosses `level`, either way, after the given instant."""
     time, signal = _series(time, signal)

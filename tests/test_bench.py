@@ -633,3 +633,38 @@ def test_spread_runs_the_settled_top_with_every_unit_off(monkeypatch, capsys):
     assert deck == "spread" and params == {"code": 8} and controller is False
     assert "kapseg_settled" in tokens["KAPSEG_SETTLED"]
     assert "vref_v = 0.970000" in capsys.readouterr().out
+
+
+def _ramp_case(tramp, ready_at, dip_at, dip):
+    """A ramp run's VREF at 1 V with a Gaussian dip of DIP volts at DIP_AT, and READY rising at READY_AT."""
+    time = np.linspace(0, bench.WAKE_RAMP + tramp + bench.WAKE_RAMP_HOLD + 2e-6, 40001)
+    vref = 1.0 - dip * np.exp(-((time - dip_at) / 2e-6) ** 2)
+    ready = np.where(time >= ready_at, 1.2, 0.0)
+    return time, vref, ready
+
+
+def test_ramp_hold_error_takes_the_dip_after_ready_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    # a 5 mV dip at the ramp's end, after READY: 0.5 %
+    time, vref, ready = _ramp_case(200e-6, 150e-6, 201e-6, 5e-3)
+    t_ready, error = bench.ramp_hold_error(time, vref, ready, 200e-6)
+    assert t_ready == pytest.approx(150e-6, abs=0.1e-6)
+    assert error == pytest.approx(0.5, rel=1e-3)
+    # the same dip before READY does not count
+    time, vref, ready = _ramp_case(200e-6, 210e-6, 201e-6, 5e-3)
+    assert bench.ramp_hold_error(time, vref, ready, 200e-6)[1] < 0.01
+    # a dip 120 us after the end of a 100 us ramp lies outside the held window
+    time, vref, ready = _ramp_case(100e-6, 80e-6, 222e-6, 5e-3)
+    assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] < 0.01
+
+
+def test_ramp_hold_error_fails_without_ready_in_the_window(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    # READY at 201.5 us, after the window's end at 201 us
+    time, vref, ready = _ramp_case(100e-6, 201.5e-6, 150e-6, 1e-3)
+    with pytest.raises(bench.RunError):
+        bench.ramp_hold_error(time, vref, ready, 100e-6)
+    # READY never rises
+    time, vref, _ = _ramp_case(100e-6, 80e-6, 150e-6, 1e-3)
+    with pytest.raises(ValueError):
+        bench.ramp_hold_error(time, vref, np.zeros_like(time), 100e-6)

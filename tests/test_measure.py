@@ -389,3 +389,48 @@ def test_loop_gain_margin_bound_takes_a_bump_after_unity():
     # the same bump at 14 dB reads 14 dB: a factor the other way would read the gain, not its distance
     bump = np.where((freq > 0.9e6) & (freq < 1.1e6), -14.0 - mag, 0.0)
     assert measure.loop_margins(freq, mag + bump, phase)["gm_db"] == pytest.approx(14.0, abs=0.01)
+
+
+def _dips(time, first, second):
+    """1 V with a Gaussian bump of FIRST volts at 20 us and one of SECOND volts at 60 us, 2 us wide."""
+    return 1.0 + first * np.exp(-((time - 20e-6) / 2e-6) ** 2) + second * np.exp(-((time - 60e-6) / 2e-6) ** 2)
+
+
+def test_largest_error_known_answer_either_side_and_order():
+    time = np.linspace(0, 100e-6, 10001)
+    # a 3 mV rise and a 5 mV fall, in both orders: the fall is the largest error either way
+    assert measure.largest_error_pct(time, _dips(time, 3e-3, -5e-3), 0, 100e-6) == pytest.approx(0.5, rel=1e-4)
+    assert measure.largest_error_pct(time, _dips(time, -5e-3, 3e-3), 0, 100e-6) == pytest.approx(0.5, rel=1e-4)
+    # a 10 mV rise after a 2 mV fall, and before it
+    assert measure.largest_error_pct(time, _dips(time, -2e-3, 10e-3), 0, 100e-6) == pytest.approx(1.0, rel=1e-4)
+    assert measure.largest_error_pct(time, _dips(time, 10e-3, -2e-3), 0, 100e-6) == pytest.approx(1.0, rel=1e-4)
+    # a window that starts after the first bump sees only the second
+    assert measure.largest_error_pct(time, _dips(time, 10e-3, -2e-3), 40e-6, 100e-6) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_largest_error_is_taken_from_the_value_at_the_window_end():
+    time = np.linspace(0, 100e-6, 10001)
+    # VREF rising linearly from 0.99 to 1.01 V: the error from 1.01 V at the end is 0.02 V, not 0.01 V
+    ramp = 0.99 + 0.02 * time / 100e-6
+    assert measure.largest_error_pct(time, ramp, 0, 100e-6) == pytest.approx(2 / 1.01, rel=1e-6)
+    assert measure.largest_error_pct(time, ramp, 50e-6, 100e-6) == pytest.approx(1 / 1.01, rel=1e-6)
+    assert measure.largest_error_pct(time, ramp, 0, 50e-6) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["outside", "empty", "nan", "length", "zero"])
+def test_largest_error_rejects_bad_input(case):
+    time = np.linspace(0, 100e-6, 101)
+    vref = np.ones_like(time)
+    window = (10e-6, 90e-6)
+    if case == "outside":
+        window = (10e-6, 110e-6)
+    elif case == "empty":
+        window = (50e-6, 50e-6)
+    elif case == "nan":
+        vref[40] = np.nan
+    elif case == "length":
+        vref = vref[:-1]
+    elif case == "zero":
+        vref = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_error_pct(time, vref, *window)

@@ -1,6 +1,7 @@
-Kapseg wake-up on a 100 us AVDD ramp with EN already high and DVDD up, 2 pF on VREF
-* AVDD ramps from 0 at 1 us to the corner's supply at 101 us; EN and CLK run from the start.
-Vavdd AVDD 0 PWL(0 0 1u 0 101u {vdd})
+Kapseg wake-up on an AVDD ramp with EN already high and DVDD up, 2 pF on VREF
+* AVDD ramps from 0 at 1 us to the corner's supply in .param tramp; EN and CLK run from the start.
+* TSTOP, set by kapseg/bench.py, leaves 100 us after READY's rise and after the ramp's end.
+Vavdd AVDD 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 * DVDD rises over 0.5 us from time zero, before AVDD: held at its level from time zero, KLU found no initial
 * point with the controller at -40 C, and the run took Sparse (4,794 CPU s for startup at slow_cold)
 Vdvdd DVDD 0 PWL(0 0 0.5u {dvdd})
@@ -21,7 +22,7 @@ CLOAD VREF 0 2p
 CREADY READY 0 20f
 .control
 save v(VREF) v(READY) v(xdut.core_ok)
-tran 0.2u 260u 0 0.5u
+tran 0.2u TSTOP 0 0.5u
 wrdata WRDATA_FILE v(VREF) v(READY) v(xdut.core_ok)
 rusage all
 .endc
