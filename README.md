@@ -44,7 +44,7 @@ Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f
 | slow_ramp_settled (own row, 10 ms ramp to 1.8 V, 125 °C) | 0.2 % | 0.054 % | 0.038 % | 0.073 % | met |
 | model, largest \|model − transistors\| | 1 mV | 0.125 mV | 0.283 mV | 0.135 mV | met |
 
-Row wake_ramp_held (own row, added after that run) holds VREF from READY's rise until 100 µs after the end of a 100 µs and a 200 µs AVDD ramp with EN high: `signoff sim signoff/kapseg.toml wake` on 2f5e02f with that bench, extracted core, read 12.61 / 6.13 % at tt, 0.032 / 0.032 % at slow_cold and 15.26 / 7.48 % at fast_hot against 0.2 %, not met and listed (doc/failures/ramp-end-dip.md).
+Row wake_ramp_held (own row, added after that run) holds VREF from READY's rise until 100 µs after the end of a 100 µs and a 200 µs AVDD ramp with EN high: `signoff sim signoff/kapseg.toml wake` on 0e4ec85, extracted core, read 12.61 / 6.13 % at tt, 0.032 / 0.032 % at slow_cold and 15.26 / 7.48 % at fast_hot against 0.2 %, not met and listed (doc/failures/ramp-end-dip.md).
 
 The gain margin is taken where the phase never reaches −180° in the sweep: the distance from 0 dB of the highest peak of the loop gain after the unity crossing. The controller's bench (206 cases, 0 failures, 0 unknown outputs after reset) and its flow (setup slack 992.5 ns, hold 0.298 / 0.064 ns, no violations) read as before. The benches took 46,038 CPU s in this run (the spec check 6,247 s of wall time), far above the budget of 18,000 (listed as ci_time). That run's `line` read VREF while it still recovered from each supply ramp (2.3 mV at tt and 4.4 mV at fast_hot over its windows); the bench now holds each supply 90 µs, prints each window's span and fails above 0.1 mV, and by hand read 0.030 %/V at tt and 0.117 %/V at fast_hot with every span under 0.001 mV (doc/failures/line-unsettled-steps.md), and the whole run about 118 minutes against the landing's limit of 120. Since that run `startup` and `wake`'s AVDD ramp also start DVDD at 0 V, so that KLU solves them at slow_cold, where Sparse took 4,794 CPU s for `startup` (by hand: 1,386 s, with VREF 0.63 mV higher, doc/failures/solver-dependent-vref-cold.md).
 

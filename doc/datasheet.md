@@ -55,7 +55,7 @@ AVDD at each corner's own supply unless stated (tt 3.3 V and 27 °C, slow_cold 1
 | EN rising to READY | first wake-up | 41.5 | 41.5 | 55.5 | µs | wake |
 | EN rising to READY | after 20 µs of power-down | 40.5 | 40.5 | 50.5 | µs | wake |
 | VREF error when READY rises | first, second wake-up, 100 µs AVDD ramp | 0.003 | 0.010 | 0.192 | % | wake |
-| Largest VREF error from READY's rise to 100 µs after an AVDD ramp's end, EN high | 100 µs and 200 µs ramps | 0.032 | 12.61 / 6.13 | 15.26 | % | wake (signoff sim on 2f5e02f with this bench) |
+| Largest VREF error from READY's rise to 100 µs after an AVDD ramp's end, EN high | 100 µs and 200 µs ramps | 0.032 | 12.61 / 6.13 | 15.26 | % | wake (signoff sim on 0e4ec85) |
 | VREF peak in the first wake-up | | 1.085 | 1.814 | 1.814 | V | wake |
 | Core loop phase margin | | 53.7 | 54.5 | 61.0 | ° | loop |
 | Core loop gain margin | | 12.7 | 14.2 | 20.7 | dB | loop |
@@ -97,7 +97,7 @@ READY counts 36 CLK cycles after `core_ok` rises: two of reset synchroniser, 20 
 
 **Wait for READY.** VREF overshoots during the first wake-up, up to 1.81 V at tt and 1.52 V at fast_hot (`wake`, extracted core), at the start-up's hand-over to the loop, and it rises by 23 to 51 mV for a moment when EN falls. A circuit that uses VREF must ignore it until READY is high.
 
-**Supply ramps.** With EN high while AVDD ramps, `core_ok` holds the controller in reset until the core regulates, and VREF is within 0.2 % when READY rises, on a 100 µs ramp (0.010 to 0.192 %) and on a 10 ms ramp to 1.8 V at 125 °C (0.048 to 0.091 % 36 µs after `core_ok`'s last rise, analog part alone). But on ramps of 100 µs and 200 µs READY can rise before the ramp ends, and VREF then falls for about 15 µs when AVDD stops: by up to 12.6 % (tt) and 15.3 % (fast_hot) below its final value, with READY high (row wake_ramp_held, not met; `signoff sim ... wake` on 2f5e02f with that bench, extracted core). The dip grows with the ramp's rate, about 0.3 % per mV/µs on the schematic core. Until it is mended, a circuit that uses VREF after such a ramp must wait about 20 µs after AVDD has settled, or raise EN only once AVDD is up. Near AVDD 1.73 V on a slow ramp `core_ok` may rise and fall once or twice before it stays high, and each fall restarts the controller.
+**Supply ramps.** With EN high while AVDD ramps, `core_ok` holds the controller in reset until the core regulates, and VREF is within 0.2 % when READY rises, on a 100 µs ramp (0.010 to 0.192 %) and on a 10 ms ramp to 1.8 V at 125 °C (0.048 to 0.091 % 36 µs after `core_ok`'s last rise, analog part alone). But on ramps of 100 µs and 200 µs READY can rise before the ramp ends, and VREF then falls for about 15 µs when AVDD stops: by up to 12.6 % (tt) and 15.3 % (fast_hot) below its final value, with READY high (row wake_ramp_held, not met; `signoff sim ... wake` on 0e4ec85, extracted core). The dip grows with the ramp's rate, about 0.3 % per mV/µs on the schematic core. Until it is mended, a circuit that uses VREF after such a ramp must wait about 20 µs after AVDD has settled, or raise EN only once AVDD is up. Near AVDD 1.73 V on a slow ramp `core_ok` may rise and fall once or twice before it stays high, and each fall restarts the controller.
 
 **Power-down.** EN low takes the macro to at most 26 nA from AVDD at 3.6 V and 125 °C. If DVDD is lost while EN is high, `dvdd_sense` forces power-down on its own (at most 18 nA).
 
