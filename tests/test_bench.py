@@ -637,7 +637,7 @@ def test_spread_runs_the_settled_top_with_every_unit_off(monkeypatch, capsys):
 
 def _ramp_case(tramp, ready_at, dip_at, dip):
     """A ramp run's VREF at 1 V with a Gaussian dip of DIP volts at DIP_AT, and READY rising at READY_AT."""
-    time = np.linspace(0, bench.WAKE_RAMP + tramp + bench.WAKE_RAMP_HOLD + 2e-6, 40001)
+    time = np.linspace(0, bench.WAKE_RAMP + tramp + bench.WAKE_RAMP_HOLD + 30e-6, 40001)
     vref = 1.0 - dip * np.exp(-((time - dip_at) / 2e-6) ** 2)
     ready = np.where(time >= ready_at, 1.2, 0.0)
     return time, vref, ready
@@ -653,9 +653,15 @@ def test_ramp_hold_error_takes_the_dip_after_ready_only(monkeypatch):
     # the same dip before READY does not count
     time, vref, ready = _ramp_case(200e-6, 210e-6, 201e-6, 5e-3)
     assert bench.ramp_hold_error(time, vref, ready, 200e-6)[1] < 0.01
-    # a dip 120 us after the end of a 100 us ramp lies outside the held window
-    time, vref, ready = _ramp_case(100e-6, 80e-6, 222e-6, 5e-3)
+    # a dip 115 us after the end of a 100 us ramp lies after the held window's end at 201 us, and one
+    # 95 us after it inside
+    time, vref, ready = _ramp_case(100e-6, 80e-6, 216e-6, 5e-3)
     assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] < 0.01
+    # the window's end, 5 us after that dip's centre, still lies 5 mV * exp(-6.25) low
+    time, vref, ready = _ramp_case(100e-6, 80e-6, 196e-6, 5e-3)
+    tail = 5e-3 * np.exp(-6.25)
+    assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] == pytest.approx(100 * (5e-3 - tail) / (1 - tail),
+                                                                                rel=1e-3)
 
 
 def test_ramp_hold_error_fails_without_ready_in_the_window(monkeypatch):
