@@ -348,16 +348,23 @@ WAKE_RAMP = 1e-6
 WAKE_RAMP_TIMES = (100e-6, 200e-6)
 WAKE_RAMP_STOPS = (260e-6, 302e-6)
 WAKE_RAMP_HOLD = 100e-6
+# that value counts as final only if VREF moved at most WAKE_RAMP_SETTLED over the WAKE_RAMP_WINDOW before it
+WAKE_RAMP_WINDOW = 5e-6
+WAKE_RAMP_SETTLED = 0.1e-3
 
 
 def ramp_hold_error(time, vref, ready, tramp):
-    """READY's first rise on the ramp of TRAMP, and VREF's largest error from then until WAKE_RAMP_HOLD after
-    the ramp's end, in per cent of its value there."""
+    """READY's first rise on the ramp of TRAMP, VREF's largest error from then until WAKE_RAMP_HOLD after the
+    ramp's end, in per cent of its value there, and VREF's span over the WAKE_RAMP_WINDOW before that end."""
     end = WAKE_RAMP + tramp + WAKE_RAMP_HOLD
     t_ready = ready_time(time, ready, WAKE_RAMP)
     if t_ready >= end:
         raise RunError(f"READY rose only at {t_ready * 1e6:.1f} us, after the held window's end at {end * 1e6:.1f} us")
-    return t_ready, measure.largest_error_pct(time, vref, t_ready, end)
+    moved = measure.span(time, vref, end - WAKE_RAMP_WINDOW, end)
+    if moved > WAKE_RAMP_SETTLED:
+        raise RunError(f"VREF moved {moved * 1e3:.3f} mV in the {WAKE_RAMP_WINDOW * 1e6:g} us before {end * 1e6:.1f} us, "
+                       f"more than {WAKE_RAMP_SETTLED * 1e3:g} mV")
+    return t_ready, measure.largest_error_pct(time, vref, t_ready, end), moved
 
 
 def wake():
@@ -409,8 +416,9 @@ def wake():
     print(f"ready_ramp_us = {(ramp_ready - WAKE_RAMP) * 1e6:.3f}")
     print(f"mirror_drive90_us = {(drive90 - WAKE_FIRST) * 1e6:.3f}")
     for tramp, (held_time, (held_vref, held_ready, _)) in zip(WAKE_RAMP_TIMES, ramps):
-        held_ready, held_error = ramp_hold_error(held_time, held_vref, held_ready, tramp)
-        print(f"note: {tramp * 1e6:g} us ramp: READY at {(held_ready - WAKE_RAMP) * 1e6:.3f} us")
+        t_ready, held_error, moved = ramp_hold_error(held_time, held_vref, held_ready, tramp)
+        print(f"note: {tramp * 1e6:g} us ramp: READY at {(t_ready - WAKE_RAMP) * 1e6:.3f} us")
+        print(f"ramp_final_span_mv = {moved * 1e3:.4f}")
         print(f"ramp_error_after_ready_pct = {held_error:.4f}")
 
 

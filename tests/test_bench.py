@@ -647,21 +647,22 @@ def test_ramp_hold_error_takes_the_dip_after_ready_only(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
     # a 5 mV dip at the ramp's end, after READY: 0.5 %
     time, vref, ready = _ramp_case(200e-6, 150e-6, 201e-6, 5e-3)
-    t_ready, error = bench.ramp_hold_error(time, vref, ready, 200e-6)
+    t_ready, error, _ = bench.ramp_hold_error(time, vref, ready, 200e-6)
     assert t_ready == pytest.approx(150e-6, abs=0.1e-6)
     assert error == pytest.approx(0.5, rel=1e-3)
     # the same dip before READY does not count
     time, vref, ready = _ramp_case(200e-6, 210e-6, 201e-6, 5e-3)
     assert bench.ramp_hold_error(time, vref, ready, 200e-6)[1] < 0.01
     # a dip 115 us after the end of a 100 us ramp lies after the held window's end at 201 us, and one
-    # 95 us after it inside
+    # 89 us after it inside, with VREF settled again before the window's end
     time, vref, ready = _ramp_case(100e-6, 80e-6, 216e-6, 5e-3)
     assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] < 0.01
-    # the window's end, 5 us after that dip's centre, still lies 5 mV * exp(-6.25) low
+    time, vref, ready = _ramp_case(100e-6, 80e-6, 190e-6, 5e-3)
+    assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] == pytest.approx(0.5, rel=1e-3)
+    # a dip centred 5 us before the window's end leaves VREF moving there: no final value to hold it to
     time, vref, ready = _ramp_case(100e-6, 80e-6, 196e-6, 5e-3)
-    tail = 5e-3 * np.exp(-6.25)
-    assert bench.ramp_hold_error(time, vref, ready, 100e-6)[1] == pytest.approx(100 * (5e-3 - tail) / (1 - tail),
-                                                                                rel=1e-3)
+    with pytest.raises(bench.RunError):
+        bench.ramp_hold_error(time, vref, ready, 100e-6)
 
 
 def test_ramp_hold_error_fails_without_ready_in_the_window(monkeypatch):
@@ -674,3 +675,14 @@ def test_ramp_hold_error_fails_without_ready_in_the_window(monkeypatch):
     time, vref, _ = _ramp_case(100e-6, 80e-6, 150e-6, 1e-3)
     with pytest.raises(ValueError):
         bench.ramp_hold_error(time, vref, np.zeros_like(time), 100e-6)
+
+
+def test_ramp_hold_error_refuses_an_unsettled_final_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    # VREF still rising 0.05 mV/us at the window's end: 0.25 mV over the last 5 us
+    time, vref, ready = _ramp_case(100e-6, 80e-6, 150e-6, 1e-3)
+    drifting = vref + 50.0 * time
+    with pytest.raises(bench.RunError):
+        bench.ramp_hold_error(time, drifting, ready, 100e-6)
+    # a settled run prints its span: the dip's tail leaves well under 0.1 mV there
+    assert bench.ramp_hold_error(time, vref, ready, 100e-6)[2] < 1e-6
