@@ -21,7 +21,7 @@ Every bench of the macro simulates `bgr_core` as drawn and extracted (capacitanc
 
 `tc` takes each of its nine temperatures from a short run of the macro in which the controller's instance is replaced by kit cells on DVDD (AND and NOR gates), so that the comparators' word reaches the units through `level_down` and `level_up` as the controller sets it once settled; the units are released at 30 µs, where the controller's hold-off ends. Each run stops once VREF has moved less than 16 µV over 5 µs and no unit has switched for 10 µs (ngspice's stop and resume inside one run). One whole-macro wake-up with the controller at 125 °C, where three units are on, must give the same word and a VREF within 0.1 mV (own rows tc_macro_word and tc_macro_vref). Outside CI, `make tc_compare` held the short runs against the whole-macro points of the former bench on the core of 175cb0c: within 0.051 mV at all nine temperatures at tt, and within 0.018 mV at eight of nine at slow_cold, 1.8 V, where at −5 °C the whole macro's controller keeps unit 2 on and reads 0.152 mV lower (doc/results.md). `spread` and `line` run the same top level (ctrl_settled in `benches/runs/ctrl_settled.spice`): a spread sample holds CLK low, so every unit stays off as the controller keeps them without a clock, and `line` releases the units at 30 µs and then steps AVDD. Any deck that holds the controller's XSPICE devices makes ngspice lower its truncation tolerance (`trtol`) from 7 to 1, so these decks take fewer time points: run by hand on the tree of e66034a with these decks, spread samples 1 and 2 at tt read 0.970552 and 0.979280 V (0.970551 and 0.979280 V on the whole macro in the sign-off run on 6eceace) at 146 and 157 CPU s, and `line` read 0.999650, 0.998569, 0.998741 and 0.998686 V at tt (0.999650, 0.998569, 0.998746 and 0.998693 V) and took 517 CPU s at slow_cold, where the whole-macro deck had run 35 minutes on Sparse before a time reversal in `d_cosim` started it again. Every transient is solved by KLU, every spread sample runs until VREF has settled, and every ngspice run prints its solver counts (doc/failures/bench-cost.md).
 
-Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f9352: `signoff run signoff/kapseg.toml` ended in SIGNOFF OPEN, with every row met but the three on the pending list (wake_peak, startup_peak, loop_operating_points), and the planted faults were caught. `doc/results.md` has every figure of the run and its CPU table. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
+Figures from the clean-clone CI run (`.ci/run`, empty `HOME`) on the tree of 43f9352: `signoff run signoff/kapseg.toml` ended in SIGNOFF OPEN, with every row met but the three on the pending list (wake_peak, startup_peak, loop_operating_points), and the planted faults were caught. `doc/results.md` has every figure and the CPU table of the later clean-clone CI run on c7c76fa (74 minutes, 28,834 CPU s in the benches), in which the same rows are met and the same three are not, and the new row wake_ramp_held below is not met either. Two values in a cell are at AVDD 1.8 and 3.6 V unless the row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
