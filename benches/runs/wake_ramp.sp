@@ -1,6 +1,7 @@
 Kapseg wake-up on an AVDD ramp with EN already high and DVDD up, 2 pF on VREF
 * AVDD ramps from 0 at 1 us to the corner's supply in .param tramp; EN and CLK run from the start.
-* TSTOP, set by kapseg/bench.py, leaves 100 us after READY's rise and after the ramp's end.
+* TSTOP, set by kapseg/bench.py, ends the run 100 us after the ramp's end, and the 100 us ramp's run also
+* 100 us after READY's rise, where the wake-up rows take VREF's final value.
 Vavdd AVDD 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 * DVDD rises over 0.5 us from time zero, before AVDD: held at its level from time zero, KLU found no initial
 * point with the controller at -40 C, and the run took Sparse (4,794 CPU s for startup at slow_cold)
