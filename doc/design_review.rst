@@ -315,3 +315,9 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - serious
      - Not mended: three cascode attempts broke the start-up.
      - Row wake_ramp_held (own row), listed; doc/failures/ramp-end-dip.md.
+   * - 43
+     - READY can rise while VREF climbs at 125 °C.
+     - AVDD 1.8 V, ss: 4.94 % at READY.
+     - serious
+     - Not mended: resizing met it on the schematic; drawn, 43° phase margin.
+     - Row wake_settled_hot_low_supply (own row), listed; doc/failures/wake-hot-low-supply.md.

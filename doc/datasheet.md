@@ -55,6 +55,8 @@ AVDD at each corner's own supply unless stated (tt 3.3 V and 27 °C, slow_cold 1
 | EN rising to READY | first wake-up | 41.5 | 41.5 | 55.5 | µs | wake |
 | EN rising to READY | after 20 µs of power-down | 40.5 | 40.5 | 50.5 | µs | wake |
 | VREF error when READY rises | first, second wake-up, 100 µs AVDD ramp | 0.003 | 0.010 | 0.192 | % | wake |
+| EN rising to READY, AVDD 1.8 V, 125 °C | first, second wake-up | 43.5 | 45.5 / 46.5 | 54.5 | µs | wake (`signoff sim` on 54ae50c, `--at vdd=1.8 --at temp=125`) |
+| VREF error when READY rises, AVDD 1.8 V, 125 °C | first, second wake-up, 100 µs AVDD ramp | 0.007 | 0.837 | 4.944 | % | wake (same run) |
 | Largest VREF error from READY's rise to 100 µs after an AVDD ramp's end, EN high | 100 µs and 200 µs ramps | 0.032 | 12.61 / 6.13 | 15.26 | % | wake (signoff sim on 0e4ec85) |
 | VREF peak in the first wake-up | | 1.085 | 1.814 | 1.814 | V | wake |
 | Core loop phase margin | | 53.7 | 54.5 | 61.0 | ° | loop |
@@ -128,5 +130,6 @@ The drawn core (288.7 × 166.7 µm) and the routed controller (115.7 × 115.7 µ
 - TC at slow_cold: 20.56 and 26.49 ppm/°C against 20 (CI run), because the OTA's systematic offset grows at hot there (doc/failures/tc-slow-cold-ota-offset.md).
 - Spread: 1.666 % against 1.5 % on the 30 seeds of row spread (CI run).
 - TC of real parts. Five mismatch parts at tt and 3.3 V, each trimmed on its own, read 5.9 to 39.4 ppm/°C (`make tc_mismatch`, extracted core), and the model's thousand parts have a median of 36.5 ppm/°C, with 74 % above 20 (doc/model.md). An offset across R1, from the OTA and the npn pair, which a PTAT trim at one temperature cannot cancel, is the largest term.
+- At AVDD 1.8 V and 125 °C READY can rise before VREF is within 0.2 %: VREF was up to 0.84 % off at READY with typical transistors and 4.94 % with slow ones (the 100 µs AVDD ramp), while fast ones stay within 0.14 % (row wake_settled_hot_low_supply, not met and listed; doc/failures/wake-hot-low-supply.md).
 - Wake-up stretch goal (25 µs) and TC stretch goal (8 ppm/°C at tt) are missed.
 - VREF overshoots during the first wake-up (application notes).

@@ -1,0 +1,33 @@
+# READY rises while VREF is still climbing at 125 °C on a 1.8 V supply
+
+What failed: row wake_settled_hot_low_supply (VREF within 0.2 % of its final value when READY rises, at AVDD 1.8 V and 125 °C with each corner's transistors and passives). `signoff sim signoff/kapseg.toml wake --corner tt,slow_cold,fast_hot --at vdd=1.8 --at temp=125` on the tree of 54ae50c with that row added, extracted core, read VREF's error at READY in the first wake-up, the second after 20 µs of power-down and on the 100 µs AVDD ramp:
+
+| Corner at 1.8 V, 125 °C | Error at READY | EN rising to READY |
+|---|---|---|
+| tt | 0.148 / 0.837 / 0.085 % | 46.5 / 45.5 µs |
+| slow_cold (ss, wcs) | 0.786 / 0.271 / 4.944 % | 47.5 / 54.5 µs |
+| fast_hot (ff, bcs) | 0.030 / 0.132 / 0.007 % | 44.5 / 43.5 µs |
+
+Row wake_hot_low_supply (EN to READY within 60 µs at the same crossing) is met. Each of these runs took about 1,650 to 1,700 CPU s.
+
+Where: the core with its start-up and ladder alone, a copy of `benches/blocks/core_start.sp` that runs its first start only and saves the OTA's nodes, schematic core, `scripts/blockrun.py` at tt and ss with `--vdd 1.8 --temp 125`, run by hand. READY is taken 36.5 µs after `core_ok`'s last rise, where the controller's count puts it. `core_ok` rises last at 11.1 µs (tt) and 12.2 µs (ss), 9 and 10 µs after PD falls, with VREF 0.46 V and 0.37 V; 36.5 µs later VREF is 1.19 % (tt) and 3.48 % (ss) low, and it stays within 0.2 % only from 60.1 and 70.3 µs. At tt the same run at 3.3 V and 125 °C is as slow (0.15 % low at 60 µs), and at 1.8 V and 27 °C it is within 0.2 % from about 42 µs: the loop is slow at 125 °C whatever the supply.
+
+Cause, from the same runs with device currents saved:
+
+- The start-up hands over early at 125 °C. Its detector K rises once Q1 carries 3 % of its branch, since at low current the R2 branches take almost all of it when hot: in these runs VREF was at 35 % of its final value when K rose at 125 °C (tt and ss, 1.8 V), against 46 % at tt, 3.3 V, 27 °C and 59 % at slow_cold. `core_ok` follows within 1 to 2 µs.
+- After the hand-over the first stage is starved. At 10 to 12 µs the pair carries 5 to 13 nA a side while its sinks take 92 to 142 nA: the tail's gate TB (two 4/16 µm PMOS) starts at AVDD and is pulled down only by the tail copy's current, so the tail reaches its share of the sinks' bias only after about 8 µs. Meanwhile OTA falls, VG rises by 50 mV and VREF stalls near 0.56 V for 4 µs.
+- The slowest mode of the loop has a time constant of about 7 µs at tt, 125 °C (against about 5 µs at 27 °C), set by the load mirror's gate D, two loads of 360 µm²: with loads of a sixteenth of that area it falls to 3.7 µs.
+
+Attempts, each on a copy of the core or start-up, figures as above (error 36.5 µs after `core_ok`'s last rise, tt / ss), phase margin from `signoff sim ... loop` on a copy of the tree:
+
+| Attempt | What it did | Result |
+|---|---|---|
+| 1 | Cc from 40 to 32 µm | tt −0.66 % (ss not run); phase margin 60.6° at slow_cold (schematic) |
+| 2 | the OTA's bias from the Q1 copy (VPD), so that it grows with temperature | tt −8.3 %: the bias follows Q1, which carries almost nothing at low core current |
+| 3 | the OTA's bias 1.5 and 2 times (XMBP 3.15/30 and 4.2/30 µm) | tt −0.36 % and −0.10 %; at 2 times VREF at slow_cold settled at 1.097 V against 1.006 V; 1.5 times adds about 0.9 µA, above the 7 µA of row iq (estimate, not run) |
+| 4 | the floor under VBN ten times larger (one reference leg) and never removed | tt −0.05 %, within 0.2 % from 40.5 µs; not kept, since the leg follows AVDD and at 3.3 V would about double the OTA's currents (estimate, not run) |
+| 5 | the tail mirror at a quarter and a sixteenth of its area (2/8 and 1/4 µm) | the stall is gone, but tt −1.11 % and ss −3.08 %: the slow mode stays |
+| 6 | attempt 5 (2/8 µm) with the loads at a sixteenth, a quarter and an eighth of their area and Cc 28 to 36 µm | loads 1.5/15 µm and Cc 28 µm: tt −0.012 % and ss −0.005 %, but 42.3° at slow_cold (schematic); loads 3/30 µm and Cc 32 µm: −0.049 / −0.119 %, 52.7° (schematic) and 36.3° (extracted); loads 2.1/21 µm and Cc 36 µm: −0.038 / −0.117 %, 56.0° and 59.9° at slow_cold and tt (schematic), 43.1° and 47.1° with a 10.2 dB gain margin (extracted), against 45° |
+| 7 | the kick's small part held on until `core_ok` instead of K | no change: `core_ok` rises within 0.5 µs of K |
+
+Status: not mended. The core and start-up are unchanged, and row wake_settled_hot_low_supply is listed with the figures of the table above. Attempt 6 meets the row on the schematic but takes the loop below its margins once drawn: with a small load gate, the layout's couplings onto the first stage's output (OTA to D 39 fF, to DL 29 fF, to OL 28 fF, doc/failures/wake-peak-extracted-coupling.md) cost 13° against 10.6° with the present loads. The next attempt is the same resizing with a layout that keeps OTA away from D and the loads' drains.
