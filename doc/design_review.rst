@@ -321,3 +321,9 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - serious
      - Not mended: resizing met it on the schematic; drawn, 43° phase margin.
      - Row wake_settled_hot_low_supply (own row), listed; doc/failures/wake-hot-low-supply.md.
+   * - 44
+     - The documents gave no supply order.
+     - AVDD up before DVDD: the level shifters float and draw from AVDD.
+     - moderate
+     - The datasheet and interface note require DVDD first.
+     - None: documents only.

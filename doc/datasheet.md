@@ -36,6 +36,8 @@ Every figure below names the run that made it and whether it comes from the extr
 | Capacitance on VREF | | 2 | pF |
 | DC current from VREF | | 0 | A |
 
+DVDD must come up no later than AVDD. Until DVDD has first come up, the level shifters' latches are undriven and the AVDD current is not bounded by the power-down figures.
+
 EN, CLK and TRIM must come from DVDD logic. The controller's hold-off and settling counts are sized for a 1 MHz clock, so a slower clock delays READY in proportion and a faster one may raise it before VREF has settled. VREF is the top of a 0.8 MΩ ladder fed by a current source, so it must drive only gates or a buffer.
 
 ## Electrical characteristics
@@ -99,9 +101,9 @@ READY counts 36 CLK cycles after `core_ok` rises: two of reset synchroniser, 20 
 
 **Wait for READY.** VREF overshoots during the first wake-up, up to 1.81 V at tt and 1.52 V at fast_hot (`wake`, extracted core), at the start-up's hand-over to the loop, and it rises by 23 to 51 mV for a moment when EN falls. A circuit that uses VREF must ignore it until READY is high.
 
-**Supply ramps.** With EN high while AVDD ramps, `core_ok` holds the controller in reset until the core regulates, and VREF is within 0.2 % when READY rises, on a 100 µs ramp (0.010 to 0.192 %) and on a 10 ms ramp to 1.8 V at 125 °C (0.048 to 0.091 % 36 µs after `core_ok`'s last rise, analog part alone). But on ramps of 100 µs and 200 µs READY can rise before the ramp ends, and VREF then falls for about 15 µs when AVDD stops: by up to 12.6 % (tt) and 15.3 % (fast_hot) below its final value, with READY high (row wake_ramp_held, not met; `signoff sim ... wake` on 0e4ec85, extracted core). The dip grows with the ramp's rate, about 0.3 % per mV/µs on the schematic core. Until it is mended, a circuit that uses VREF after such a ramp must wait about 20 µs after AVDD has settled, or raise EN only once AVDD is up. Near AVDD 1.73 V on a slow ramp `core_ok` may rise and fall once or twice before it stays high, and each fall restarts the controller.
+**Supply ramps.** With EN high while AVDD ramps, `core_ok` holds the controller in reset until the core regulates, and VREF is within 0.2 % when READY rises, on a 100 µs ramp (0.010 to 0.192 %) and on a 10 ms ramp to 1.8 V at 125 °C (0.048 to 0.091 % 36 µs after `core_ok`'s last rise, analog part alone). But on ramps of 100 µs or longer READY can rise before the ramp ends, and VREF then falls when AVDD stops, by up to 12.6 % (tt) and 15.3 % (fast_hot) below its final value with READY high, and takes more than 20 µs to come back within 0.2 % (row wake_ramp_held, not met; `signoff sim ... wake` on 0e4ec85, extracted core). The dip grows with the ramp's rate, about 0.3 % per mV/µs on the schematic core. Until it is mended, EN must rise only once AVDD is up. Near AVDD 1.73 V on a slow ramp `core_ok` may rise and fall once or twice before it stays high, and each fall restarts the controller.
 
-**Power-down.** EN low takes the macro to at most 26 nA from AVDD at 3.6 V and 125 °C. If DVDD is lost while EN is high, `dvdd_sense` forces power-down on its own (at most 18 nA).
+**Power-down.** EN low takes the macro to at most 26 nA from AVDD at 3.6 V and 125 °C. If DVDD is lost while EN is high, after it has been up, `dvdd_sense` forces power-down on its own (at most 18 nA).
 
 **Duty cycling.** The macro draws 6.25 µA from AVDD while running at tt (3.3 V, 27 °C). Between bursts EN can be low for any time; the first READY after it comes within 55.5 µs at every corner.
 

@@ -2,7 +2,7 @@
 
 Each of the six segment comparators is a PMOS pair with a cross-coupled (Allstot) load and a rail-to-rail output stage, biased from VG with a 60 nA tail. It compares a ladder tap with V_BE at VBT. The cross-coupled load sets the hysteresis.
 
-`level_up` takes EN, TRIM and the unit enables from DVDD to AVDD with a latch and buffered true and complement outputs. `level_down` takes the comparator word and `core_ok` from AVDD to DVDD with two inverters on DVDD, so it keeps the polarity. `dvdd_sense` holds PD on AVDD while DVDD is absent, so that a lost DVDD cannot leave the core running.
+`level_up` takes EN, TRIM and the unit enables from DVDD to AVDD with a latch and buffered true and complement outputs. `level_down` takes the comparator word and `core_ok` from AVDD to DVDD with two inverters on DVDD, so it keeps the polarity. `dvdd_sense` holds PD on AVDD while DVDD is absent, so that a DVDD lost after power-up cannot leave the core running. The shifters need DVDD up first: while AVDD is up and DVDD has not yet come up, neither pull-down of a `level_up` latch is driven, and its AVDD output inverters conduct until the latch's losing node leaks down.
 
 ## Ports
 
