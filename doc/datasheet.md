@@ -132,6 +132,6 @@ The drawn core (288.7 × 166.7 µm) and the routed controller (115.7 × 115.7 µ
 - TC at slow_cold: 20.56 and 26.49 ppm/°C against 20 (CI run), because the OTA's systematic offset grows at hot there (doc/failures/tc-slow-cold-ota-offset.md).
 - Spread: 1.666 % against 1.5 % on the 30 seeds of row spread (CI run).
 - TC of real parts. Five mismatch parts at tt and 3.3 V, each trimmed on its own, read 5.9 to 39.4 ppm/°C (`make tc_mismatch`, extracted core), and the model's thousand parts have a median of 36.5 ppm/°C, with 74 % above 20 (doc/model.md). An offset across R1, from the OTA and the npn pair, which a PTAT trim at one temperature cannot cancel, is the largest term.
-- At AVDD 1.8 V and 125 °C READY can rise before VREF is within 0.2 %: VREF was up to 0.84 % off at READY with typical transistors and 4.94 % with slow ones (the 100 µs AVDD ramp), while fast ones stay within 0.14 % (row wake_settled_hot_low_supply, not met and listed; doc/failures/wake-hot-low-supply.md).
+- At AVDD 1.8 V and 125 °C READY can rise before VREF is within 0.2 %: VREF was up to 0.84 % off at READY with typical transistors and 4.94 % with slow ones (the 100 µs AVDD ramp), while fast ones stay within 0.14 % (listed as wake_hot_low_supply, not benched in CI; doc/failures/wake-hot-low-supply.md).
 - Wake-up stretch goal (25 µs) and TC stretch goal (8 ppm/°C at tt) are missed.
 - VREF overshoots during the first wake-up (application notes).

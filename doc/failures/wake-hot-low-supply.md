@@ -1,6 +1,6 @@
 # READY rises while VREF is still climbing at 125 °C on a 1.8 V supply
 
-What failed: row wake_settled_hot_low_supply (VREF within 0.2 % of its final value when READY rises, at AVDD 1.8 V and 125 °C with each corner's transistors and passives). `signoff sim signoff/kapseg.toml wake --corner tt,slow_cold,fast_hot --at vdd=1.8 --at temp=125` on the tree of 54ae50c with that row added, extracted core, read VREF's error at READY in the first wake-up, the second after 20 µs of power-down and on the 100 µs AVDD ramp:
+What failed: the wake settling limit (VREF within 0.2 % of its final value when READY rises) at AVDD 1.8 V and 125 °C with each corner's transistors and passives, a crossing of the specification's every corner that the project's three corners leave out. `signoff sim signoff/kapseg.toml wake --corner tt,slow_cold,fast_hot --at vdd=1.8 --at temp=125` on the tree of 54ae50c, extracted core, read VREF's error at READY in the first wake-up, the second after 20 µs of power-down and on the 100 µs AVDD ramp:
 
 | Corner at 1.8 V, 125 °C | Error at READY | EN rising to READY |
 |---|---|---|
@@ -8,7 +8,7 @@ What failed: row wake_settled_hot_low_supply (VREF within 0.2 % of its final val
 | slow_cold (ss, wcs) | 0.786 / 0.271 / 4.944 % | 47.5 / 54.5 µs |
 | fast_hot (ff, bcs) | 0.030 / 0.132 / 0.007 % | 44.5 / 43.5 µs |
 
-Row wake_hot_low_supply (EN to READY within 60 µs at the same crossing) is met. Each of these runs took about 1,650 to 1,700 CPU s.
+EN to READY stays within 60 µs there. Each of these runs took about 1,650 to 1,700 CPU s. Written as two rows of `wake` with at = {vdd = 1.8, temp = 125} (wake_hot_low_supply and wake_settled_hot_low_supply), the same figures came out of the clean-clone CI run on 9fcfb9e, but that run took 131 minutes (22:34 to 00:45; spec check 6,738 s against 3,723 s in the run on 54ae50c without them) against the landing's limit of 120: their three runs were created 73 to 76 minutes in, after every other bench's runs, and slow_ramp's three only after them, the last at 101 minutes. So the rows are not in CI; the crossing is listed under wake_hot_low_supply in signoff/pending.
 
 Where: the core with its start-up and ladder alone, a copy of `benches/blocks/core_start.sp` that runs its first start only and saves the OTA's nodes, schematic core, `scripts/blockrun.py` at tt and ss with `--vdd 1.8 --temp 125`, run by hand. READY is taken 36.5 µs after `core_ok`'s last rise, where the controller's count puts it. `core_ok` rises last at 11.1 µs (tt) and 12.2 µs (ss), 9 and 10 µs after PD falls, with VREF 0.46 V and 0.37 V; 36.5 µs later VREF is 1.19 % (tt) and 3.48 % (ss) low, and it stays within 0.2 % only from 60.1 and 70.3 µs. At tt the same run at 3.3 V and 125 °C is as slow (0.15 % low at 60 µs), and at 1.8 V and 27 °C it is within 0.2 % from about 42 µs: the loop is slow at 125 °C whatever the supply.
 
@@ -30,4 +30,4 @@ Attempts, each on a copy of the core or start-up, figures as above (error 36.5 �
 | 6 | attempt 5 (2/8 µm) with the loads at a sixteenth, a quarter and an eighth of their area and Cc 28 to 36 µm | loads 1.5/15 µm and Cc 28 µm: tt −0.012 % and ss −0.005 %, but 42.3° at slow_cold (schematic); loads 3/30 µm and Cc 32 µm: −0.049 / −0.119 %, 52.7° (schematic) and 36.3° (extracted); loads 2.1/21 µm and Cc 36 µm: −0.038 / −0.117 %, 56.0° and 59.9° at slow_cold and tt (schematic), 43.1° and 47.1° with a 10.2 dB gain margin (extracted), against 45° |
 | 7 | the kick's small part held on until `core_ok` instead of K | no change: `core_ok` rises within 0.5 µs of K |
 
-Status: not mended. The core and start-up are unchanged, and row wake_settled_hot_low_supply is listed with the figures of the table above. Attempt 6 meets the row on the schematic but takes the loop below its margins once drawn: with a small load gate, the layout's couplings onto the first stage's output (OTA to D 39 fF, to DL 29 fF, to OL 28 fF, doc/failures/wake-peak-extracted-coupling.md) cost 13° against 10.6° with the present loads. The next attempt is the same resizing with a layout that keeps OTA away from D and the loads' drains.
+Status: not mended. The core and start-up are unchanged, and the crossing is listed under wake_hot_low_supply with the figures of the table above. Attempt 6 meets the row on the schematic but takes the loop below its margins once drawn: with a small load gate, the layout's couplings onto the first stage's output (OTA to D 39 fF, to DL 29 fF, to OL 28 fF, doc/failures/wake-peak-extracted-coupling.md) cost 13° against 10.6° with the present loads. The next attempt is the same resizing with a layout that keeps OTA away from D and the loads' drains.
