@@ -139,11 +139,21 @@ def solve(where, name, text, klu, options):
     for factor in RETRY_STEPS:
         if not (bad and all(REVERSAL.search(line) for line in bad)):
             break
+        back = reversal_back(bad)
+        if back is not None:
+            print(f"note: {name}: {len(bad)} time reversals in d_cosim, by at most {back * 1e9:.2f} ns; the run "
+                  f"is taken")
+            bad = []
+            break
         # the analog solver rejected a step after Icarus had run past it; the digital side then saw
         # its inputs late, so the run is not taken, and is made again with another largest step
         print(f"note: {name}: {len(bad)} time reversals in d_cosim; run again with {factor} of the "
               f"largest step")
         bad = simulate(where, name, shorter_step(text, factor))
+    back = reversal_back(bad)
+    if back is not None:
+        print(f"note: {name}: {len(bad)} time reversals in d_cosim, by at most {back * 1e9:.2f} ns; the run is taken")
+        bad = []
     if bad:
         raise RunError(f"{name}: " + "; ".join(bad[:3]))
     return read_wrdata(where / f"{name}.txt")
@@ -297,12 +307,34 @@ def taken(entry, where, name, text):
     return columns
 
 
+def reversal_back(bad):
+    """The largest step back of the error lines BAD where each is a d_cosim time reversal of at most
+    REVERSAL_TOLERANCE, else None."""
+    backs = []
+    for line in bad:
+        match = REVERSAL_TIMES.search(line)
+        if match is None:
+            return None
+        try:
+            backs.append(float(match.group(1)) - float(match.group(2)))
+        except ValueError:
+            return None
+    if not backs or max(backs) > REVERSAL_TOLERANCE:
+        return None
+    return max(backs)
+
+
 # ngspice's word for an initial point that it could not solve
 INITIAL_POINT = re.compile(r"Transient solution failed|initial timepoint")
 # Icarus' shim in d_cosim prints this when ngspice steps back behind the time that Icarus has reached
 REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
 # one retry at 0.9 left a reversal at fast_hot (startup, 1.8 V) and at slow_cold (tc, 3.6 V, -21 C)
 RETRY_STEPS = (0.9, 0.75, 0.6)
+# A reversal that steps back by under a hundredth of CLK's 1 us period hands the controller its inputs
+# at most that late, so the run is taken. On wake's 100 us ramp at slow_cold, 1.8 V and 125 C, every
+# largest step and Sparse alike stepped back 0.3 to 0.8 ns at 116.5 us.
+REVERSAL_TOLERANCE = 10e-9
+REVERSAL_TIMES = re.compile(r"time reversal \(([^()>]+)->([^()]+)\) in Icarus Shim VPI")
 
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -203,7 +203,40 @@ def fake_ngspice(tmp_path, monkeypatch, logs):
     return decks
 
 
-REVERSAL_LINE = "Error: time reversal (4.1507164e-05->4.150686441e-05) in Icarus Shim VPI!\n"
+# Icarus 0.3 us ahead of ngspice's new time point: over the tolerance, so the run is made again
+REVERSAL_LINE = "Error: time reversal (4.1507164e-05->4.12e-05) in Icarus Shim VPI!\n"
+SMALL_REVERSAL = "Error: time reversal (0.000116507581->0.0001165067572) in Icarus Shim VPI!\n"
+
+
+def test_small_time_reversals_are_taken_with_a_note(tmp_path, monkeypatch, capsys):
+    decks = fake_ngspice(tmp_path, monkeypatch, [SMALL_REVERSAL * 2])
+    time, _ = bench.run("func", "run", controller=False)
+    assert len(decks) == 1 and time[-1] == pytest.approx(1e-6)
+    assert "by at most 0.82 ns; the run is taken" in capsys.readouterr().out
+
+
+def test_a_small_reversal_beside_a_large_one_is_run_again(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, [SMALL_REVERSAL + REVERSAL_LINE, "done\n"])
+    bench.run("func", "run", controller=False)
+    assert len(decks) == 2
+
+
+def test_a_small_reversal_left_after_a_retry_is_taken(tmp_path, monkeypatch, capsys):
+    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, SMALL_REVERSAL])
+    bench.run("func", "run", controller=False)
+    assert len(decks) == 2 and "the run is taken" in capsys.readouterr().out
+
+
+def test_reversal_back_reads_each_line():
+    assert bench.reversal_back([SMALL_REVERSAL.strip()]) == pytest.approx(0.8238e-9, rel=1e-3)
+    # 10.1 ns and 9.9 ns against the 10 ns tolerance, in both orders
+    over = "Error: time reversal (2.00101e-05->2.0e-05) in Icarus Shim VPI!"
+    under = "Error: time reversal (2.00099e-05->2.0e-05) in Icarus Shim VPI!"
+    assert bench.reversal_back([under, over]) is None and bench.reversal_back([over, under]) is None
+    assert bench.reversal_back([under]) == pytest.approx(9.9e-9)
+    assert bench.reversal_back(["Error: time reversal (x->2e-05) in Icarus Shim VPI!"]) is None
+    assert bench.reversal_back(["Error: timestep too small"]) is None
+    assert bench.reversal_back([]) is None
 
 
 def test_time_reversal_is_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
