@@ -319,8 +319,8 @@ The landed macro (ec82b29 and 175cb0c) was read as a design review, and the plan
      - READY can rise while VREF climbs at 125 °C.
      - AVDD 1.8 V, ss: 4.94 % at READY.
      - serious
-     - Smaller loads and tail; OTA's tracks kept free in the layout.
-     - Rows wake_hot_low_supply and wake_settled_hot_low_supply (own rows, CI); doc/failures/wake-hot-low-supply.md.
+     - Not mended: smaller loads met it drawn, but took spread to 1.59 %.
+     - `signoff sim ... wake --at vdd=1.8 --at temp=125`; listed as wake_hot_low_supply; doc/failures/wake-hot-low-supply.md.
    * - 44
      - The documents gave no supply order.
      - AVDD up before DVDD: the level shifters float and draw from AVDD.

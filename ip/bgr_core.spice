@@ -158,11 +158,9 @@ XMPD VPD VPD AVDD AVDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * tail from the sink bias through a PMOS mirror, 0.31 uA: a tail taken from VG would run ahead of
 * the sinks while their long gates charge, and the pair's drains would then sit at the tail voltage
-* 2/8 um: TB starts at AVDD, and at 4/16 um the tail copy took 8 us at 125 C to bring it down, while
-* the sinks already drew their share and the pair carried 5 to 13 nA a side
 XMTC TB VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=1.92u
-XMTD TB TB AVDD AVDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTAIL TL TB AVDD AVDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTD TB TB AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTAIL TL TB AVDD AVDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pair 512 um2 each for 0.2 mV of VT sigma; W/L 8 puts it deep in weak inversion (gm/ID 22)
 * gate order: TAPB on the output side, so VG rises when TAPB rises
 XMPA FA VBT TL TL sg13_hv_pmos w=64u l=8u as=21.76p ad=21.76p ps=128.68u pd=128.68u
@@ -185,18 +183,16 @@ XMBD VBN VBN VSS VSS sg13_hv_nmos w=0.64u l=20u as=0.218p ad=0.218p ps=1.92u pd=
 XMCA D TL FA VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMCB OTA TL FB VSS sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* loads at gm/ID 4.7, 44 um2 each; VSG of 1.15 V at ss, -40 C leaves the cascodes 0.2 V at 1.8 V
-* Their gate D sets the loop's slowest mode. At 360 um2 it was 7 us at 125 C, and at 1.8 V READY
-* came with VREF 1.2 % low (tt); a smaller gate puts more of the load offset on VREF
-XMLA DL D AVDD AVDD sg13_hv_pmos w=2.1u l=21u as=0.71p ad=0.71p ps=4.88u pd=4.88u
-XMLB OL D AVDD AVDD sg13_hv_pmos w=2.1u l=21u as=0.71p ad=0.71p ps=4.88u pd=4.88u
+* loads at gm/ID 4.7, 360 um2 each; VSG of 1.15 V at ss, -40 C leaves the cascodes 0.2 V at 1.8 V
+XMLA DL D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMLB OL D AVDD AVDD sg13_hv_pmos w=6u l=60u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * second stage, 0.39 uA from a sink copy, so that its current and with it VSG of its PMOS do not
 * follow AVDD: biased from the start-up's reference leg, it grew 3.5 times from 1.8 to 3.6 V, and
 * while AVDD ramped the compensation carried the change of VSG into the first stage (0.9 % of
 * VREF at 36 mV/us)
-* PMOS at the loads' density (W/L 0.147 for 1.47 times their current, gm/ID about 5); at L 15u D and
-* OTA sit within 43 mV of each other from -40 to 125 C at 1.8 and 3.6 V
+* PMOS at the loads' density (W/L 0.147 for 1.47 times their current, gm/ID about 5); at L 15u its
+* VSG is 6 to 8 mV from a load's, where L 10u gave 16 to 19 mV
 XM2P VGA OTA AVDD AVDD sg13_hv_pmos w=2.2u l=15u as=0.75p ad=0.75p ps=5.08u pd=5.08u
 XM2N VGA VBN VSS VSS sg13_hv_nmos w=0.8u l=20u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
@@ -211,10 +207,9 @@ XCD FA AVDD cap_cmim w={cc_um*1e-6} l={cc_um*1e-6}
 * ramp compensation: while AVDD ramps, the capacitance from the first stage's AVDD-referred nodes and
 * from the core's devices to VSS-referred ones lifts VREF by about 3 mV at 33 mV/us (AC run of VREF
 * against AVDD on the extracted core, 27 C, tt), which READY can catch on a 100 us supply ramp.
-* C dAVDD/dt into B lowers VREF by 0.8 mV per 10 fF. With 35 fF and OTA on its free tracks, wake's 100 us
-* ramp read VREF 2.9 mV high at READY at fast_hot and 0.4 mV at tt; 55 fF leaves 1.3 mV at both. Its
-* bottom plate is on AVDD, so that the plate's capacitance to the substrate does not load B.
-XCB B AVDD cap_cmim w=2.4u l=15.2u
+* C dAVDD/dt into B lowers VREF by 0.8 mV per 10 fF; 35 fF cancels it at tt. Its bottom plate is on AVDD,
+* so that the plate's capacitance to the substrate does not load B.
+XCB B AVDD cap_cmim w=2.4u l=9.6u
 
 * power-on reset: a fast AVDD ramp holds the core in its power-down state for about a microsecond.
 * VG is tied to the VSS-referred FB by the compensation, so after a 1 us ramp it lagged AVDD by 1.5 V

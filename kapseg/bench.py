@@ -331,8 +331,8 @@ REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
 # one retry at 0.9 left a reversal at fast_hot (startup, 1.8 V) and at slow_cold (tc, 3.6 V, -21 C)
 RETRY_STEPS = (0.9, 0.75, 0.6)
 # A reversal that steps back by under a hundredth of CLK's 1 us period hands the controller its inputs
-# at most that late, so the run is taken. On wake's 100 us ramp at slow_cold, 1.8 V and 125 C, every
-# largest step and Sparse alike stepped back 0.3 to 0.8 ns at 116.5 us.
+# at most that late, so the run is taken. On a trial core, wake's 100 us ramp at slow_cold, 1.8 V and 125 C,
+# every largest step and Sparse alike stepped back 0.3 to 0.8 ns at 116.5 us.
 REVERSAL_TOLERANCE = 10e-9
 REVERSAL_TIMES = re.compile(r"time reversal \(([^()>]+)->([^()]+)\) in Icarus Shim VPI")
 

@@ -296,21 +296,10 @@ class Block:
         return self.bounds[3] - self.bounds[1]
 
 
-# The first stage's output (OTA, and OL behind the closed switch) is the loop's second pole node. With
-# the small loads its extracted capacitance took 5.6 degrees of phase margin at slow_cold, so its tracks
-# keep the tracks on either side free over their length, which halved it.
-ISOLATED = {"OTA", "OL"}
-
-
 def assign_tracks(spans, separation=0.8):
-    """Give each (net, x0, x1) span the lowest track whose last span ended far enough to the left; an
-    ISOLATED net takes a new track between two that stay empty until it ends."""
+    """Give each (net, x0, x1) span the lowest track whose last span ended far enough to the left."""
     ends, tracks = [], {}
     for net, x0, x1 in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
-        if net in ISOLATED:
-            tracks[net] = len(ends) + 1
-            ends += [x1, x1, x1]
-            continue
         for index, end in enumerate(ends):
             if x0 >= end + separation:
                 ends[index] = x1
@@ -324,9 +313,9 @@ def assign_tracks(spans, separation=0.8):
 
 # The cascode row's strips run the whole row side by side. With D between FA and FB, D coupled 18.6 fF
 # to FB: while AVDD ramps, that current leaves the load diode and enters the output side's fold node,
-# and both move OTA the same way. Beside FA, its own side's fold node, D's current returns through the
-# cascode into D. OTA keeps its own free tracks (ISOLATED).
-FOLD_STRIPS = ["D", "FA", "FB"]
+# and both move OTA the same way. In this order each fold node lies beside its own side's output, and
+# D and OTA, which both follow AVDD, lie beside each other.
+FOLD_STRIPS = ["FA", "D", "OTA", "FB"]
 
 
 def fold_order(tracks):
@@ -946,9 +935,8 @@ def capacitor(kit, top, device, edge, direction, center, busy):
 # ramps, a trunk beside them that sits a fixed voltage above VSS draws C dAVDD/dt out of them, which
 # the first stage must make up from 0.2 uA a side: alphabetical order put PD beside OTA and B beside D,
 # and VREF read 0.53 % high at READY on a 100 us ramp at tt. Their trunks therefore lie among nets that
-# also follow AVDD, which carry no such current, with AVDD itself between the loads' gate and the first
-# stage's output; VSS then starts the rest.
-SUPPLY_SIDE = ["VPT", "VPD", "TB", "D", "DL", "AVDD", "OTA", "OL", "VGA", "VG", "PDB", "VSS"]
+# also follow AVDD, which carry no such current; VSS then starts the rest.
+SUPPLY_SIDE = ["AVDD", "VPT", "VPD", "TB", "D", "DL", "OTA", "OL", "VGA", "VG", "PDB", "VSS"]
 
 
 def trunk_order(net):
@@ -1119,18 +1107,6 @@ def draw(kit, plans, port_names):
     return assemble(kit, left, right, port_names, capacitors)
 
 
-# The loads' gate D and the first stage's output OTA run from the cascodes to the loads and the second
-# stage, so the blocks holding them sit side by side: with the pair and sinks between them, their
-# trunks ran 138 um, against 82 um now. The other blocks follow by width.
-STACK_ORDER = ["pmos", "nmos", "sinks", "pair"]
-
-
-def stack_order(block):
-    if block.name in STACK_ORDER:
-        return (0, STACK_ORDER.index(block.name), 0.0)
-    return (1, 0, -block.width)
-
-
 def columns(variants):
     """Pick a variant of each block and split them between the two sides of the spine, for the smallest box."""
     best = None
@@ -1147,7 +1123,8 @@ def columns(variants):
             if best is None or area < best[0]:
                 best = (area, sides)
     left, right = best[1]
-    return sorted(left, key=stack_order), sorted(right, key=stack_order)
+    key = lambda block: -block.width  # noqa: E731
+    return sorted(left, key=key), sorted(right, key=key)
 
 
 def main():

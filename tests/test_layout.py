@@ -127,46 +127,22 @@ def test_m_on_a_mos_is_refused(tmp_path):
 
 def test_fold_strips_take_their_order_on_their_own_tracks():
     # as drawn before: D between FA and FB
-    tracks = {"VSS": 0, "FA": 1, "D": 2, "FB": 3}
-    assert bgr_core.fold_order(tracks) == {"VSS": 0, "D": 1, "FA": 2, "FB": 3}
+    tracks = {"VSS": 0, "FA": 1, "D": 2, "FB": 3, "OTA": 4}
+    assert bgr_core.fold_order(tracks) == {"VSS": 0, "FA": 1, "D": 2, "OTA": 3, "FB": 4}
     # the other way round it is put right too
-    assert bgr_core.fold_order({"FB": 0, "FA": 1, "D": 2}) == {"D": 0, "FA": 1, "FB": 2}
+    assert bgr_core.fold_order({"OTA": 0, "FB": 1, "D": 2, "FA": 3}) == {"FA": 0, "D": 1, "OTA": 2, "FB": 3}
 
 
 def test_fold_strips_left_alone_where_a_track_is_shared():
     # TL reuses D's track after D's span ends: permuting would move TL's neighbour, so nothing moves
-    tracks = {"FA": 0, "D": 1, "TL": 1, "FB": 2}
+    tracks = {"FA": 0, "D": 1, "TL": 1, "FB": 2, "OTA": 3}
     assert bgr_core.fold_order(tracks) == tracks
     assert bgr_core.fold_order({"D": 0, "VSS": 1}) == {"D": 0, "VSS": 1}
 
 
-def test_isolated_net_has_free_tracks_beside_it_over_its_span():
-    spans = [("A", 0.0, 10.0), ("OTA", 1.0, 20.0), ("B", 2.0, 5.0), ("C", 21.0, 30.0), ("E", 22.0, 30.0)]
-    tracks, count = bgr_core.assign_tracks(spans)
-    # B runs beside OTA's span, so it takes a track of its own above the free one; E starts after OTA ends
-    assert tracks == {"A": 0, "OTA": 2, "B": 4, "C": 0, "E": 1} and count == 5
-
-
-def test_without_an_isolated_net_tracks_are_packed():
-    tracks, count = bgr_core.assign_tracks([("A", 0.0, 10.0), ("B", 1.0, 20.0), ("C", 21.0, 30.0)])
-    assert tracks == {"A": 0, "B": 1, "C": 0} and count == 2
-
-
 def test_supply_side_trunks_come_first_in_their_order():
     nets = ["VSS", "A", "OTA", "B", "D", "AVDD", "PD", "DL"]
-    assert sorted(nets, key=bgr_core.trunk_order) == ["D", "DL", "AVDD", "OTA", "VSS", "A", "B", "PD"]
-
-
-class _Block:
-    def __init__(self, name, width):
-        self.name, self.width = name, width
-
-
-def test_loads_and_cascodes_blocks_sit_side_by_side():
-    blocks = [_Block("pair", 99.0), _Block("nmos", 94.0), _Block("sinks", 97.0), _Block("pmos", 102.0),
-              _Block("resistors", 140.0), _Block("npn_core", 158.0)]
-    order = [block.name for block in sorted(blocks, key=bgr_core.stack_order)]
-    assert order == ["pmos", "nmos", "sinks", "pair", "npn_core", "resistors"]
+    assert sorted(nets, key=bgr_core.trunk_order) == ["AVDD", "D", "DL", "OTA", "VSS", "A", "B", "PD"]
 
 
 class _Cap:

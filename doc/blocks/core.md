@@ -2,7 +2,7 @@
 
 `bgr_core` is a current-mode bandgap. Q1 (8 unit npn13G2) and Q2 (64 units, standing on R1) are diode connected, and each branch also feeds R2 to VSS, so the PMOS mirror (4.2/30 µm per branch at a gm/ID of at most 4, two units for the output) carries I_PTAT + I_CTAT. R1 sits between Q2 and VSS and is trimmed by four binary rppd segments with NMOS switches that see 0 to 60 mV, one LSB being about 6 mV of VREF. Q3 copies I_PTAT into the diode VPT for the units, and Q4 copies Q1 into the detector's diode VPD. Every resistor that sets VREF is rppd, 0.5 µm wide.
 
-The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by a PMOS common-source stage. The pair (64/8 µm, gm/ID about 22) folds into NMOS sinks (3.6/90 µm) and a PMOS mirror load (2.1/21 µm), both at a gm/ID of 4.3 to 4.7, so that their mismatch reaches the input scaled down by five. The load is small because its gate D sets the loop's slowest mode: with loads of 6/60 µm it was about 7 µs at 125 °C, and at AVDD 1.8 V READY rose with VREF still 0.8 % (tt) to 4.9 % (ss) low (doc/failures/wake-hot-low-supply.md). The second stage's PMOS (2.2/15 µm) runs at the loads' current density, so its VSG equals theirs and the first stage's two outputs, D on the diode side and OTA on the output side, sit within 50 mV of each other at every corner and temperature. Both sides' cascodes, sinks and loads then see the same drain voltages, the same impact ionisation and the same leakage, and the systematic offset stays within 28 µV. That PMOS has only a fifth of its former transconductance, so the compensation (2.4 pF MIM) returns from the second stage's output to the output-side cascode's source FB, which splits the poles without a large gm2 and has no right-half-plane zero. FB follows VSS while the second stage's output follows AVDD, so an equal MIM from AVDD into FA carries the same ramp current into the diode side, and a supply ramp stays common mode for the first stage. We chose this over matching the outputs on the load side, because loads at the second stage's former gm/ID of about 20 would have taken four times their share of the random offset at the same area. Three choices keep the stage working over the whole range of the mirror gate:
+The OTA that forces the R2 taps equal is a PMOS-input folded cascode followed by a PMOS common-source stage. The pair (64/8 µm, gm/ID about 22) folds into NMOS sinks (3.6/90 µm) and a PMOS mirror load (6/60 µm), both at a gm/ID of 4.3 to 4.7, so that their mismatch reaches the input scaled down by five. The second stage's PMOS (2.2/15 µm) runs at the loads' current density, so its VSG equals theirs and the first stage's two outputs, D on the diode side and OTA on the output side, sit within 50 mV of each other at every corner and temperature. Both sides' cascodes, sinks and loads then see the same drain voltages, the same impact ionisation and the same leakage, and the systematic offset stays within 27 µV. That PMOS has only a fifth of its former transconductance, so the compensation (2.4 pF MIM) returns from the second stage's output to the output-side cascode's source FB, which splits the poles without a large gm2 and has no right-half-plane zero. FB follows VSS while the second stage's output follows AVDD, so an equal MIM from AVDD into FA carries the same ramp current into the diode side, and a supply ramp stays common mode for the first stage. We chose this over matching the outputs on the load side, because loads at the second stage's former gm/ID of about 20 would have taken four times their share of the random offset at the same area. Three choices keep the stage working over the whole range of the mirror gate:
 
 - the tail is a copy of the sinks' own bias (VBN), through a small NMOS and a PMOS mirror, so the pair can never push more current into a fold node than its sink takes, not even while VBN charges at wake-up (doc/failures/ota-bias-lag.md);
 - the cascodes' gates sit on the pair's common source, so each side of the pair has VGS of a cascode across it and stays in saturation at any current (doc/failures/ota-fold-high-current.md);
@@ -26,7 +26,7 @@ The ladder (about 800 kΩ of rppd with six taps) makes VREF from IOUT, and its b
 
 ## Layout
 
-`layout/bgr_core.py` draws the core with its OTA from the schematic itself: it reads every device, size and net of `ip/bgr_core.spice`, places each group by rules of its own and wires it on straight tracks, with no router. The Q1 and Q2 units form a common-centroid array inside a ring of A-side dummies, beside a second array of Q3, Q4 and the output leakage twin. The mirror and tail devices are interdigitated, the pair is ABBA in two rows, and R1 and R2 are interleaved unit strips with dummies. The first stage's output OTA, and OL behind its switch, keep a free track on either side in every channel, and the block of the cascodes sits beside the block of the loads and second stage: with the small loads, the extracted capacitance on OTA and OL had taken 5.6° of phase margin at slow_cold. The block is 282.5 × 228.4 µm (64,523 µm², with the compensation's ramp twin) and passes DRC, LVS and its own row in `signoff/bgr_core.toml`. Every bench of `signoff/kapseg.toml` simulates its extracted layout, capacitance only.
+`layout/bgr_core.py` draws the core with its OTA from the schematic itself: it reads every device, size and net of `ip/bgr_core.spice`, places each group by rules of its own and wires it on straight tracks, with no router. The Q1 and Q2 units form a common-centroid array inside a ring of A-side dummies, beside a second array of Q3, Q4 and the output leakage twin. The mirror and tail devices are interdigitated, the pair is ABBA in two rows, and R1 and R2 are interleaved unit strips with dummies. The block is 288.7 × 197.2 µm (56,924 µm², with the compensation's ramp twin) and passes DRC, LVS and its own row in `signoff/bgr_core.toml`. Every bench of `signoff/kapseg.toml` simulates its extracted layout, capacitance only.
 
 ![bgr_core layout](../bgr_core_layout.png)
 
@@ -62,58 +62,58 @@ What did not run or failed:
 
 ## OTA offset, poles and supply
 
-The OTA's systematic input offset, TAPB − VBT, from `ota_offset.sp` (core, start-up and ladder, units off, code 8, averaged over 90 to 100 µs, where it moved under 2.5 µV from the 10 µs before) at the process of each crossing and the supply and temperature given, schematic, run by `scripts/ota_offset.py`. The first pair of columns is the circuit of commit 175cb0c, the second the present one (the tree of c7cf73d with the loads at 2.1/21 µm and the tail at 2/8 µm):
+The OTA's systematic input offset, TAPB − VBT, from `ota_offset.sp` (core, start-up and ladder, units off, code 8, averaged over 90 to 100 µs, where it moved under 2.5 µV from the 10 µs before) at the process of each crossing and the supply and temperature given, schematic, run by `scripts/ota_offset.py`. The first pair of columns is the circuit of commit 175cb0c, the second the one with the second stage at the loads' density:
 
 | Crossing | AVDD | Temperature | Offset, 175cb0c | D − OTA, 175cb0c | Offset, now | D − OTA, now |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | -40 °C | -7.9 µV | -399 mV | -0.0 µV | -32 mV |
-| tt | 1.8 V | 45 °C | -60.5 µV | -455 mV | -1.5 µV | -19 mV |
-| tt | 1.8 V | 125 °C | -231.9 µV | -470 mV | +15.5 µV | +36 mV |
-| tt | 3.6 V | -40 °C | -80.0 µV | -397 mV | -4.4 µV | -29 mV |
-| tt | 3.6 V | 45 °C | -205.5 µV | -454 mV | -4.8 µV | -16 mV |
-| tt | 3.6 V | 125 °C | -500.3 µV | -470 mV | +28.1 µV | +38 mV |
-| slow_cold | 1.8 V | -40 °C | +2.8 µV | -391 mV | -0.0 µV | -30 mV |
-| slow_cold | 1.8 V | 45 °C | -40.5 µV | -447 mV | -1.2 µV | -19 mV |
-| slow_cold | 1.8 V | 125 °C | -228.4 µV | -467 mV | +14.5 µV | +30 mV |
-| slow_cold | 3.6 V | -40 °C | -67.2 µV | -389 mV | -3.7 µV | -27 mV |
-| slow_cold | 3.6 V | 45 °C | -172.8 µV | -445 mV | -4.0 µV | -15 mV |
-| slow_cold | 3.6 V | 125 °C | -474.4 µV | -467 mV | +24.7 µV | +32 mV |
-| fast_hot | 1.8 V | -40 °C | -19.2 µV | -410 mV | -0.1 µV | -34 mV |
-| fast_hot | 1.8 V | 45 °C | -81.8 µV | -466 mV | -2.2 µV | -20 mV |
-| fast_hot | 1.8 V | 125 °C | -184.8 µV | -476 mV | +8.5 µV | +41 mV |
-| fast_hot | 3.6 V | -40 °C | -95.2 µV | -408 mV | -5.1 µV | -31 mV |
-| fast_hot | 3.6 V | 45 °C | -241.6 µV | -465 mV | -6.0 µV | -17 mV |
-| fast_hot | 3.6 V | 125 °C | -466.5 µV | -476 mV | +21.1 µV | +43 mV |
+| tt | 1.8 V | -40 °C | -7.9 µV | -399 mV | -0.0 µV | -41 mV |
+| tt | 1.8 V | 45 °C | -60.5 µV | -455 mV | -2.7 µV | -26 mV |
+| tt | 1.8 V | 125 °C | -231.9 µV | -470 mV | +26.8 µV | +43 mV |
+| tt | 3.6 V | -40 °C | -80.0 µV | -397 mV | -4.2 µV | -38 mV |
+| tt | 3.6 V | 45 °C | -205.5 µV | -454 mV | -5.7 µV | -23 mV |
+| tt | 3.6 V | 125 °C | -500.3 µV | -470 mV | +21.8 µV | +32 mV |
+| slow_cold | 1.8 V | -40 °C | +2.8 µV | -391 mV | -0.0 µV | -39 mV |
+| slow_cold | 1.8 V | 45 °C | -40.5 µV | -447 mV | -2.0 µV | -26 mV |
+| slow_cold | 1.8 V | 125 °C | -228.4 µV | -467 mV | +24.4 µV | +34 mV |
+| slow_cold | 3.6 V | -40 °C | -67.2 µV | -389 mV | -3.5 µV | -36 mV |
+| slow_cold | 3.6 V | 45 °C | -172.8 µV | -445 mV | -4.7 µV | -23 mV |
+| slow_cold | 3.6 V | 125 °C | -474.4 µV | -467 mV | +19.4 µV | +27 mV |
+| fast_hot | 1.8 V | -40 °C | -19.2 µV | -410 mV | -0.1 µV | -43 mV |
+| fast_hot | 1.8 V | 45 °C | -81.8 µV | -466 mV | -3.6 µV | -26 mV |
+| fast_hot | 1.8 V | 125 °C | -184.8 µV | -476 mV | +22.0 µV | +52 mV |
+| fast_hot | 3.6 V | -40 °C | -95.2 µV | -408 mV | -4.9 µV | -40 mV |
+| fast_hot | 3.6 V | 45 °C | -241.6 µV | -465 mV | -7.2 µV | -25 mV |
+| fast_hot | 3.6 V | 125 °C | -466.5 µV | -476 mV | +13.7 µV | +37 mV |
 
-The pole table at slow_cold (ss, 1.8 V, −40 °C, schematic) comes from `scripts/ota_poles.py`, which takes the settled small-signal values of `ota_poles.sp` and builds the loop from these poles alone; its second column is the present circuit, as above:
+The pole table at slow_cold (ss, 1.8 V, −40 °C, schematic) comes from `scripts/ota_poles.py`, which takes the settled small-signal values of `ota_poles.sp` and builds the loop from these poles alone:
 
 | Pole or zero | 175cb0c | Now |
 |---|---|---|
-| second stage into the mirror gate | 482 kHz | 1,047 kHz (cascode compensation) |
+| second stage into the mirror gate | 482 kHz | 1,039 kHz (cascode compensation) |
 | Miller zero | 159 kHz, left half plane (Rz above 1/gm2) | none |
 | nulling resistor on the first-stage output | 3,638 kHz | none |
 | compensation through the output cascode, zero | | 680 kHz |
-| ramp twin on FA, pole and zero | | 679 and 1,357 kHz |
-| load mirror (node D), pole and zero | 93 and 186 kHz | 744 and 1,488 kHz |
+| ramp twin on FA, pole and zero | | 678 and 1,355 kHz |
+| load mirror (node D), pole and zero | 93 and 186 kHz | 94 and 187 kHz |
 | tap VBT and tap TAPB | 409 and 329 kHz | 408 and 328 kHz |
 | gm2, gm/ID | 7.27 µS, 19.5 | 1.91 µS, 5.1 |
 | mirror gm, gm/ID | 4.16 µS, 7.3 | 2.28 µS, 4.0 |
-| unity gain | 118 kHz | 76 kHz |
-| phase margin of the table's loop | 69.8° | 71.7° |
+| unity gain | 118 kHz | 66 kHz |
+| phase margin of the table's loop | 69.8° | 61.1° |
 
 The table's margin runs about 8° above the loop bench's for 175cb0c (62.3° at slow_cold on the extracted core), since it leaves out the wiring and the start-up's own poles.
 
 The supply droop at fast_hot came from the OTA's offset: `scripts/core_supply.py` (`core_supply.sp` at ff and 125 °C, schematic) read VREF falling 4.00 mV from 3.0 to 3.6 V on 175cb0c, with the offset moving from −187 to −466 µV, because the output-side cascode's avalanche current grew 0.91 nA against 0.15 nA on the diode side (doc/failures/line-fast-hot-droop.md). With D at OTA's voltage both grow by 0.13 to 0.15 nA, and VREF moves +0.12 mV over the same 0.6 V.
 
-The whole-macro `loop` bench on the extracted core of the present circuit and layout (`signoff sim signoff/kapseg.toml loop`, slow_cold alone, then tt and fast_hot together, on c7cf73d's tree with the loads at 2.1/21 µm, the tail at 2/8 µm and OTA's free tracks), against the CI run on c7c76fa with the loads at 6/60 µm:
+The whole-macro `loop` bench on the extracted core of this revision (`signoff sim signoff/kapseg.toml loop`, one corner at a time):
 
-| Corner | Phase margin | Gain margin | Unity gain | DC gain | Phase margin, 6/60 µm loads |
+| Corner | Phase margin | Unity gain | DC gain | Operating points | Largest gain above unity gain |
 |---|---|---|---|---|---|
-| tt | 57.6° | 13.4 dB | 50.8 kHz | 75.2 dB | 64.4° |
-| slow_cold | 53.0° | 13.4 dB | 57.8 kHz | 77.0 dB | 61.3° |
-| fast_hot | 61.7° | 15.8 dB | 38.7 kHz | 72.6 dB | 68.5° |
+| tt | 66.6° | 51.8 kHz | 75.1 dB | 1 | −13.7 dB at 447 kHz |
+| slow_cold | 60.9° | 56.5 kHz | 76.9 dB | 1 | −11.8 dB at 447 kHz |
+| fast_hot | 66.5° | 35.1 kHz | 72.5 dB | 1 | −16.2 dB at 316 kHz |
 
-The small loads cost the drawn loop most of its margin at first: with the former layout and a 36 µm Cc they read 43.1° at slow_cold, against 56.0° on the schematic. Taking the extracted capacitors off one group of nets at a time (slow_cold, Cc 36 µm, the loads' block beside the cascodes') gave back 5.6° for those on OTA and OL, 1.8° on D and DL, 1.4° on FA, FB and TL and 0.5° on VG and VGA. The free tracks beside OTA and OL took back 2.4°, and Cc stays at 40 µm.
+The phase never reaches −180° below 100 MHz, where the loop gain has flattened at about −44 dB, so the bench prints an infinite gain margin and the row loop_gain_margin reads it as no value. The loop gain has a notch at 133 to 168 kHz and a bump after it, whose top, with the phase at −60 to −72°, is the largest gain after the unity crossing. The unity gain fell from about 100 kHz, mostly because the mirror's gm fell with its gm/ID (4.16 to 2.28 µS at slow_cold).
 
 The ramp term (`scripts/macro_run.py ramp_ac`, extracted core, 3.3 V) reads −0.39 mV at tt and +0.51 mV at fast_hot on VREF, and 104 and 134 µV at the OTA's input, against +0.13 and +0.89 mV before; slow_cold was not run.
 

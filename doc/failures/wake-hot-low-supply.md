@@ -8,7 +8,7 @@ What failed: the wake settling limit (VREF within 0.2 % of its final value when 
 | slow_cold (ss, wcs) | 0.786 / 0.271 / 4.944 % | 47.5 / 54.5 µs |
 | fast_hot (ff, bcs) | 0.030 / 0.132 / 0.007 % | 44.5 / 43.5 µs |
 
-EN to READY stays within 60 µs there. Each of these runs took about 1,650 to 1,700 CPU s. Written as two rows of `wake` with at = {vdd = 1.8, temp = 125} (wake_hot_low_supply and wake_settled_hot_low_supply), the same figures came out of the clean-clone CI run on 9fcfb9e, but that run took 131 minutes (22:34 to 00:45; spec check 6,738 s against 3,723 s in the run on 54ae50c without them) against the landing's limit of 120: their three runs were created 73 to 76 minutes in, after every other bench's runs, and slow_ramp's three only after them, the last at 101 minutes. So the rows were taken out of CI until the benches' cost was cut. They are back now that a sign-off run simulates each deck once (the memo in `kapseg/bench.py`, doc/failures/bench-cost.md).
+EN to READY stays within 60 µs there. Each of these runs took about 1,650 to 1,700 CPU s. Written as two rows of `wake` with at = {vdd = 1.8, temp = 125} (wake_hot_low_supply and wake_settled_hot_low_supply), the same figures came out of the clean-clone CI run on 9fcfb9e, but that run took 131 minutes (22:34 to 00:45; spec check 6,738 s against 3,723 s in the run on 54ae50c without them) against the landing's limit of 120: their three runs were created 73 to 76 minutes in, after every other bench's runs, and slow_ramp's three only after them, the last at 101 minutes. So the rows are not in CI; the crossing is listed under wake_hot_low_supply in signoff/pending.
 
 Where: the core with its start-up and ladder alone, a copy of `benches/blocks/core_start.sp` that runs its first start only and saves the OTA's nodes, schematic core, `scripts/blockrun.py` at tt and ss with `--vdd 1.8 --temp 125`, run by hand. READY is taken 36.5 µs after `core_ok`'s last rise, where the controller's count puts it. `core_ok` rises last at 11.1 µs (tt) and 12.2 µs (ss), 9 and 10 µs after PD falls, with VREF 0.46 V and 0.37 V; 36.5 µs later VREF is 1.19 % (tt) and 3.48 % (ss) low, and it stays within 0.2 % only from 60.1 and 70.3 µs. At tt the same run at 3.3 V and 125 °C is as slow (0.15 % low at 60 µs), and at 1.8 V and 27 °C it is within 0.2 % from about 42 µs: the loop is slow at 125 °C whatever the supply.
 
@@ -30,25 +30,23 @@ Attempts, each on a copy of the core or start-up, figures as above (error 36.5 �
 | 6 | attempt 5 (2/8 µm) with the loads at a sixteenth, a quarter and an eighth of their area and Cc 28 to 36 µm | loads 1.5/15 µm and Cc 28 µm: tt −0.012 % and ss −0.005 %, but 42.3° at slow_cold (schematic); loads 3/30 µm and Cc 32 µm: −0.049 / −0.119 %, 52.7° (schematic) and 36.3° (extracted); loads 2.1/21 µm and Cc 36 µm: −0.038 / −0.117 %, 56.0° and 59.9° at slow_cold and tt (schematic), 43.1° and 47.1° with a 10.2 dB gain margin (extracted), against 45° |
 | 7 | the kick's small part held on until `core_ok` instead of K | no change: `core_ok` rises within 0.5 µs of K |
 
-Attempt 8, kept: attempt 6's loads (2.1/21 µm) and tail (2/8 µm) with Cc at 40 µm, and a layout that keeps the first stage's output light. Taking the extracted capacitors off one group of nets at a time in the loop bench (slow_cold, Cc 36 µm) showed where the drawn margin went: those on OTA and OL gave back 5.6°, on D and DL 1.8°, on FA, FB and TL 1.4° and on VG and VGA 0.5°. So OTA's load, not its coupling to D, was the cost. `layout/bgr_core.py` now gives OTA and OL a free track on either side in every channel and sets the cascodes' block beside the loads' block (the extracted capacitance of OTA and OL together went from 226 to 103 fF against the core of c7cf73d, and of D from 288 to 142 fF), and AVDD's trunk lies between D's and OTA's. Figures on the extracted core of that layout with XCB at 35 fF, on the tree of c7cf73d with these changes (`signoff sim signoff/kapseg.toml loop` and `... wake --at vdd=1.8 --at temp=125`; slow_cold's wake run on the tree with the memo and the reversal tolerance):
+Attempts 8 to 10 were drawn and run in a clean-clone CI run (commit 2587a81, reverted after it):
 
-| Run | tt | slow_cold (ss, wcs) | fast_hot (ff, bcs) |
+- 8: attempt 6's loads (2.1/21 µm) and tail (2/8 µm) with Cc at 40 µm, and a layout that keeps the first stage's output light. Taking the extracted capacitors off one group of nets at a time in the loop bench (slow_cold, Cc 36 µm) had shown where the drawn margin went: those on OTA and OL gave back 5.6°, on D and DL 1.8°, on FA, FB and TL 1.4° and on VG and VGA 0.5°. So OTA's load, not its coupling to D, was the cost. The layout gave OTA and OL a free track on either side in every channel, set the cascodes' block beside the loads' block and put AVDD's trunk between D's and OTA's. The extracted capacitance of OTA and OL together went from 226 to 103 fF and that of D from 288 to 142 fF.
+- 9: attempt 8 with XCB at 55 fF instead of 35 fF, since the new layout had moved wake's 100 µs ramp case at fast_hot to 0.289 % (VREF 2.9 mV high at READY).
+- 10: attempt 9 with D and DL on free tracks too.
+
+| Figure | Attempt 8 | Attempt 9 | Attempt 10 |
 |---|---|---|---|
-| loop, phase margin / gain margin (corner's own supply and temperature) | 57.6° / 13.4 dB | 53.0° / 13.4 dB | 61.7° / 15.8 dB |
-| wake at 1.8 V, 125 °C, error at READY (first / second / 100 µs ramp) | 0.036 / 0.063 / 0.004 % | 0.077 / 0.012 / 0.218 % | 0.004 / 0.012 / 0.000 % |
-| wake at 1.8 V, 125 °C, EN rising to READY | 44.5 / 44.5 µs | 48.5 / 45.5 µs | 41.5 / 41.5 µs |
-| wake at 1.8 V, 125 °C, peak of VREF | 0.998 / 0.998 / 1.000 V | 1.002 / 1.002 / 1.002 V | 1.005 / 1.006 / 1.010 V |
+| loop, phase margin at tt / slow_cold / fast_hot | 57.6° / 53.0° / 61.7° | 57.4° / 52.7° (CI run) | not run |
+| wake at 1.8 V, 125 °C, error at READY, tt (first / second / ramp) | 0.036 / 0.063 / 0.004 % | 0.062 % at most (`signoff sim`) | not run |
+| same, ss | 0.077 / 0.012 / 0.218 % | 0.220 % on the ramp (deck by hand) | 0.208 % on the ramp (deck by hand) |
+| same, ff | 0.004 / 0.012 / 0.000 % | 0.000 % at most (`signoff sim`) | not run |
+| wake's 100 µs ramp case at tt / fast_hot (corner supplies) | 0.040 / 0.289 % | 0.134 / 0.132 % (CI run) | 0.234 / 0.044 % (deck by hand) |
+| spread, sigma/mean on row spread's 30 seeds | not run | 1.593 % (CI run), against 1.5 % | not run |
 
-The slow_cold run's 100 µs ramp case stopped at first on d_cosim time reversals of under 1 ns at 116.5 µs, which no retry moved (doc/failures/cosim-time-reversal.md); the figures above come from a second run after the bench took such small reversals.
+Attempt 8's figures come from `signoff sim` runs on the tree of c7cf73d with its changes; the slow_cold wake run first stopped on d_cosim time reversals of under 1 ns at 116.5 µs, which no retry moved (doc/failures/cosim-time-reversal.md), and ran through once the bench took such reversals. Attempt 9 met both wake-ups at every corner and 1.8 V, 125 °C, but row spread went from 1.28 % to 1.593 %. Scaled from the loads' share of the spread at 360 µm² (0.156 %, ten schematic seeds), their 44 µm² had been expected to give about 1.35 %. A row that held was lost, so the change was reverted.
 
-At the corners' own supplies the same core moved the 100 µs ramp case of row wake_settled: VREF stood 2.9 mV high at READY at fast_hot (0.289 %, against 0.2 %) and 0.4 mV at tt, since the layout's capacitance from AVDD-referred to VSS-referred nodes changed. XCB at 55 fF brings both to 0.132 % and 0.134 % (`signoff sim ... wake --corner fast_hot,tt`). The ramp case at 1.8 V, 125 °C and slow_cold stays just over the limit. READY rises there 15.5 µs after the ramp's end, while VREF recovers from the dip that the ramp's end leaves (doc/failures/ramp-end-dip.md):
+So the loads must keep their area for matching while their gate must settle fast. The next attempt keeps the present loads and speeds their gate instead (a buffered mirror gate, within the 0.7 µA that row iq leaves), with attempt 8's layout for the phase margin.
 
-| Attempt on the slow_cold ramp case at 1.8 V, 125 °C | Error at READY | Ramp cases at tt / fast_hot (corner supplies) |
-|---|---|---|
-| 8, XCB at 35 fF | 0.218 % | 0.040 / 0.289 % |
-| 9, XCB at 55 fF (kept) | 0.220 % | 0.134 / 0.132 % |
-| 10, attempt 9 with D and DL on free tracks too | 0.208 % | 0.234 / 0.044 % |
-
-Attempts 9 and 10 ran the bench's ramp deck by hand on their extracted cores. The loads' smaller area puts more of their mismatch on VREF: scaled from their share of the spread at 360 µm² (0.156 % of VREF's sigma/mean), about 0.45 % at 44 µm², so about 1.35 % in all against 1.28 % (estimate, not run before the CI run).
-
-Status: the wake-ups are mended at every corner; rows wake_hot_low_supply and wake_settled_hot_low_supply are in `signoff/kapseg.toml` again, and the ramp case at slow_cold is listed under kapseg:spec:wake_settled_hot_low_supply.
+Status: not mended. The core and start-up are unchanged, and the crossing is listed under wake_hot_low_supply with the figures of the first table above. Attempt 9 meets it on the drawn core, but for the ss ramp case (0.220 %), and loses row spread.
