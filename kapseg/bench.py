@@ -5,17 +5,12 @@ process and cannot be reset between a search and a run. The decks are plain ngsp
 benches/runs/; this script gives each the kit header and cells that signoff wrote, the top level,
 the controller model and the run's parameters, and reads back what the deck wrote with wrdata.
 Every figure is printed as 'name = number'. Any failed simulation or missing data exits non-zero.
-A deck that another bench or thread of the same sign-off run has simulated is taken from the run's memo.
 """
 import concurrent.futures
-import fcntl
-import functools
-import hashlib
 import os
 import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import threading
@@ -93,11 +88,9 @@ def read_wrdata(path):
     return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
 
 
-def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=True, own_conditions=False):
+def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=True):
     """Simulate benches/runs/DECK with the given .param values; return its wrdata file's columns. KLU
-    solves every transient; a deck whose operating point is solved first takes Sparse (KLU=False).
-    OWN_CONDITIONS: the deck sets its own temperature and supplies, so that the header's .temp, vdd and
-    dvdd do not bear on it. A deck that ran before in this sign-off run is not simulated again."""
+    solves every transient; a deck whose operating point is solved first takes Sparse (KLU=False)."""
     where = folder()
     spiceinit(where)
     template = (RUNS / f"{deck}.sp").read_text().splitlines()
@@ -117,19 +110,9 @@ def run(deck, name, params=None, temp=None, tokens=None, controller=True, klu=Tr
     for key, value in (params or {}).items():
         head.append(f".param {key}={value}")
     text = "\n".join(head + template[1:]) + "\n"
-    for token, value in (tokens or {}).items():
-        text = text.replace(token, value)
-    named = text.replace("WRDATA_FILE", f"{name}.txt")
-    place = memo_place(where)
-    if place is None or side_outputs(named, name) is None:
-        return solve(where, name, named, klu, options)
-    memo, origin = place
-    key = memo_key(where, text.replace("WRDATA_FILE", f"{MEMO_NAME}.txt"), own_conditions)
-    return memoised(memo, origin, key, where, name, named, lambda: solve(where, name, named, klu, options))
-
-
-def solve(where, name, text, klu, options):
-    """Simulate TEXT, again where the solver's known stops allow it; return its wrdata file's columns."""
+    text = text.replace("WRDATA_FILE", f"{name}.txt")
+    for key, value in (tokens or {}).items():
+        text = text.replace(key, value)
     bad = simulate(where, name, text)
     if klu and bad and INITIAL_POINT.search((where / f"{name}.log").read_text()):
         # KLU found no initial point of func at slow_cold with the controller, where Sparse does
@@ -139,189 +122,14 @@ def solve(where, name, text, klu, options):
     for factor in RETRY_STEPS:
         if not (bad and all(REVERSAL.search(line) for line in bad)):
             break
-        back = reversal_back(bad)
-        if back is not None:
-            print(f"note: {name}: {len(bad)} time reversals in d_cosim, by at most {back * 1e9:.2f} ns; the run "
-                  f"is taken")
-            bad = []
-            break
         # the analog solver rejected a step after Icarus had run past it; the digital side then saw
         # its inputs late, so the run is not taken, and is made again with another largest step
         print(f"note: {name}: {len(bad)} time reversals in d_cosim; run again with {factor} of the "
               f"largest step")
         bad = simulate(where, name, shorter_step(text, factor))
-    back = reversal_back(bad)
-    if back is not None:
-        print(f"note: {name}: {len(bad)} time reversals in d_cosim, by at most {back * 1e9:.2f} ns; the run is taken")
-        bad = []
     if bad:
         raise RunError(f"{name}: " + "; ".join(bad[:3]))
     return read_wrdata(where / f"{name}.txt")
-
-
-# The memo of one sign-off run: each finished run's wrdata file and log, under the hash of its deck as
-# ngspice reads it, so that a deck that another bench, or another thread, has run is not run again.
-MEMO_NAME = "MEMO_RUN"
-MEMO_FOLDER = "MEMO_FOLDER"
-MEMO_TREES = ("ip", "rtl", "benches/runs")
-INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.I)
-# the header's lines that a deck with its own temperature and supplies leaves unread
-CONDITIONS = re.compile(r"^\s*(\.temp\s+\S+|\.param\s+d?vdd\s*=\s*\S+)\s*$", re.I)
-OUTPUTS = re.compile(r"^[ \t]*(?:wrdata|wrnodev|write|wrs2p)[ \t]+(\S+)", re.I | re.M)
-MEMO_NOTE = []
-MEMO_LOCK = threading.Lock()
-
-
-def memo_place(where):
-    """The memo folder of the sign-off run that WHERE belongs to, in the output folder that holds signoff's
-    .signoff, and WHERE under it as BENCH/CORNER; None, with a note, outside such a run."""
-    where = pathlib.Path(os.path.abspath(where))
-    for out in (where, *where.parents):
-        if (out / ".signoff").is_file():
-            spec = out / "spec"
-            return out / "memo", str(where.relative_to(spec if where.is_relative_to(spec) else out))
-    with MEMO_LOCK:
-        if not MEMO_NOTE:
-            MEMO_NOTE.append(where)
-            print(f"note: no .signoff above {where}, so every run is simulated")
-    return None
-
-
-def side_outputs(text, name):
-    """The files other than its wrdata file that the deck TEXT of run NAME writes, or None where one of
-    them lies outside the run's folder."""
-    names = [word for word in OUTPUTS.findall(text) if word != f"{name}.txt"]
-    if any(pathlib.Path(word).name != word for word in names):
-        return None
-    return sorted(set(names))
-
-
-def digest(text):
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def spice_text(path, where, drop=None, inside=()):
-    """The lines of the SPICE file PATH without its comment lines and those that DROP matches, each
-    .include replaced by the hash of its file read the same way."""
-    if path in inside:
-        raise RunError(f"{path} includes itself")
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"cannot read {path}: {error.strerror}")
-    kept = [line for line in lines if not line.lstrip().startswith("*") and not (drop and drop.match(line))]
-    return "\n".join(included(line, path.parent, where, inside + (path,)) for line in kept)
-
-
-def included(line, parent, where, inside=()):
-    """LINE, or where it is an .include, the hash of its file, looked for as ngspice does: next to the file
-    that includes it (PARENT), in the run's folder WHERE, in the project. An .include of no file stays as it
-    is, and ngspice fails on it."""
-    match = INCLUDE.match(line)
-    if match is None:
-        return line
-    for base in dict.fromkeys((parent, where, ROOT)):
-        path = base / match.group(1)
-        if path.is_file():
-            return f".include {digest(spice_text(path.resolve(), where, inside=inside))}"
-    return line
-
-
-def tree_digest():
-    """One hash of every file under MEMO_TREES, with its path."""
-    found = hashlib.sha256()
-    for top in MEMO_TREES:
-        for path in sorted((ROOT / top).rglob("*")):
-            if path.is_file():
-                found.update(f"{path.relative_to(ROOT)}\0{hashlib.sha256(path.read_bytes()).hexdigest()}\0".encode())
-    return found.hexdigest()
-
-
-@functools.lru_cache(maxsize=None)
-def ngspice_version():
-    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
-    # its first line is a row of asterisks
-    lines = [line.strip() for line in result.stdout.splitlines() if re.search(r"[a-z]", line, re.I)]
-    if result.returncode != 0 or not lines:
-        raise RunError(f"ngspice --version exited {result.returncode} and printed no version")
-    return lines[0]
-
-
-def memo_key(where, text, own_conditions=False):
-    """The memo's key of the deck TEXT, in which the run's name is MEMO_NAME: the deck with each included
-    file's hash for its path and MEMO_FOLDER for the run's folder, the files under MEMO_TREES, the
-    .spiceinit and ngspice's version. With OWN_CONDITIONS the header's .temp, vdd and dvdd are left out."""
-    header = pathlib.Path(env("SIGNOFF_HEADER"))
-    lines = []
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if own_conditions and match and pathlib.Path(match.group(1)) == header:
-            lines.append(f".include {digest(spice_text(header, where, CONDITIONS))}")
-        else:
-            lines.append(included(line, where, where))
-    deck = "\n".join(lines).replace(str(where), MEMO_FOLDER)
-    return digest("\0".join([deck, tree_digest(), (where / ".spiceinit").read_text(), ngspice_version()]))
-
-
-def memoised(memo, origin, key, where, name, text, compute):
-    """The columns of run NAME from the memo's entry KEY, or from COMPUTE, whose run is then stored there.
-    One process at a time holds the key's lock, so that another that needs the key waits for its entry."""
-    memo.mkdir(exist_ok=True)
-    entry = memo / key
-    with open(memo / f"{key}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.lexists(entry):
-            return taken(entry, where, name, text)
-        columns = compute()
-        store(entry, where, name, text, origin)
-        return columns
-
-
-def store(entry, where, name, text, origin):
-    temporary = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}")
-    (temporary / "files").mkdir(parents=True)
-    shutil.copyfile(where / f"{name}.txt", temporary / "data.txt")
-    shutil.copyfile(where / f"{name}.log", temporary / "run.log")
-    for side in side_outputs(text, name):
-        if (where / side).is_file():
-            shutil.copyfile(where / side, temporary / "files" / side)
-    (temporary / "origin").write_text(origin + "\n")
-    temporary.rename(entry)
-
-
-def taken(entry, where, name, text):
-    """The columns of the memo's ENTRY, its files given to run NAME in WHERE as though it had run there."""
-    missing = [part for part in ("origin", "data.txt", "run.log", "files") if not os.path.exists(entry / part)]
-    if missing:
-        raise RunError(f"{name}: the memo's entry {entry} lacks {', '.join(missing)}")
-    try:
-        columns = read_wrdata(entry / "data.txt")
-    except RunError as error:
-        raise RunError(f"{name}: the memo's entry {entry}: {error}")
-    (where / f"{name}.sp").write_text(text)
-    shutil.copyfile(entry / "data.txt", where / f"{name}.txt")
-    shutil.copyfile(entry / "run.log", where / f"{name}.log")
-    for side in (entry / "files").iterdir():
-        shutil.copyfile(side, where / side.name)
-    print(f"note: {name}: the same deck ran in {(entry / 'origin').read_text().strip()}; its result is taken")
-    return columns
-
-
-def reversal_back(bad):
-    """The largest step back of the error lines BAD where each is a d_cosim time reversal of at most
-    REVERSAL_TOLERANCE, else None."""
-    backs = []
-    for line in bad:
-        match = REVERSAL_TIMES.search(line)
-        if match is None:
-            return None
-        try:
-            backs.append(float(match.group(1)) - float(match.group(2)))
-        except ValueError:
-            return None
-    if not backs or max(backs) > REVERSAL_TOLERANCE:
-        return None
-    return max(backs)
 
 
 # ngspice's word for an initial point that it could not solve
@@ -330,11 +138,6 @@ INITIAL_POINT = re.compile(r"Transient solution failed|initial timepoint")
 REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI")
 # one retry at 0.9 left a reversal at fast_hot (startup, 1.8 V) and at slow_cold (tc, 3.6 V, -21 C)
 RETRY_STEPS = (0.9, 0.75, 0.6)
-# A reversal that steps back by under a hundredth of CLK's 1 us period hands the controller its inputs
-# at most that late, so the run is taken. On a trial core, wake's 100 us ramp at slow_cold, 1.8 V and 125 C,
-# every largest step and Sparse alike stepped back 0.3 to 0.8 ns at 116.5 us.
-REVERSAL_TOLERANCE = 10e-9
-REVERSAL_TIMES = re.compile(r"time reversal \(([^()>]+)->([^()]+)\) in Icarus Shim VPI")
 
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -460,7 +263,7 @@ def trim_transient(name, codes):
     a run whose samples have not settled is repeated once with twice the time."""
     for first, step in TRIM_TIMES:
         tokens, samples = trim_stimulus(codes, first, step)
-        time, (vref,) = run("trim", name, tokens=tokens, controller=False, own_conditions=True)
+        time, (vref,) = run("trim", name, tokens=tokens, controller=False)
         spans = [measure.span(time, vref, t - TRIM_WINDOW, t) for t in samples]
         if max(spans) < TRIM_SETTLED:
             return [measure.value_at(time, vref, t) for t in samples]

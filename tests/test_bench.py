@@ -1,11 +1,6 @@
 import concurrent.futures
-import os
 import pathlib
-import re
-import shutil
 import subprocess
-import sys
-import time
 
 import numpy as np
 import pytest
@@ -108,8 +103,7 @@ def test_unsettled_trim_run_is_repeated_then_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stops = []
 
-    def creeping(deck, name, tokens=None, controller=True, own_conditions=False):
-        assert own_conditions
+    def creeping(deck, name, tokens=None, controller=True):
         stop = float(tokens["TSTOP"])
         stops.append(stop)
         time = np.linspace(0, stop, 4001)
@@ -124,7 +118,7 @@ def test_settled_trim_run_is_sampled_once(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
 
-    def steps(deck, name, tokens=None, controller=True, own_conditions=False):
+    def steps(deck, name, tokens=None, controller=True):
         calls.append(name)
         _, samples = bench.trim_stimulus([0, 8, 15], *bench.TRIM_TIMES[0])
         time = np.linspace(0, float(tokens["TSTOP"]), 8001)
@@ -203,40 +197,7 @@ def fake_ngspice(tmp_path, monkeypatch, logs):
     return decks
 
 
-# Icarus 0.3 us ahead of ngspice's new time point: over the tolerance, so the run is made again
-REVERSAL_LINE = "Error: time reversal (4.1507164e-05->4.12e-05) in Icarus Shim VPI!\n"
-SMALL_REVERSAL = "Error: time reversal (0.000116507581->0.0001165067572) in Icarus Shim VPI!\n"
-
-
-def test_small_time_reversals_are_taken_with_a_note(tmp_path, monkeypatch, capsys):
-    decks = fake_ngspice(tmp_path, monkeypatch, [SMALL_REVERSAL * 2])
-    time, _ = bench.run("func", "run", controller=False)
-    assert len(decks) == 1 and time[-1] == pytest.approx(1e-6)
-    assert "by at most 0.82 ns; the run is taken" in capsys.readouterr().out
-
-
-def test_a_small_reversal_beside_a_large_one_is_run_again(tmp_path, monkeypatch):
-    decks = fake_ngspice(tmp_path, monkeypatch, [SMALL_REVERSAL + REVERSAL_LINE, "done\n"])
-    bench.run("func", "run", controller=False)
-    assert len(decks) == 2
-
-
-def test_a_small_reversal_left_after_a_retry_is_taken(tmp_path, monkeypatch, capsys):
-    decks = fake_ngspice(tmp_path, monkeypatch, [REVERSAL_LINE, SMALL_REVERSAL])
-    bench.run("func", "run", controller=False)
-    assert len(decks) == 2 and "the run is taken" in capsys.readouterr().out
-
-
-def test_reversal_back_reads_each_line():
-    assert bench.reversal_back([SMALL_REVERSAL.strip()]) == pytest.approx(0.8238e-9, rel=1e-3)
-    # 10.1 ns and 9.9 ns against the 10 ns tolerance, in both orders
-    over = "Error: time reversal (2.00101e-05->2.0e-05) in Icarus Shim VPI!"
-    under = "Error: time reversal (2.00099e-05->2.0e-05) in Icarus Shim VPI!"
-    assert bench.reversal_back([under, over]) is None and bench.reversal_back([over, under]) is None
-    assert bench.reversal_back([under]) == pytest.approx(9.9e-9)
-    assert bench.reversal_back(["Error: time reversal (x->2e-05) in Icarus Shim VPI!"]) is None
-    assert bench.reversal_back(["Error: timestep too small"]) is None
-    assert bench.reversal_back([]) is None
+REVERSAL_LINE = "Error: time reversal (4.1507164e-05->4.150686441e-05) in Icarus Shim VPI!\n"
 
 
 def test_time_reversal_is_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
@@ -725,267 +686,3 @@ def test_ramp_hold_error_refuses_an_unsettled_final_value(monkeypatch):
         bench.ramp_hold_error(time, drifting, ready, 100e-6)
     # a settled run prints its span: the dip's tail leaves well under 0.1 mV there
     assert bench.ramp_hold_error(time, vref, ready, 100e-6)[2] < 1e-6
-
-
-# the memo of one sign-off run
-
-MEMO_HEADER = """* tt
-.lib /kit/cornerMOShv.lib mos_tt
-.option seed=1
-.temp 27
-.param vdd=3.3
-.param dvdd=1.2
-.include "{cells}"
-"""
-MEMO_NETLIST = "* The cells of bench {bench}\n.subckt bgr_core A B\nR1 A B 1k\n.ends bgr_core\n"
-MEMO_DATA = "0 1 0 2\n1e-6 0.9977 1e-6 2\n"
-
-
-class SignoffRun:
-    """An output folder of signoff, a copy of the project's ip/, rtl/ and benches/runs/ as its root, and
-    ngspice replaced by a simulate that writes MEMO_DATA and counts its runs."""
-
-    def __init__(self, tmp_path, monkeypatch):
-        self.out, self.root, self.calls, self.fail, self.delay = tmp_path / "out", tmp_path / "root", [], False, 0.0
-        self.monkeypatch = monkeypatch
-        self.out.mkdir()
-        (self.out / ".signoff").write_text("")
-        for top in bench.MEMO_TREES:
-            shutil.copytree(bench.ROOT / top, self.root / top)
-        (tmp_path / "stdcells.spice").write_text("* kit cells\n.subckt inv A Y\n.ends inv\n")
-        self.header = MEMO_HEADER.format(cells=tmp_path / "stdcells.spice")
-        monkeypatch.setattr(bench, "ROOT", self.root)
-        monkeypatch.setattr(bench, "ngspice_version", lambda: "** ngspice-45 : Circuit level simulation program")
-        monkeypatch.setattr(bench, "simulate", self.simulate)
-        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-
-    def enter(self, name, corner="tt", header=None, netlist=None):
-        where = self.out / "spec" / name / corner
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "header.spice").write_text(header or self.header)
-        (where / "cells.spice").write_text(netlist or MEMO_NETLIST.format(bench=name))
-        for key, value in {"SIGNOFF_DIR": where, "SIGNOFF_HEADER": where / "header.spice",
-                           "SIGNOFF_NETLIST": where / "cells.spice"}.items():
-            self.monkeypatch.setenv(key, str(value))
-        return where
-
-    def simulate(self, where, name, text):
-        self.calls.append(name)
-        time.sleep(self.delay)
-        (where / f"{name}.sp").write_text(text)
-        (where / f"{name}.log").write_text(f"ran {name}\n")
-        for command, file in re.findall(r"^(wrdata|wrnodev) (\S+)", text, re.M):
-            (where / file).write_text(MEMO_DATA if command == "wrdata" else ".ic v(vg) = 2.5\n")
-        return ["Error: singular matrix"] if self.fail else []
-
-    def entries(self):
-        return sorted(path.name for path in (self.out / "memo").iterdir() if not path.name.endswith(".lock"))
-
-
-@pytest.fixture
-def signoff_run(tmp_path, monkeypatch):
-    return SignoffRun(tmp_path, monkeypatch)
-
-
-def test_memo_runs_a_deck_once_for_two_benches(signoff_run, capsys):
-    signoff_run.enter("iq")
-    first = bench.run("iq", "iq", {"code": 8}, controller=False)
-    where = signoff_run.enter("func")
-    second = bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert signoff_run.calls == ["iq"] and len(signoff_run.entries()) == 1
-    assert np.array_equal(first[0], second[0]) and all(np.array_equal(a, b) for a, b in zip(first[1], second[1]))
-    assert "note: iq: the same deck ran in iq/tt; its result is taken" in capsys.readouterr().out
-    assert (where / "iq.txt").read_text() == MEMO_DATA and (where / "iq.log").read_text() == "ran iq\n"
-    assert "wrdata iq.txt" in (where / "iq.sp").read_text()
-    # under another name the deck is the same
-    bench.run("iq", "iq_again", {"code": 8}, controller=False)
-    assert signoff_run.calls == ["iq"] and (where / "iq_again.txt").read_text() == MEMO_DATA
-
-
-def change_netlist(run, where):
-    (where / "cells.spice").write_text(MEMO_NETLIST.format(bench="func").replace("1k", "2k"))
-
-
-def change_netlist_comment(run, where):
-    (where / "cells.spice").write_text(MEMO_NETLIST.format(bench="func") + "* a comment\n")
-
-
-def change_ip(run, where):
-    path = run.root / "ip" / "unit_cold.spice"
-    path.write_text(path.read_text() + ".param spare_um=1\n")
-
-
-def change_temp(run, where):
-    (where / "header.spice").write_text(run.header.replace(".temp 27", ".temp 125"))
-
-
-def change_seed(run, where):
-    (where / "header.spice").write_text(run.header.replace("seed=1", "seed=2"))
-
-
-def change_included_cells(run, where):
-    (run.out.parent / "stdcells.spice").write_text("* kit cells\n.subckt inv A Y\nR1 A Y 1\n.ends inv\n")
-
-
-@pytest.mark.parametrize("change, runs", [
-    (change_netlist, 2), (change_ip, 2), (change_temp, 2), (change_seed, 2), (change_included_cells, 2),
-    (change_netlist_comment, 1),
-])
-def test_memo_key_follows_what_ngspice_reads(signoff_run, change, runs):
-    signoff_run.enter("iq")
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    change(signoff_run, signoff_run.enter("func"))
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert len(signoff_run.calls) == runs
-
-
-def test_memo_key_follows_the_deck(signoff_run):
-    signoff_run.enter("iq")
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    bench.run("iq", "iq", {"code": 9}, controller=False)
-    bench.run("iq", "iq", {"code": 8}, controller=False, klu=False)
-    bench.run("iq", "iq", {"code": 8}, temp=45, controller=False)
-    assert len(signoff_run.calls) == 4 and len(signoff_run.entries()) == 4
-
-
-def trim_run(**kwargs):
-    tokens, _ = bench.trim_stimulus(bench.TRIM_CODES, *bench.TRIM_TIMES[0])
-    return bench.run("trim", "trim", tokens=tokens, controller=False, **kwargs)
-
-
-@pytest.mark.parametrize("old, new, runs", [
-    (".temp 27", ".temp 125", 1), (".param vdd=3.3", ".param vdd=1.8", 1), (".param dvdd=1.2", ".param dvdd=1.08", 1),
-    ("seed=1", "seed=2", 2), ("mos_tt", "mos_ss", 2), (".param vdd=3.3", ".param vdd=3.3 code=4", 2),
-])
-def test_a_trim_run_leaves_out_only_the_headers_conditions(signoff_run, old, new, runs):
-    signoff_run.enter("iq")
-    trim_run(own_conditions=True)
-    signoff_run.enter("func", header=signoff_run.header.replace(old, new))
-    trim_run(own_conditions=True)
-    assert len(signoff_run.calls) == runs
-
-
-def test_only_the_trim_run_leaves_out_the_conditions(signoff_run):
-    signoff_run.enter("iq")
-    trim_run()
-    signoff_run.enter("func", header=signoff_run.header.replace(".temp 27", ".temp 125"))
-    trim_run()
-    assert len(signoff_run.calls) == 2
-
-
-def test_a_failed_run_is_not_stored(signoff_run):
-    signoff_run.enter("iq")
-    signoff_run.fail = True
-    for _ in range(2):
-        with pytest.raises(bench.RunError, match="singular matrix"):
-            bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert len(signoff_run.calls) == 2 and signoff_run.entries() == []
-    signoff_run.fail = False
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert len(signoff_run.calls) == 3 and len(signoff_run.entries()) == 1
-
-
-def test_a_run_without_data_is_not_stored(signoff_run, monkeypatch):
-    signoff_run.enter("iq")
-    monkeypatch.setattr(bench, "simulate", lambda where, name, text: signoff_run.calls.append(name) or [])
-    with pytest.raises(bench.RunError, match="wrote no iq.txt"):
-        bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert signoff_run.entries() == []
-
-
-@pytest.mark.parametrize("spoil, says", [
-    (lambda entry: (entry / "data.txt").write_text("0 1\n1e-6 x\n"), "not wrdata output"),
-    (lambda entry: (entry / "data.txt").write_text("0 1\n1e-6 nan\n"), "NaN"),
-    (lambda entry: (entry / "run.log").unlink(), "lacks run.log"),
-    (lambda entry: shutil.rmtree(entry) or entry.write_text(""), "lacks origin, data.txt, run.log"),
-])
-def test_a_spoilt_memo_entry_fails(signoff_run, spoil, says):
-    signoff_run.enter("iq")
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    spoil(signoff_run.out / "memo" / signoff_run.entries()[0])
-    signoff_run.enter("func")
-    with pytest.raises(bench.RunError, match=f"memo's entry .*{says}"):
-        bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert signoff_run.calls == ["iq"]
-
-
-def test_a_hit_gives_the_decks_other_files(signoff_run):
-    signoff_run.enter("loop")
-    bench.run("loop_start", "loop_start", {"code": 8})
-    where = signoff_run.enter("ramp_ac")
-    bench.run("loop_start", "loop_start", {"code": 8})
-    assert signoff_run.calls == ["loop_start"]
-    assert (where / "loop_start_nodes.txt").read_text() == ".ic v(vg) = 2.5\n"
-
-
-def test_threads_of_one_bench_simulate_a_deck_once(signoff_run):
-    signoff_run.enter("tc")
-    signoff_run.delay = 0.2
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(lambda _: bench.run("iq", "iq", {"code": 8}, controller=False), range(4)))
-    assert signoff_run.calls == ["iq"]
-    assert all(np.array_equal(result[1][0], results[0][1][0]) for result in results)
-
-
-FAKE_NGSPICE = """#!/bin/sh
-if [ "$1" = "--version" ]; then echo '******'; echo '** ngspice-0 : fake'; exit 0; fi
-echo "$2" >> {count}
-sleep 1
-printf '0 1 0 2\\n1e-6 0.9977 1e-6 2\\n' > "$(sed -n 's/^wrdata \\([^ ]*\\) .*/\\1/p' "$2")"
-echo done
-"""
-
-
-def test_two_bench_processes_simulate_a_deck_once(signoff_run, tmp_path):
-    tools, count = tmp_path / "bin", tmp_path / "count"
-    tools.mkdir()
-    (tools / "ngspice").write_text(FAKE_NGSPICE.format(count=count))
-    (tools / "ngspice").chmod(0o755)
-    script = (f"import pathlib; from kapseg import bench; bench.ROOT = pathlib.Path({str(signoff_run.root)!r}); "
-              "bench.run('iq', 'iq', {'code': 8}, controller=False)")
-    processes = []
-    for name in ("iq", "func"):
-        where = signoff_run.enter(name)
-        environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", PYTHONPATH=str(pathlib.Path(__file__).parent.parent),
-                           SIGNOFF_DIR=str(where), SIGNOFF_HEADER=str(where / "header.spice"),
-                           SIGNOFF_NETLIST=str(where / "cells.spice"))
-        processes.append(subprocess.Popen([sys.executable, "-c", script], env=environment, stdout=subprocess.PIPE, text=True))
-    outputs = [process.communicate(timeout=60)[0] for process in processes]
-    assert [process.returncode for process in processes] == [0, 0]
-    assert count.read_text() == "iq.sp\n"
-    assert sum("its result is taken" in output for output in outputs) == 1
-    for name in ("iq", "func"):
-        assert (signoff_run.out / "spec" / name / "tt" / "iq.txt").read_text() == MEMO_DATA
-
-
-def test_outside_a_signoff_run_every_run_is_simulated(signoff_run, capsys, monkeypatch):
-    (signoff_run.out / ".signoff").unlink()
-    monkeypatch.setattr(bench, "MEMO_NOTE", [])
-    signoff_run.enter("iq")
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    bench.run("iq", "iq", {"code": 8}, controller=False)
-    assert len(signoff_run.calls) == 2 and not (signoff_run.out / "memo").exists()
-    assert capsys.readouterr().out.count("so every run is simulated") == 1
-
-
-def test_memo_place_is_the_folder_that_holds_the_mark(tmp_path, monkeypatch):
-    (tmp_path / ".signoff").write_text("")
-    for folder, origin in [("spec/tc/tt_vdd_1.8", "tc/tt_vdd_1.8"), ("spec/spread/tt_sample_3", "spread/tt_sample_3")]:
-        assert bench.memo_place(tmp_path / folder) == (tmp_path / "memo", origin)
-    # a planted fault's own run lies inside the run that plants it, with its own mark
-    inner = tmp_path / "faults" / "second_stage" / "run"
-    inner.mkdir(parents=True)
-    (inner / ".signoff").write_text("")
-    assert bench.memo_place(inner / "spec" / "iq" / "tt") == (inner / "memo", "iq/tt")
-
-
-def test_ngspice_version_skips_the_row_of_asterisks(monkeypatch):
-    bench.ngspice_version.cache_clear()
-    printed = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU\n"
-    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, printed, ""))
-    assert bench.ngspice_version() == "** ngspice-45 : Circuit level simulation program"
-    bench.ngspice_version.cache_clear()
-    monkeypatch.setattr(bench.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "******\n", ""))
-    with pytest.raises(bench.RunError):
-        bench.ngspice_version()
-    bench.ngspice_version.cache_clear()

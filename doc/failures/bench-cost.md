@@ -41,6 +41,6 @@ Where these runs stopped, the extracted core's nodes DL and OL (−2.1 and −2.
 
 `spread` and `line` now run the top level whose controller is ctrl_settled (kit cells), as `tc` does: ngspice keeps `trtol` at 7 there. Spread samples 1 and 2 at tt gave the whole macro's VREF to 1 µV (0.970552 / 0.979280 V against 0.970551 / 0.979280 V in the sign-off run on 6eceace) with 6,735 time points against 10,414. `line` at slow_cold took 517 CPU s on KLU (14,837 time points), where the whole-macro deck, on Sparse because KLU found no initial point with the controller at −40 °C, had run about 35 minutes before a time reversal in `d_cosim` made it start again (working tree of e66034a, run by hand). Both decks ramp DVDD with AVDD: with DVDD up from time zero, KLU's initial point went to NaN at tt.
 
-## A memo of finished runs
+## A memo of finished runs, built and withdrawn
 
-Within one sign-off run, a deck that ngspice would read alike (the included files by content, the files under ip/, rtl/ and benches/runs/, .spiceinit and ngspice's version) is simulated once, and the other benches and threads take its wrdata file and log from `memo/` in the run's output folder: every bench's 27 °C trim search, whose key leaves out the header's `.temp`, `vdd` and `dvdd` since the deck sets its own, and the model bench's five tc points, which are the tc bench's at the same corner. In `signoff sim signoff/kapseg.toml iq func --corner tt -j 2` on the working tree of c7cf73d with the memo, func ran both runs of the trim search (92.8 and 99.9 s of ngspice) and iq took them: iq 293.7 CPU s, func 705.0 CPU s, 192.7 s saved, with trim_code 8, READY at 45.544 / 40.510 µs, VREF 0.997705 V and 6.3121 µA as in the CI run on c7c76fa. Other ngspice runs shared the machine, so func took more than its 536.9 CPU s there.
+A memo that let one sign-off run simulate each identical deck once (every bench's 27 °C trim search, and the model bench's five tc points, which are the tc bench's) was built on c7cf73d and ran through a clean-clone CI run on 6cd9de3 with the same figures as the run on c7c76fa. It was withdrawn: each bench must find its own trim code and read nothing that another bench wrote, and under the memo one bench took another's trim runs. `signoff sim signoff/kapseg.toml iq func --corner tt -j 2` had put the trim search at 92.8 and 99.9 s of ngspice a bench, so about 35 trim searches a CI run cost some 6,700 CPU s.

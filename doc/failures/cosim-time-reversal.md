@@ -6,4 +6,4 @@ Cause: ngspice rejected a time step after Icarus had already run past it, so the
 
 Fix: up to three retries, at 0.9, 0.75 and 0.6 of the deck's largest step. A run that still reverses fails, and so does any other error (`tests/test_bench.py`). In the CI run on f0f536e no run met a reversal, so the added retries were not used there. Both runs gave values: startup at fast_hot and 1.8 V read 0.9959 V, and tc at slow_cold and 3.6 V read 26.49 ppm/°C. The retries themselves have been run only by the tests.
 
-A later failure: with the loads at 2.1/21 µm (a trial core, doc/failures/wake-hot-low-supply.md, not kept), `wake`'s 100 µs ramp case at slow_cold, 1.8 V and 125 °C (`signoff sim ... wake --at vdd=1.8 --at temp=125`, extracted core) reversed at 116.5 µs on the first run and on all three retries, by 0.5 to 0.8 ns each time. The same deck run by hand on Sparse, and on KLU with `reltol=5e-5`, reversed at the same point, by 0.3 to 0.8 ns. So the retries cannot help there. From the shim's source, on a reversal Icarus holds its time until ngspice passes it, so the controller takes its inputs up to that much late. A reversal of under 10 ns, a hundredth of CLK's period, now lets the run stand with a note that gives its size. A larger one is run again as before.
+A later failure: with the loads at 2.1/21 µm (a trial core, doc/failures/wake-hot-low-supply.md, not kept), `wake`'s 100 µs ramp case at slow_cold, 1.8 V and 125 °C reversed at 116.5 µs on the first run and on all three retries, by 0.5 to 0.8 ns each time. The same deck run by hand on Sparse, and on KLU with `reltol=5e-5`, reversed at the same point by 0.3 to 0.8 ns, so no retry can help there. A tolerance that let a run with reversals under 10 ns stand was tried and withdrawn with the trial core, since it would loosen the bench's rule that a reversed run is not taken. The present core has not met such a reversal in CI.

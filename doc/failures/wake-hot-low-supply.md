@@ -45,7 +45,7 @@ Attempts 8 to 10 were drawn and run in a clean-clone CI run (commit 2587a81, rev
 | wake's 100 µs ramp case at tt / fast_hot (corner supplies) | 0.040 / 0.289 % | 0.134 / 0.132 % (CI run) | 0.234 / 0.044 % (deck by hand) |
 | spread, sigma/mean on row spread's 30 seeds | not run | 1.593 % (CI run), against 1.5 % | not run |
 
-Attempt 8's figures come from `signoff sim` runs on the tree of c7cf73d with its changes; the slow_cold wake run first stopped on d_cosim time reversals of under 1 ns at 116.5 µs, which no retry moved (doc/failures/cosim-time-reversal.md), and ran through once the bench took such reversals. Attempt 9 met both wake-ups at every corner and 1.8 V, 125 °C, but row spread went from 1.28 % to 1.593 %. Scaled from the loads' share of the spread at 360 µm² (0.156 %, ten schematic seeds), their 44 µm² had been expected to give about 1.35 %. A row that held was lost, so the change was reverted.
+Attempt 8's figures come from `signoff sim` runs on the tree of c7cf73d with its changes; the slow_cold wake run first stopped on d_cosim time reversals of under 1 ns at 116.5 µs, which no retry moved (doc/failures/cosim-time-reversal.md), and ran through on a bench that took reversals under 10 ns, which was withdrawn with the trial core, so its ramp figure of 0.218 % stands on that looser rule. Attempt 9 met both wake-ups at every corner and 1.8 V, 125 °C, but row spread went from 1.28 % to 1.593 %. Scaled from the loads' share of the spread at 360 µm² (0.156 %, ten schematic seeds), their 44 µm² had been expected to give about 1.35 %. A row that held was lost, so the change was reverted.
 
 So the loads must keep their area for matching while their gate must settle fast. The next attempt keeps the present loads and speeds their gate instead (a buffered mirror gate, within the 0.7 µA that row iq leaves), with attempt 8's layout for the phase margin.
 
